@@ -1,0 +1,179 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from newsa import measure
+from newsa.measure import MeasureError
+
+PERIOD = 10e-9
+HOLD_DELAY = 1e-9
+
+
+def _load(name, vectors, stop):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, waves = measure.load_wrdata(folder / f"{name}.txt", vectors)
+    # a simulation that stopped early still writes what it has
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}: record ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    return time, waves
+
+
+def _level(waves):
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return supply / 2
+
+
+def _held(time, waves, start, count):
+    times, values = measure.held_samples(
+        time, waves["ph0"], waves["heldp"], waves["heldn"], _level(waves), HOLD_DELAY, start
+    )
+    if values.size < count:
+        raise MeasureError(f"{values.size} held samples after {start} s, {count} needed")
+    return times[:count], values[:count]
+
+
+def _duty_spread(time, waves, names, start, count):
+    level = _level(waves)
+    duties = [measure.duties(time, waves[name], level, start, PERIOD, count).mean() for name in names]
+    return max(abs(duty - np.mean(duties)) for duty in duties)
+
+
+def tone0():
+    taps = [f"tap{k}" for k in range(4)]
+    time, waves = _load("tone0", ["ph0", "heldp", "heldn"] + taps, 2.3e-6)
+    _, held = _held(time, waves, 1e-6, 128)
+    amplitude = abs(measure.tone(held, 2))
+    return {
+        "thd_dbc": measure.thd_dbc(held, 2),
+        "gain_db": measure.gain_db(amplitude, 0.5),
+        "duty_spread": _duty_spread(time, waves, taps, 1e-6, 128),
+    }
+
+
+def tone12():
+    time, waves = _load("tone12", ["ph0", "heldp", "heldn", "vdd", "isupply"], 1.5e-6)
+    _, held = _held(time, waves, 0.5e-6, 100)
+    power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.5e-6, 1.5e-6)
+    return {
+        "gain_db": measure.gain_db(abs(measure.tone(held, 1)), 0.1),
+        "thd_dbc": measure.thd_dbc(held, 1),
+        "power_mw": 1e3 * power,
+    }
+
+
+def sweep12():
+    time, waves = _load("sweep12", ["ph0", "heldp", "heldn"], 1.5e-6)
+    dc_step = 0.0125
+    _, plus = _held(time, waves, 0.15e-6, 10)
+    _, minus = _held(time, waves, 0.4e-6, 10)
+    dc_gain = measure.gain_db((plus.mean() - minus.mean()) / 2, 2 * dc_step)
+    _, held = _held(time, waves, 0.86e-6, 64)
+    bins = measure.spectrum(held)
+    frequencies = np.arange(1, 17) / (64 * PERIOD)
+    gains = [measure.gain_db(abs(bins[k]), 2 * 0.004) for k in range(1, 17)]
+    return {
+        "dc_gain_db": dc_gain,
+        "gain_1p5_db": gains[0],
+        "bw_mhz": measure.bandwidth(frequencies, gains, dc_gain) / 1e6,
+    }
+
+
+def enable_step():
+    phases = range(4)
+    names = ["outp", "outn", "vgp", "vgn"] + [f"tap{k}" for k in phases]
+    names += [f"int{side}{k}" for k in phases for side in "pn"]
+    time, waves = _load("enable_step", names, 3.2e-6)
+    enable = 0.1e-6
+
+    output_cm = (waves["outp"] + waves["outn"]) / 2
+    grid, output_cm = measure.moving_average(time, output_cm, 10e-9)
+    quiet = grid < 2.1e-6
+    cm_settle = measure.settling_time(grid[quiet], output_cm[quiet], enable, 0.01)
+
+    internal = []
+    vg_cm = (waves["vgp"] + waves["vgn"]) / 2
+    internal.append(measure.settling_time(time[time < 2.1e-6], vg_cm[time < 2.1e-6], enable, 0.005))
+    for k in phases:
+        grid, integrator_cm = measure.moving_average(time, (waves[f"intp{k}"] + waves[f"intn{k}"]) / 2, PERIOD)
+        quiet = grid < 2.1e-6
+        internal.append(measure.settling_time(grid[quiet], integrator_cm[quiet], enable, 0.01))
+    count = int(round((2.1e-6 - enable) / PERIOD)) - 1
+    level = _level(waves)
+    duties = np.array([measure.duties(time, waves[f"tap{k}"], level, enable, PERIOD, count) for k in phases])
+    periods = enable + PERIOD * (np.arange(count) + 1)
+    for k in phases:
+        internal.append(measure.settling_time(periods, duties[k] - duties.mean(axis=0), enable, 0.02, final=0.0))
+
+    window = time <= 2.4e-6
+    output = waves["outp"] - waves["outn"]
+    overshoot = measure.overshoot_pct(time[window], output[window], 2.1e-6, 2.5e-9, 100e-9, 50e-9)
+
+    start = 2.3e-6
+    count = int(round((3.2e-6 - start) / PERIOD)) - 1
+    duties = np.array([measure.duties(time, waves[f"tap{k}"], level, start, PERIOD, count) for k in phases])
+    ringing = measure.ringing_pct(duties[1] - duties.mean(axis=0), 10)
+    return {
+        "cm_settle_us": cm_settle * 1e6,
+        "internal_settle_us": max(internal) * 1e6,
+        "overshoot_pct": overshoot,
+        "balance_ringing_pct": ringing,
+    }
+
+
+def testcode():
+    time, waves = _load("testcode", ["tclk", "tframe", "tdo"], 2.4e-6)
+    codes = measure.decode_codes(time, waves["tclk"], waves["tframe"], waves["tdo"], _level(waves))
+    if len(codes) < 6:
+        raise MeasureError(f"{len(codes)} frames decoded, 6 needed")
+    zero, positive, negative = codes[1], codes[3], codes[5]
+    return {
+        "code_zero": zero,
+        "code_plus": positive,
+        "code_minus": negative,
+        "code_rise": negative - zero,
+        "code_fall": zero - positive,
+    }
+
+
+def gains():
+    time, waves = _load("gains", ["ph0", "heldp", "heldn"], 3.9e-6)
+    errors = []
+    result = {}
+    for setting, (start, nominal, amplitude) in enumerate([(0.3e-6, 1, 0.4), (1.6e-6, 2, 0.2), (2.9e-6, 4, 0.1)]):
+        _, held = _held(time, waves, start, 100)
+        gain = measure.gain_db(abs(measure.tone(held, 1)), amplitude)
+        result[f"gain_{6 * setting}db"] = gain
+        errors.append(gain - 20 * math.log10(nominal))
+    result["gain_error_db"] = measure.worst_magnitude(errors)
+    return result
+
+
+BENCHES = {
+    "tone0": tone0,
+    "tone12": tone12,
+    "sweep12": sweep12,
+    "enable_step": enable_step,
+    "testcode": testcode,
+    "gains": gains,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m newsa.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
