@@ -21,7 +21,7 @@ set wr_singlescale
 save outp outn xdut.xcore.vgp xdut.xcore.vgn xdut.tap0 xdut.tap1 xdut.tap2 xdut.tap3
 + xdut.xcore.intp0 xdut.xcore.intn0 xdut.xcore.intp1 xdut.xcore.intn1
 + xdut.xcore.intp2 xdut.xcore.intn2 xdut.xcore.intp3 xdut.xcore.intn3
-tran 20p 3.2u
+tran 100p 3.2u
 wrdata enable_step.txt v(outp) v(outn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3)
 + v(xdut.xcore.intp0) v(xdut.xcore.intn0) v(xdut.xcore.intp1) v(xdut.xcore.intn1)

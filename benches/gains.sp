@@ -19,7 +19,7 @@ binn inn_source 0 v = 0.35 - (time < 1.3u ? 0.2 : time < 2.6u ? 0.1 : 0.05) * si
 .control
 set wr_singlescale
 save ph0 heldp heldn
-tran 20p 3.9u
+tran 100p 3.9u
 wrdata gains.txt v(ph0) v(heldp) v(heldn)
 .endc
 .end

@@ -26,7 +26,7 @@ binn inn_source 0 v = 0.35 - (time < start/2 ? dc_step : time < start ? -dc_step
 .control
 set wr_singlescale
 save ph0 heldp heldn
-tran 20p 1.5u
+tran 100p 1.5u
 wrdata sweep12.txt v(ph0) v(heldp) v(heldn)
 .endc
 .end

@@ -19,7 +19,7 @@ vinn inn_source 0 pwl(0 0.35 0.95u 0.35 {0.95u+edge} 0.30 1.62u 0.30 {1.62u+edge
 .control
 set wr_singlescale
 save tclk tdo tframe
-tran 20p 2.4u
+tran 100p 2.4u
 wrdata testcode.txt v(tclk) v(tframe) v(tdo)
 .endc
 .end

@@ -181,16 +181,23 @@ def settling_time(t, v, start, tolerance, final=None):
 
 
 def duties(t, v, level, start, period, count):
-    """Share of each period that v spends above level."""
+    """Share of each period that v spends above level, from interpolated crossings."""
     t, v = _series(t, v)
-    if start + count * period > t[-1] * (1 + 1e-9) or start < t[0]:
+    stop = start + count * period
+    if stop > t[-1] * (1 + 1e-9) or start < t[0]:
         raise MeasureError("duty windows outside the record")
-    result = []
-    for index in range(count):
-        grid = np.linspace(start + index * period, start + (index + 1) * period, 401)
-        high = np.interp(grid, t, v) > level
-        result.append(high[:-1].mean())
-    return np.array(result)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if v[0] > level:
+        rises = np.concatenate([[t[0]], rises])
+    if v[-1] > level:
+        falls = np.concatenate([falls, [t[-1]]])
+    if rises.size != falls.size or np.any(falls < rises):
+        raise MeasureError("edges do not alternate")
+    window_start = start + period * np.arange(count)
+    window_stop = window_start + period
+    overlap = np.minimum(falls[None, :], window_stop[:, None]) - np.maximum(rises[None, :], window_start[:, None])
+    return np.clip(overlap, 0, None).sum(axis=1) / period
 
 
 def decode_codes(t, clock, frame, data, level):

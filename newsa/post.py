@@ -10,6 +10,14 @@ from newsa.measure import MeasureError
 
 PERIOD = 10e-9
 HOLD_DELAY = 1e-9
+STOP = {
+    "tone0": 2.3e-6,
+    "tone12": 1.5e-6,
+    "sweep12": 1.5e-6,
+    "enable_step": 3.2e-6,
+    "testcode": 2.4e-6,
+    "gains": 3.9e-6,
+}
 
 
 def _load(name, vectors, stop):
@@ -19,6 +27,15 @@ def _load(name, vectors, stop):
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}: record ends at {time[-1]:.4g} s, before {stop:.4g} s")
     return time, waves
+
+
+def wall_seconds_per_us(name, stop):
+    """Wall time of the run from its deck to its waveform file, per simulated microsecond."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck, waves = folder / "run.sp", folder / f"{name}.txt"
+    if not (deck.is_file() and waves.is_file()):
+        raise MeasureError("no deck or waveform file to time")
+    return (waves.stat().st_mtime - deck.stat().st_mtime) / (stop * 1e6)
 
 
 def _level(waves):
@@ -43,7 +60,7 @@ def _duty_spread(time, waves, names, start, count):
 
 def tone0():
     taps = [f"tap{k}" for k in range(4)]
-    time, waves = _load("tone0", ["ph0", "heldp", "heldn"] + taps, 2.3e-6)
+    time, waves = _load("tone0", ["ph0", "heldp", "heldn"] + taps, STOP["tone0"])
     _, held = _held(time, waves, 1e-6, 128)
     amplitude = abs(measure.tone(held, 2))
     return {
@@ -54,7 +71,7 @@ def tone0():
 
 
 def tone12():
-    time, waves = _load("tone12", ["ph0", "heldp", "heldn", "vdd", "isupply"], 1.5e-6)
+    time, waves = _load("tone12", ["ph0", "heldp", "heldn", "vdd", "isupply"], STOP["tone12"])
     _, held = _held(time, waves, 0.5e-6, 100)
     power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.5e-6, 1.5e-6)
     return {
@@ -65,7 +82,7 @@ def tone12():
 
 
 def sweep12():
-    time, waves = _load("sweep12", ["ph0", "heldp", "heldn"], 1.5e-6)
+    time, waves = _load("sweep12", ["ph0", "heldp", "heldn"], STOP["sweep12"])
     dc_step = 0.0125
     _, plus = _held(time, waves, 0.15e-6, 10)
     _, minus = _held(time, waves, 0.4e-6, 10)
@@ -85,7 +102,7 @@ def enable_step():
     phases = range(4)
     names = ["outp", "outn", "vgp", "vgn"] + [f"tap{k}" for k in phases]
     names += [f"int{side}{k}" for k in phases for side in "pn"]
-    time, waves = _load("enable_step", names, 3.2e-6)
+    time, waves = _load("enable_step", names, STOP["enable_step"])
     enable = 0.1e-6
 
     output_cm = (waves["outp"] + waves["outn"]) / 2
@@ -124,7 +141,7 @@ def enable_step():
 
 
 def testcode():
-    time, waves = _load("testcode", ["tclk", "tframe", "tdo"], 2.4e-6)
+    time, waves = _load("testcode", ["tclk", "tframe", "tdo"], STOP["testcode"])
     codes = measure.decode_codes(time, waves["tclk"], waves["tframe"], waves["tdo"], _level(waves))
     if len(codes) < 6:
         raise MeasureError(f"{len(codes)} frames decoded, 6 needed")
@@ -139,7 +156,7 @@ def testcode():
 
 
 def gains():
-    time, waves = _load("gains", ["ph0", "heldp", "heldn"], 3.9e-6)
+    time, waves = _load("gains", ["ph0", "heldp", "heldn"], STOP["gains"])
     errors = []
     result = {}
     for setting, (start, nominal, amplitude) in enumerate([(0.3e-6, 1, 0.4), (1.6e-6, 2, 0.2), (2.9e-6, 4, 0.1)]):
@@ -167,6 +184,7 @@ def main(argv):
         return 2
     try:
         figures = BENCHES[argv[1]]()
+        figures["wall_s_per_us"] = wall_seconds_per_us(argv[1], STOP[argv[1]])
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

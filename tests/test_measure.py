@@ -235,6 +235,31 @@ def test_duties_of_known_square_wave():
     assert np.allclose(d, 0.3, atol=0.005)
 
 
+def trapezoids(period, high_time, count, edge=20e-12):
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        begin = k * period + 1e-9
+        points += [(begin - edge / 2, 0.0), (begin + edge / 2, 1.2)]
+        points += [(begin + high_time - edge / 2, 1.2), (begin + high_time + edge / 2, 0.0)]
+    points.append((count * period + 1e-9, 0.0))
+    t, v = np.array(points).T
+    return t, v
+
+
+def test_duties_resolve_a_small_step():
+    t, v = trapezoids(10e-9, 3.013e-9, 10)
+    d = measure.duties(t, v, 0.6, 0.0, 10e-9, 10)
+    assert np.allclose(d, 0.3013, atol=1e-6)
+
+
+def test_duties_start_high_and_low():
+    t = np.linspace(0, 40e-9, 40001)
+    v = square(t, 10e-9, 0.6, delay=-3e-9)
+    d = measure.duties(t, v, 0.6, 0.0, 10e-9, 4)
+    assert np.allclose(d, 0.6, atol=1e-3)
+    assert np.allclose(measure.duties(t, 1.2 - v, 0.6, 0.0, 10e-9, 4), 0.4, atol=1e-3)
+
+
 def test_duties_outside_record_fail():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):

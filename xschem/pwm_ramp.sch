@@ -1,0 +1,105 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=ph}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=phb}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=intp}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=intn}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {2.5 uA from nbias} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 230 0 0 {name=l5 lab=pref}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=pref}
+C {lab_pin.sym} 20 170 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
+T {pmos reference} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3
+l=1u
+w=12u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 430 0 0 {name=l9 lab=steer}
+C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pref}
+C {lab_pin.sym} 20 370 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
+T {ipwm 15 uA, 0.1 mW for four phases} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 630 0 0 {name=l13 lab=intp}
+C {lab_pin.sym} -20 600 0 0 {name=l14 lab=phb}
+C {lab_pin.sym} 20 570 0 0 {name=l15 lab=steer}
+C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vdd}
+T {steer to intp while ph high} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 830 0 0 {name=l17 lab=intn}
+C {lab_pin.sym} -20 800 0 0 {name=l18 lab=ph}
+C {lab_pin.sym} 20 770 0 0 {name=l19 lab=steer}
+C {lab_pin.sym} 20 800 0 0 {name=l20 lab=vdd}
+T {steer to intn while phb high} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M6
+l=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
+C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
+T {ipwm/2 sink, 7.5 uA} 40 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
+l=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=intn}
+C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} 20 1230 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l28 lab=vss}
+T {ipwm/2 sink, 7.5 uA} 40 1180 0 0 0.2 0.2 {}
