@@ -4,7 +4,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_counter.so
 
-.PHONY: all netlists cosim tone0 test signoff clean
+.PHONY: all netlists cosim tone0 test signoff plots clean
 
 all: netlists cosim tone0
 
@@ -39,3 +39,6 @@ signoff: netlists cosim
 
 clean:
 	rm -rf build
+
+plots:
+	python3 -m newsa.plots build/signoff/newsa/spec/tone0/typical_vdd_1.08 doc/tone0_spectrum.png

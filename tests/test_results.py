@@ -1,0 +1,34 @@
+from newsa import results
+
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "b.gain"
+min = 11.7
+max = 12.3
+unit = "dB"
+
+[[spec]]
+name = "power"
+figure = "b.power"
+max = 4
+unit = "mW"
+"""
+
+
+def run(tmp_path, lines):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return results.table(tmp_path / "values.csv", tmp_path / "limits.toml", "trial")
+
+
+def test_worst_value_in_either_order(tmp_path):
+    first = run(tmp_path, ["gain,typical,12.2,dB,schematic", "gain,typical,11.75,dB,schematic"])
+    second = run(tmp_path, ["gain,typical,11.75,dB,schematic", "gain,typical,12.2,dB,schematic"])
+    assert "| 11.75 |" in first and "| 11.75 |" in second
+
+
+def test_missed_row_is_not_met(tmp_path):
+    text = run(tmp_path, ["power,slow_cold sample 2,4.5,mW,schematic", "gain,typical,12.0,dB,schematic"])
+    assert "| power | at most 4 | mW |  |  | 4.5 |  | schematic | no |" in text
+    assert "| gain | 11.7 to 12.3 | dB | 12 |" in text
