@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 170 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {input pair, 11 um2 for 1 mV sigma} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3
-l=6u
-w=6u
+l=10u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -51,10 +51,10 @@ C {lab_pin.sym} 20 370 0 0 {name=l9 lab=intp}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=nload}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
-T {fixed load, 36 um2 for matching, l for ro, 4 uA} 40 380 0 0 0.2 0.2 {}
+T {fixed load, l=10u w=4u for low gds per uA, 40 um2, 4 uA} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4
-l=6u
-w=6u
+l=10u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -131,8 +131,8 @@ C {lab_pin.sym} 320 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l36 lab=vdd}
 T {load reference 2 uA} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10
-l=6u
-w=3.6u
+l=10u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -158,8 +158,8 @@ C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vdd}
 T {cmfb tail 3 uA, range for the ramp mismatch} 340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12
 l=1u
-w=3u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -168,10 +168,10 @@ C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=intp}
 C {lab_pin.sym} 320 570 0 0 {name=l47 lab=ctailp}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=vdd}
-T {cmfb sense, 3x m13 so cm sits 30 mV above vgp} 340 580 0 0 0.2 0.2 {}
+T {cmfb sense, 3x m13, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M13
 l=1u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -197,8 +197,8 @@ C {lab_pin.sym} 320 1000 0 0 {name=l56 lab=vdd}
 T {cmfb tail 3 uA} 340 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M15
 l=1u
-w=3u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -210,7 +210,7 @@ C {lab_pin.sym} 320 1200 0 0 {name=l60 lab=vdd}
 T {cmfb sense} 340 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M16
 l=1u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,8 +222,8 @@ C {lab_pin.sym} 320 1370 0 0 {name=l63 lab=ctailn}
 C {lab_pin.sym} 320 1400 0 0 {name=l64 lab=vdd}
 T {cmfb reference} 340 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M17
-l=4u
-w=1u
+l=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -233,10 +233,10 @@ C {lab_pin.sym} 620 -30 0 0 {name=l65 lab=cmfb}
 C {lab_pin.sym} 580 0 0 0 {name=l66 lab=cmfb}
 C {lab_pin.sym} 620 30 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l68 lab=vss}
-T {cmfb diode, small for a high pole} 640 -20 0 0 0.2 0.2 {}
+T {cmfb diode, same size as the sinks} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M18
-l=4u
-w=1u
+l=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,10 +246,10 @@ C {lab_pin.sym} 620 170 0 0 {name=l69 lab=intp}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=cmfb}
 C {lab_pin.sym} 620 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vss}
-T {cmfb sink 0 to 3 uA, l for ro} 640 180 0 0 0.2 0.2 {}
+T {cmfb sink 0 to 3 uA, l=8u for low gds over the ramp} 640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M19
-l=4u
-w=1u
+l=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -272,7 +272,7 @@ C {lab_pin.sym} 620 630 0 0 {name=l77 lab=xtail}
 C {lab_pin.sym} 580 600 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 620 570 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 620 600 0 0 {name=l80 lab=vdd}
-T {cross pair tail 0.1 uA, long l to track pbias} 640 580 0 0 0.2 0.2 {}
+T {cross pair tail 0.09 uA, a quarter under the integrator own conductance} 640 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M21
 l=1u
 w=2u
@@ -282,10 +282,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 830 0 0 {name=l81 lab=intp}
-C {lab_pin.sym} 580 800 0 0 {name=l82 lab=intn}
+C {lab_pin.sym} 580 800 0 0 {name=l82 lab=lowpassn}
 C {lab_pin.sym} 620 770 0 0 {name=l83 lab=xtail}
 C {lab_pin.sym} 620 800 0 0 {name=l84 lab=vdd}
-T {cross pair, cancels half the output conductance} 640 780 0 0 0.2 0.2 {}
+T {cross pair on low-passed gates, cancels part of the output conductance} 640 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M22
 l=1u
 w=2u
@@ -295,25 +295,57 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 1030 0 0 {name=l85 lab=intn}
-C {lab_pin.sym} 580 1000 0 0 {name=l86 lab=intp}
+C {lab_pin.sym} 580 1000 0 0 {name=l86 lab=lowpassp}
 C {lab_pin.sym} 620 970 0 0 {name=l87 lab=xtail}
 C {lab_pin.sym} 620 1000 0 0 {name=l88 lab=vdd}
 T {cross pair} 640 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C1
-model=cap_cmim
-w=8.5u
-l=8.5u
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l89 lab=intp}
-C {lab_pin.sym} 600 1230 0 0 {name=l90 lab=vss}
-T {integrating cap, sets the ramp height with the node parasitics} 640 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=C2
-model=cap_cmim
-w=8.5u
-l=8.5u
+}
+C {lab_pin.sym} 900 -30 0 0 {name=l201 lab=intn}
+C {lab_pin.sym} 900 30 0 0 {name=l202 lab=lowpassn}
+T {100k, gate low-pass so the 100 MHz ramp does not switch the cross pair} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=R2
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 0 {name=l91 lab=intn}
-C {lab_pin.sym} 600 1430 0 0 {name=l92 lab=vss}
-T {integrating cap} 640 1380 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 900 170 0 0 {name=l203 lab=intp}
+C {lab_pin.sym} 900 230 0 0 {name=l204 lab=lowpassp}
+T {100k} 940 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M23
+l=7u
+w=7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 430 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=l206 lab=lowpassn}
+C {lab_pin.sym} 920 370 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 920 400 0 0 {name=l208 lab=vdd}
+T {gate oxide cap for the low-pass, about 2 MHz} 940 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M24
+l=7u
+w=7u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 630 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 880 600 0 0 {name=l210 lab=lowpassp}
+C {lab_pin.sym} 920 570 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 920 600 0 0 {name=l212 lab=vdd}
+T {gate oxide cap} 940 580 0 0 0.2 0.2 {}

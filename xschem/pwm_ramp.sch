@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {pmos reference} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3
 l=1u
-w=12u
-ng=6
+w=5u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -50,10 +50,10 @@ C {lab_pin.sym} 20 430 0 0 {name=l9 lab=steer}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
-T {ipwm 15 uA, 0.1 mW for four phases} 40 380 0 0 0.2 0.2 {}
+T {ipwm 6.2 uA, enough for the node parasitics alone} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4
-l=0.13u
-w=2u
+l=0.2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -63,10 +63,10 @@ C {lab_pin.sym} 20 630 0 0 {name=l13 lab=intp}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=phb}
 C {lab_pin.sym} 20 570 0 0 {name=l15 lab=steer}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vdd}
-T {steer to intp while ph high} 40 580 0 0 0.2 0.2 {}
+T {steer to intp while ph high, l=0.2u so it cascodes m3} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5
-l=0.13u
-w=2u
+l=0.2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l19 lab=steer}
 C {lab_pin.sym} 20 800 0 0 {name=l20 lab=vdd}
 T {steer to intn while phb high} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M6
-l=1u
+l=10u
 w=3u
 ng=1
 m=1
@@ -86,12 +86,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
-C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
-T {ipwm/2 sink, 7.5 uA} 40 980 0 0 0.2 0.2 {}
+T {ipwm/2 sink 3.1 uA, l=10u for low gds per uA at 0.37 V} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
-l=1u
+l=10u
 w=3u
 ng=1
 m=1
@@ -99,7 +99,33 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=intn}
-C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 20 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l28 lab=vss}
-T {ipwm/2 sink, 7.5 uA} 40 1180 0 0 0.2 0.2 {}
+T {ipwm/2 sink 3.1 uA} 40 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M8
+l=1u
+w=2.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 30 0 0 {name=l29 lab=nsink}
+C {lab_pin.sym} 280 0 0 0 {name=l30 lab=pref}
+C {lab_pin.sym} 320 -30 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 320 0 0 0 {name=l32 lab=vdd}
+T {3.1 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M9
+l=10u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 170 0 0 {name=l33 lab=nsink}
+C {lab_pin.sym} 280 200 0 0 {name=l34 lab=nsink}
+C {lab_pin.sym} 320 230 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 320 200 0 0 {name=l36 lab=vss}
+T {sink diode, same size as m6 and m7} 340 180 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=b}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=1u
-l=13u
+l=12.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -22,10 +22,10 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=mid}
 T {zero near 60 MHz with C1} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1
 model=cap_cmim
-w=22u
-l=22u
+w=22.8u
+l=22.8u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=mid}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=b}
-T {sets the unity-gain frequency with the integrator gm} 40 180 0 0 0.2 0.2 {}
+T {sets the unity-gain frequency with the integrator gm, takes over the integrating caps} 40 180 0 0 0.2 0.2 {}
