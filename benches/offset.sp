@@ -30,6 +30,9 @@ dc vdiff -40m 40m 0.02m
 meas dc trip when v(qp) = v(qn)
 let offset_mv = 1000 * trip
 let offset_total_mv = offset_mv + op1.servo_mv
-print offset_mv offset_total_mv op1.servo_mv
+let servo_mv = op1.servo_mv
+echo "offset_mv = $&offset_mv"
+echo "offset_total_mv = $&offset_total_mv"
+echo "servo_mv = $&servo_mv"
 .endc
 .end

@@ -98,3 +98,85 @@ Second review
        point against that DC gain.
      - bandwidth_12db (sweep12); tests/test_measure.py checks a 4.7 MHz one-pole response
        against both references.
+
+Headroom
+--------
+
+Finding 5 asks for the saturation margin of every current source and tail at slow_cold. The
+headroom bench (benches/headroom.sp) takes the operating point of one phase unit, the servo
+in its network and the bias at slow_cold, with the virtual ground held at 0.35 V and the
+phase's drive averages formed from its integrator outputs, so that the balance loop closes.
+It is a DC approximation of the clocked circuit: both ramp switches are on, and the slicer sits
+at its trip point. Run: `signoff sim signoff/newsa.toml headroom --corner slow_cold`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Current (uA)
+     - Margin (V)
+   * - integrator xm5
+     - input tail
+     - 9.20
+     - 0.109
+   * - integrator xm3, xm4
+     - loads
+     - 3.44, 3.41
+     - 0.184, 0.149
+   * - integrator xm11, xm14
+     - CMFB tails
+     - 2.72, 2.73
+     - 0.098, 0.118
+   * - integrator xm18, xm19
+     - CMFB sinks
+     - 1.81, 1.80
+     - 0.195, 0.159
+   * - integrator xm20
+     - cross-pair tail
+     - 0.07
+     - 0.173
+   * - pwm_ramp xm3
+     - ramp source
+     - 5.63
+     - 0.280
+   * - pwm_ramp xm6, xm7
+     - ramp sinks
+     - 2.81
+     - 0.160
+   * - phase_balance xm3, xm6
+     - proportional and integrating tails
+     - 0.35, 0.18
+     - 0.192, 0.217
+   * - phase_balance xm12, xm13
+     - output tails
+     - 0.42
+     - 0.135, 0.124
+   * - slicer xms1, xms2
+     - follower sources
+     - 10.03
+     - 0.130
+   * - slicer xmt1, xmt2, xmt3
+     - pair tails
+     - 37.5, 54.3, 36.2
+     - 0.166, 0.107, 0.107
+   * - slicer xmb4, xmb5
+     - bleed sinks
+     - 4.98
+     - 0.273
+   * - vcm_servo xmpt1, xmpt2
+     - sense tails
+     - 2.81
+     - 0.178
+   * - vcm_servo xmkp1 to xmkn2
+     - sinks
+     - 4.20
+     - 0.145
+   * - bias xmncopy, xmpm
+     - bench-current copy, nbias source
+     - 4.96, 4.99
+     - 0.247, 0.491
+
+Every other reference and mirror device keeps more than 0.38 V. One CMFB tail (xm11) has
+0.098 V, 2 mV under the rule, because the balance current unbalances the two integrator
+outputs at this operating point. It is left as found in the first cut and listed as open.

@@ -57,3 +57,66 @@ Slow recovery of cross-coupled loads
 Enable gating in the signal path
    A NAND gate and two inverters behind the third pair added about 190 ps. The enable now
    acts on the mirrors, and each output is one inverter from the opposite node.
+
+Integrator, ramp and phase balance
+----------------------------------
+
+Integrator gain 33 dB on its own
+   NMOS loads at a drain of about 0.37 V have an output conductance of about 0.27 uS per uA,
+   nearly whatever their length. A cross-coupled PMOS pair with a long-L tail that tracks the
+   bias cancels part of it, which gives 41 dB for the integrator alone.
+
+Cross pair over-cancelled at fast_cold
+   With a wider cross-pair tail the net output conductance of the integrator alone went
+   negative at typical, slow_cold and fast_cold, which would latch the offset bench. The
+   0.9u/6u tail leaves 23 to 34 % of the conductance uncancelled at every corner.
+
+No place to break the CMFB loop
+   The first CMFB injected straight into the outputs, so the loop could not be opened for its
+   phase margin. The CMFB now works through a mirror node (cmfb), which the bench breaks with
+   a large capacitor to ground.
+
+Static ramp state upset the operating point
+   With one ramp switch on at the operating point, 15 uA was steered into one node against a
+   10 uA tail. Both switches are on at the operating point, which is the ramp's average.
+
+Integrator gain fell to about 18 dB in circuit
+   The first ramp sinks (about 8 uA at l=1u, 0.5 uS per uA) and the switched ramp source
+   loaded intp and intn, and the cross pair, switched by the 0.4 V differential ramp, cancelled
+   little in operation. The amplifier's 12 dB gain read 11.47 dB at 1 MHz in tone12 at
+   typical. The integrating capacitors were removed and ugb_rc grown to take their place, so
+   the ramp needs 6.2 uA instead of 15 uA. The ramp sinks are now 3.1 uA at l=10u, the ramp
+   switches act as cascodes of the source, and the cross pair's gates are low-passed near
+   2 MHz so that the ramp no longer switches it. The in-circuit gain is 35.7 to 38.2 dB over
+   the corners (hand-run clocked deck of two phase units), still short of the 40 dB of the
+   plan.
+
+Linearised AC read the gain low
+   With both ramp switches on, an AC analysis gave 16.6 dB where the clocked transient gave
+   23.9 dB, since the switch conductance sits on an AC-grounded steering node. In-circuit gain
+   is taken from clocked transients.
+
+A plain balance transconductor has too little DC gain
+   Without ugb_rc loading a phase's integrator output sees only about 0.18 pF, so a balance
+   transconductor large enough for a 0.05 duty spread crosses far too high. The balance has a
+   proportional path and an integrating path, so its DC gain is high while the crossover stays
+   near 6 MHz.
+
+Duty measured on a grid hid the balance step
+   The first duty measurement counted samples of a 400-point grid per period, a resolution of
+   0.0025, coarser than the 0.003 kick of the 0.1 ns clock step in enable_step. Duties are now
+   integrated between interpolated crossings.
+
+Headroom bench without a balance loop
+   With its drives held at vdd/2 the balance's integrating node had no operating point and
+   ran to a rail, which showed an output tail in triode that operation never sees. The
+   headroom bench forms each drive's average from the integrator outputs, so the balance loop
+   closes at the operating point.
+
+Whole-circuit runs
+------------------
+
+Gains bench timed out
+   The 3.9 us gains run took more than the 30 minutes that a run gets by default, at about 9
+   CPU minutes per simulated microsecond. The whole-circuit benches now set their own time
+   limit.

@@ -168,6 +168,72 @@ def gains():
     return result
 
 
+# current sources and tails whose saturation margin the headroom rule bounds
+SOURCES = {
+    "xintegrator": {"xm5": "input tail", "xm3": "load", "xm4": "load", "xm9": "load reference",
+                    "xm11": "cmfb tail", "xm14": "cmfb tail", "xm18": "cmfb sink", "xm19": "cmfb sink",
+                    "xm20": "cross-pair tail", "xm6": "reference sink"},
+    "xramp": {"xm3": "ramp source", "xm6": "ramp sink", "xm7": "ramp sink", "xm8": "sink reference",
+              "xm1": "reference sink"},
+    "xbalance": {"xm1": "reference sink", "xm3": "proportional tail", "xm6": "integrating tail",
+                 "xm12": "output tail", "xm13": "output tail"},
+    "xslicer": {"xmb1": "reference sink", "xms1": "follower source", "xms2": "follower source",
+                "xmt1": "pair-1 tail", "xmt2": "pair-2 tail", "xmt3": "pair-3 tail",
+                "xmb4": "bleed sink", "xmb5": "bleed sink"},
+    "xservo": {"xmnref": "reference sink", "xmpt1": "sense tail", "xmpt2": "sense tail",
+               "xmkp1": "sink", "xmkp2": "sink", "xmkn1": "sink", "xmkn2": "sink",
+               "xmnsm": "amplifier output", "xmpmo": "amplifier output"},
+    "xbias": {"xmncopy": "bench-current copy", "xmpm": "nbias source"},
+}
+
+
+def operating_points(log_text):
+    """Device rows of ngspice's 'show all : vds vdss ids' for the OSDI transistors."""
+    table = {}
+    names = []
+    for line in log_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            names = fields[1:]
+        elif fields[0] in ("vds", "vdss", "ids") and names:
+            if len(fields) != len(names) + 1:
+                raise MeasureError(f"show table row does not match its devices: {line.strip()}")
+            for name, value in zip(names, fields[1:]):
+                # ngspice cuts names to 20 characters, and devices without the parameter show ?
+                if name.startswith("n.x") and not value.startswith("?"):
+                    try:
+                        table.setdefault(name, {})[fields[0]] = float(value)
+                    except ValueError:
+                        raise MeasureError(f"unreadable value {value} for {name}") from None
+    return table
+
+
+def headroom():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError("no run.log to read")
+    table = operating_points(log.read_text())
+    margins = {}
+    for block, devices in SOURCES.items():
+        for device, role in devices.items():
+            matches = [name for name in table if name.startswith(f"n.{block}.{device}.")]
+            if len(matches) > 1:
+                raise MeasureError(f"{block}.{device} is ambiguous in the cut names")
+            key = matches[0] if matches else None
+            if key is None or set(table[key]) != {"vds", "vdss", "ids"}:
+                raise MeasureError(f"no operating point for {block}.{device}")
+            point = table[key]
+            margins[f"{block}.{device}"] = (abs(point["vds"]) - point["vdss"], abs(point["ids"]), role)
+    for name, (margin, current, role) in margins.items():
+        print(f"# {name:20s} {role:20s} {current * 1e6:7.2f} uA  margin {margin:6.3f} V")
+    worst = min(margins, key=lambda name: margins[name][0])
+    print(f"# least margin: {worst}")
+    return {"min_margin_v": margins[worst][0]}
+
+
 BENCHES = {
     "tone0": tone0,
     "tone12": tone12,
@@ -175,6 +241,7 @@ BENCHES = {
     "enable_step": enable_step,
     "testcode": testcode,
     "gains": gains,
+    "headroom": headroom,
 }
 
 
@@ -184,7 +251,8 @@ def main(argv):
         return 2
     try:
         figures = BENCHES[argv[1]]()
-        figures["wall_s_per_us"] = wall_seconds_per_us(argv[1], STOP[argv[1]])
+        if argv[1] in STOP:
+            figures["wall_s_per_us"] = wall_seconds_per_us(argv[1], STOP[argv[1]])
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

@@ -41,7 +41,7 @@ def table(values_csv, limits_toml, run_name):
             name = record["row"]
             if name not in rows:
                 continue
-            corner = record["where"].split()[0]
+            corner = re.split(r"[ ,]", record["where"])[0]
             value = float(record["value"])
             if not math.isfinite(value):
                 continue

@@ -27,7 +27,54 @@ counts the slicer stream of one phase and shifts out a 6-bit code.
 ## Results
 
 <!-- results: written by python3 -m newsa.results -->
+Worst figure of each row at each corner, from `signoff run signoff/newsa.toml, 2026-12-19 23:08 UTC, commit abc82a1` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
+|---|---|---|---|---|---|---|---|---|
+| gain_12db | 11.7 to 12.3 | dB | 11.82 | 11.76 | 11.81 | 11.84 | schematic | yes |
+| thd_0db | at most -40 | dBc | -57.97 | -53.75 | -51.26 | -53.11 | schematic | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -49.2 |  | schematic | yes |
+| bandwidth_12db | at least 5 | MHz | 10.86 | 8.113 | 9.392 | 13.82 | schematic | yes |
+| overshoot_0db | at most 15 | % | 9.52 | 6.906 | 7.712 | 12.87 | schematic | yes |
+| offset | -15 to 15 | mV |  |  | 2.788 |  | schematic | yes |
+| offset_total | -15 to 15 | mV |  |  | 4.979 |  | schematic | yes |
+| power | at most 4 | mW | 2.417 |  |  |  | schematic | yes |
+| test_code_rise | at least 3 | counts | 5 | 7 | 7 | 7 | schematic | yes |
+| test_code_fall | at least 3 | counts | 6 | 5 | 5 | 4 | schematic | yes |
+| cm_settling | at most 2 | us | 0.261 | 0.265 | 0.3162 | 0.2548 | schematic | yes |
+| internal_settling | at most 2 | us | 0.4538 | 0.4772 | 0.5014 | 0.4428 | schematic | yes |
+| function | -0.3 to 0.3 | dB | -0.01559 | -0.04536 | -0.03373 | 0.01086 | schematic | yes |
+| function_typical | at most 0.3 | dB | 0.2172 |  |  |  | schematic | yes |
+| cmfb_phase_margin | at least 45 | deg | 71.66 | 76.9 | 72.13 | 68.79 | schematic | yes |
+| servo_phase_margin | at least 45 | deg | 67 | 74.66 | 67.25 | 62.02 | schematic | yes |
+| balance_ringing | at most 15 | % | 0 | 0 | 0 | 0 | schematic | yes |
+| model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
+| model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
+| logic_bench | at most 0 | failures |  |  |  |  |  | not run |
+| logic_reset | at most 0 | outputs |  |  |  |  |  | not run |
+| logic_route | at most 0 | violations |  |  |  |  |  | not run |
+| logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
+| logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
 <!-- end of results -->
+
+Every figure comes from the schematic: the leaf cells are netlisted from xschem with
+junction areas from the kit, and no block is drawn yet. The open list in signoff/pending holds
+the rows and parts not built yet (the real-number model, the counter's bench, reset test and
+flow, the layout and the planted faults). Worst duty spread of any phase from the mean over
+the five mismatch samples of tone0 at slow_cold is 0.037 (tone0.duty_spread, same run).
+The typical tone0 spectrum of the same run is in doc/tone0_spectrum.png. Offset rows give
+the mean plus three sigma of 40 samples; offset_total adds the servo sinks' term referred
+through rin at 0 dB to the integrator-and-slicer offset.
+
+### Simulation time
+
+Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run per
+simulated microsecond. In the run above, with eight single-thread runs on eight cores, it was
+379 to 521 s (6.3 to 8.7 minutes) at slow_cold and 453 to 540 s at typical, against the
+plan's budget of 3 CPU minutes, so the budget is missed by a factor of two to three. The
+whole run took 83 minutes on eight cores, against the plan's aim of 30 and its limit of 60.
+The gains run alone takes about 34 minutes and starts after the rows ahead of it in the
+limits file. On two cores the run would take about four times as long.
 
 ## Use
 
@@ -36,6 +83,7 @@ counts the slicer stream of one phase and shifts out a 6-bit code.
 | `make` | netlists the xschem leaf cells, builds the d_cosim library of the test counter and runs the tone0 bench at the typical corner |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the PNG plots in doc/ from the last full run |
+| `signoff sim signoff/newsa.toml headroom --corner slow_cold` | prints the saturation margin of every current source and tail (doc/design_review.rst) |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
 ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. A run is signed off only
