@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the specificati
 plan, and a second time later on the same terms. Each finding below gives the failing case,
 its severity, the fix as built (or the reason for none) and the test or run that covers it.
 Runs are named by bench and corner as `signoff run signoff/newsa.toml` writes them under
-build/signoff/newsa/spec/.
+build/signoff/newsa/spec/. The recorded run is the one of the README's results table.
 
 First review
 ------------
@@ -26,22 +26,26 @@ First review
        sections of the plan lost 0.41 to 0.6 dB at 5 MHz with the sampling load, so the
        sections were resized (doc/notes.rst).
      - thd_0db, gain_12db and function on held samples at every corner (tone0, tone12).
+       Worst in the recorded run: THD -51.3 dBc and 12 dB gain 11.76 dB.
    * - 2. The four phases drift apart at DC and pin at duty limits.
      - critical
      - phase_balance in every phase unit senses the low-passed voltage across its own rout and
        feeds a differential current into its integrator outputs, through a proportional and
        an integrating path.
      - thd_0db_mismatch (tone0, 5 samples at slow_cold), balance_ringing (enable_step), and
-       the duty spread printed by every tone0 run (tone0.duty_spread).
+       the duty spread printed by every tone0 run (tone0.duty_spread). Recorded run: worst
+       mismatch THD -49.2 dBc, duty spread 0.012 to 0.037, ringing 0 % at every corner.
    * - 3. Servo sink mismatch is an untested input offset.
      - serious
      - Sinks of four 4u/8u units, two per side (64 um2 a side), for a common-centroid pair.
-     - offset_total (offset bench, 40 samples at slow_cold).
+     - offset_total (offset bench, 40 samples at slow_cold): 4.98 mV at 3 sigma in the
+       recorded run.
    * - 4. 12 dB bandwidth has no margin at slow_hot.
      - serious
      - Unity-gain frequency near 50 MHz at typical (integrator gm 103 uS, ugb_rc of 3.4 kohm
        and 0.73 pF, zero near 60 MHz).
-     - bandwidth_12db at slow_hot (sweep12), overshoot_0db at fast_cold (enable_step).
+     - bandwidth_12db at slow_hot (sweep12): 8.1 MHz; overshoot_0db at fast_cold
+       (enable_step): 12.9 % in the recorded run.
    * - 5. The slicer's first pair has no headroom at slow_cold.
      - serious
      - PMOS source followers (40u/0.2u at 10 uA) shift the input up by about 0.44 V into an
@@ -52,13 +56,13 @@ First review
      - serious
      - The benches load each output with 50 um NMOS and PMOS switches (ng=10) and a 1 pF
        cap_cmim, closed while ph0 is high.
-     - thd_0db at slow_cold with that load (tone0).
+     - thd_0db at slow_cold with that load (tone0): -51.3 dBc in the recorded run.
    * - 7. The start-up row cannot fail, because the output common mode settles in a period
        whatever the servo and the CMFB do.
      - serious
      - enable_step also times the virtual-ground common mode, each integrator's output common
        mode and each phase's duty against the mean.
-     - internal_settling (enable_step).
+     - internal_settling (enable_step): 0.44 to 0.50 us in the recorded run.
    * - 8. CI time against the 30-minute aim.
      - moderate
      - Benches save only the nodes that they read. The measured CPU time per simulated
@@ -67,12 +71,13 @@ First review
    * - 9. Test-code margin is thin at 1.32 V.
      - note
      - None possible without changing the specification.
-     - test_code_rise and test_code_fall at fast_cold (testcode).
+     - test_code_rise and test_code_fall at fast_cold (testcode): 7 and 4 counts in the
+       recorded run.
    * - 10. The gain switches add a virtual-ground pole.
      - note
      - Switches of 7u, 14u and 28u with a matching 7u switch in series with rf, about 54 fF;
        the resistors' own capacitance brings the virtual ground to about 121 fF a side.
-     - overshoot_0db (enable_step).
+     - overshoot_0db (enable_step): 12.9 % at fast_cold in the recorded run.
 
 Second review
 -------------
@@ -90,14 +95,17 @@ Second review
      - serious
      - The balance loop has an integrating path, so its DC gain is high while the
        proportional path crosses near 6 MHz without ugb_rc loading and near 0.6 MHz with it.
-     - tone0.duty_spread, printed for every corner and mismatch sample; thd_0db_mismatch.
+     - tone0.duty_spread, printed for every corner and mismatch sample (worst 0.037 over the
+       five mismatch samples of the recorded run, not gated, see signoff/pending);
+       thd_0db_mismatch.
    * - 2. The bandwidth bench has no low-frequency reference, so a 4.7 MHz amplifier reads
        5.2 MHz.
      - serious
      - sweep12 first holds two DC inputs of +12.5 and -12.5 mV per side and takes the -3 dB
        point against that DC gain.
-     - bandwidth_12db (sweep12); tests/test_measure.py checks a 4.7 MHz one-pole response
-       against both references.
+     - bandwidth_12db (sweep12): 8.1 to 13.8 MHz against DC gains of 11.81 to 11.88 dB in the
+       recorded run; tests/test_measure.py checks a 4.7 MHz one-pole response against both
+       references.
 
 Headroom
 --------
