@@ -58,7 +58,7 @@ Worst figure of each row at each corner, from `signoff run signoff/newsa.toml, 2
 <!-- end of results -->
 
 Every figure comes from the schematic: the leaf cells are netlisted from xschem with
-junction areas from the kit, and no block is drawn yet. The open list in signoff/pending holds
+junction areas from the kit but without estimated wire loads, and no block is drawn yet. The open list in signoff/pending holds
 the rows and parts not built yet (the real-number model, the counter's bench, reset test and
 flow, the layout and the planted faults). Worst duty spread of any phase from the mean over
 the five mismatch samples of tone0 at slow_cold is 0.037 (tone0.duty_spread, same run).
