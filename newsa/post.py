@@ -12,11 +12,11 @@ PERIOD = 10e-9
 HOLD_DELAY = 1e-9
 STOP = {
     "tone0": 2.3e-6,
-    "tone12": 1.5e-6,
-    "sweep12": 1.5e-6,
+    "tone12": 1.3e-6,
+    "sweep12": 1.25e-6,
     "enable_step": 3.2e-6,
-    "testcode": 2.4e-6,
-    "gains": 3.9e-6,
+    "testcode": 1.46e-6,
+    "gains": 3.6e-6,
 }
 
 
@@ -36,6 +36,22 @@ def wall_seconds_per_us(name, stop):
     if not (deck.is_file() and waves.is_file()):
         raise MeasureError("no deck or waveform file to time")
     return (waves.stat().st_mtime - deck.stat().st_mtime) / (stop * 1e6)
+
+
+def cpu_seconds_per_us(stop):
+    """ngspice's own transient analysis time from run.log, per simulated microsecond."""
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.is_file():
+        raise MeasureError("no run.log to read the analysis time from")
+    times = [line.split("=")[1] for line in log.read_text().splitlines()
+             if line.strip().startswith("Transient analysis time")]
+    if len(times) != 1:
+        raise MeasureError(f"{len(times)} transient analysis times in run.log, one expected")
+    try:
+        seconds = float(times[0])
+    except ValueError:
+        raise MeasureError(f"unreadable analysis time {times[0].strip()}") from None
+    return seconds / (stop * 1e6)
 
 
 def _level(waves):
@@ -72,8 +88,8 @@ def tone0():
 
 def tone12():
     time, waves = _load("tone12", ["ph0", "heldp", "heldn", "vdd", "isupply"], STOP["tone12"])
-    _, held = _held(time, waves, 0.5e-6, 100)
-    power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.5e-6, 1.5e-6)
+    _, held = _held(time, waves, 0.3e-6, 100)
+    power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.3e-6, 1.3e-6)
     return {
         "gain_db": measure.gain_db(abs(measure.tone(held, 1)), 0.1),
         "thd_dbc": measure.thd_dbc(held, 1),
@@ -84,10 +100,10 @@ def tone12():
 def sweep12():
     time, waves = _load("sweep12", ["ph0", "heldp", "heldn"], STOP["sweep12"])
     dc_step = 0.0125
-    _, plus = _held(time, waves, 0.15e-6, 10)
-    _, minus = _held(time, waves, 0.4e-6, 10)
+    _, plus = _held(time, waves, 0.1e-6, 10)
+    _, minus = _held(time, waves, 0.3e-6, 10)
     dc_gain = measure.gain_db((plus.mean() - minus.mean()) / 2, 2 * dc_step)
-    _, held = _held(time, waves, 0.86e-6, 64)
+    _, held = _held(time, waves, 0.61e-6, 64)
     bins = measure.spectrum(held)
     frequencies = np.arange(1, 17) / (64 * PERIOD)
     gains = [measure.gain_db(abs(bins[k]), 2 * 0.004) for k in range(1, 17)]
@@ -100,42 +116,50 @@ def sweep12():
 
 def enable_step():
     phases = range(4)
-    names = ["outp", "outn", "vgp", "vgn"] + [f"tap{k}" for k in phases]
+    names = ["outp", "outn", "sump", "sumn", "vgp", "vgn"] + [f"tap{k}" for k in phases]
     names += [f"int{side}{k}" for k in phases for side in "pn"]
     time, waves = _load("enable_step", names, STOP["enable_step"])
-    enable = 0.1e-6
+    enable, step, kick = 0.05e-6, 1.05e-6, 1.2e-6
 
+    # settling is judged up to the input step, so a start-up slower than 1 us fails here
     output_cm = (waves["outp"] + waves["outn"]) / 2
     grid, output_cm = measure.moving_average(time, output_cm, 10e-9)
-    quiet = grid < 2.1e-6
+    quiet = grid < step
     cm_settle = measure.settling_time(grid[quiet], output_cm[quiet], enable, 0.01)
 
     internal = []
     vg_cm = (waves["vgp"] + waves["vgn"]) / 2
-    internal.append(measure.settling_time(time[time < 2.1e-6], vg_cm[time < 2.1e-6], enable, 0.005))
+    internal.append(measure.settling_time(time[time < step], vg_cm[time < step], enable, 0.005))
     for k in phases:
         grid, integrator_cm = measure.moving_average(time, (waves[f"intp{k}"] + waves[f"intn{k}"]) / 2, PERIOD)
-        quiet = grid < 2.1e-6
+        quiet = grid < step
         internal.append(measure.settling_time(grid[quiet], integrator_cm[quiet], enable, 0.01))
-    count = int(round((2.1e-6 - enable) / PERIOD)) - 1
+    count = int(round((step - enable) / PERIOD)) - 1
     level = _level(waves)
     duties = np.array([measure.duties(time, waves[f"tap{k}"], level, enable, PERIOD, count) for k in phases])
     periods = enable + PERIOD * (np.arange(count) + 1)
     for k in phases:
         internal.append(measure.settling_time(periods, duties[k] - duties.mean(axis=0), enable, 0.02, final=0.0))
+    settle = [cm_settle] + internal
+    if max(settle) >= step - enable - 4 * PERIOD:
+        raise MeasureError("not settled before the input step")
 
-    window = time <= 2.4e-6
+    # the step is read at the pins and, inside the loop, on the summing nodes
+    window = time <= kick
     output = waves["outp"] - waves["outn"]
-    overshoot = measure.overshoot_pct(time[window], output[window], 2.1e-6, 2.5e-9, 100e-9, 50e-9)
+    overshoot = measure.overshoot_pct(time[window], output[window], step, 2.5e-9, 100e-9, 50e-9)
+    summing = waves["sump"] - waves["sumn"]
+    loop_overshoot = measure.overshoot_pct(time[window], summing[window], step, 2.5e-9, 100e-9, 50e-9)
 
-    start = 2.3e-6
-    count = int(round((3.2e-6 - start) / PERIOD)) - 1
+    start = kick - 5 * PERIOD
+    count = int(round((STOP["enable_step"] - start) / PERIOD)) - 1
     duties = np.array([measure.duties(time, waves[f"tap{k}"], level, start, PERIOD, count) for k in phases])
-    ringing = measure.ringing_pct(duties[1] - duties.mean(axis=0), 10)
+    ringing = measure.ringing_pct(duties[1] - duties.mean(axis=0), 5)
     return {
         "cm_settle_us": cm_settle * 1e6,
         "internal_settle_us": max(internal) * 1e6,
         "overshoot_pct": overshoot,
+        "loop_overshoot_pct": loop_overshoot,
         "balance_ringing_pct": ringing,
     }
 
@@ -143,9 +167,10 @@ def enable_step():
 def testcode():
     time, waves = _load("testcode", ["tclk", "tframe", "tdo"], STOP["testcode"])
     codes = measure.decode_codes(time, waves["tclk"], waves["tframe"], waves["tdo"], _level(waves))
-    if len(codes) < 6:
-        raise MeasureError(f"{len(codes)} frames decoded, 6 needed")
-    zero, positive, negative = codes[1], codes[3], codes[5]
+    # frame 0 holds the synchroniser fill
+    if len(codes) != 4:
+        raise MeasureError(f"{len(codes)} frames decoded, 4 expected")
+    zero, positive, negative = codes[1], codes[2], codes[3]
     return {
         "code_zero": zero,
         "code_plus": positive,
@@ -159,7 +184,7 @@ def gains():
     time, waves = _load("gains", ["ph0", "heldp", "heldn"], STOP["gains"])
     errors = []
     result = {}
-    for setting, (start, nominal, amplitude) in enumerate([(0.3e-6, 1, 0.4), (1.6e-6, 2, 0.2), (2.9e-6, 4, 0.1)]):
+    for setting, (start, nominal, amplitude) in enumerate([(0.2e-6, 1, 0.4), (1.4e-6, 2, 0.2), (2.6e-6, 4, 0.1)]):
         _, held = _held(time, waves, start, 100)
         gain = measure.gain_db(abs(measure.tone(held, 1)), amplitude)
         result[f"gain_{6 * setting}db"] = gain
@@ -253,6 +278,7 @@ def main(argv):
         figures = BENCHES[argv[1]]()
         if argv[1] in STOP:
             figures["wall_s_per_us"] = wall_seconds_per_us(argv[1], STOP[argv[1]])
+            figures["cpu_s_per_us"] = cpu_seconds_per_us(STOP[argv[1]])
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

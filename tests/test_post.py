@@ -42,7 +42,7 @@ def test_tone12_short_record_fails(run_folder):
 
 def test_testcode_signs(run_folder):
     period = 10e-9
-    codes = [20, 16, 30, 11, 40, 21]
+    codes = [14, 16, 11, 21]
     bits = []
     for code in codes:
         bits += [(0, 0)] * 26 + [(1, (code >> (5 - i)) & 1) for i in range(6)]
@@ -51,8 +51,8 @@ def test_testcode_signs(run_folder):
     index = np.minimum((t / period).astype(int), len(bits) - 1)
     frame = np.array([bits[i][0] for i in index]) * 1.2
     data = np.array([bits[i][1] for i in index]) * 1.2
-    t = t * 2.4e-6 / t[-1]
-    write(run_folder, "testcode", [t, clock(t, period * 2.4e-6 / (len(bits) * period - 0.1e-9)), frame, data])
+    t = t * 1.46e-6 / t[-1]
+    write(run_folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
     figures = post.testcode()
     assert (figures["code_zero"], figures["code_plus"], figures["code_minus"]) == (16, 11, 21)
     assert figures["code_rise"] == 5
@@ -60,10 +60,42 @@ def test_testcode_signs(run_folder):
 
 
 def test_gains_picks_the_worst_setting(run_folder):
-    t = np.arange(0, 3.9e-6 + 1e-12, 50e-12)
-    amplitude = np.where(t < 1.3e-6, 0.4, np.where(t < 2.6e-6, 0.4 * 0.98, 0.4 * 1.01))
+    t = np.arange(0, 3.6e-6 + 1e-12, 50e-12)
+    amplitude = np.where(t < 1.2e-6, 0.4, np.where(t < 2.4e-6, 0.4 * 0.98, 0.4 * 1.01))
     out = amplitude * np.sin(2 * np.pi * 1e6 * t)
     write(run_folder, "gains", [t, clock(t), 0.6 + out / 2, 0.6 - out / 2])
     figures = post.gains()
     assert figures["gain_6db"] == pytest.approx(6.0206 - 0.1755, abs=0.01)
     assert figures["gain_error_db"] == pytest.approx(0.1755, abs=0.01)
+
+
+def test_testcode_needs_four_frames(run_folder):
+    period = 10e-9
+    bits = []
+    for code in [14, 16, 11]:
+        bits += [(0, 0)] * 26 + [(1, (code >> (5 - i)) & 1) for i in range(6)]
+    bits += [(0, 0)] * 10
+    t = np.arange(0, len(bits) * period, 0.1e-9)
+    index = np.minimum((t / period).astype(int), len(bits) - 1)
+    frame = np.array([bits[i][0] for i in index]) * 1.2
+    data = np.array([bits[i][1] for i in index]) * 1.2
+    t = t * 1.46e-6 / t[-1]
+    write(run_folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
+    with pytest.raises(MeasureError):
+        post.testcode()
+
+
+def test_cpu_seconds_per_us(run_folder):
+    (run_folder / "run.log").write_text("Transient timepoints = 1000\n\nTransient analysis time = 460.0\n")
+    assert post.cpu_seconds_per_us(2.3e-6) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_cpu_seconds_per_us_missing_or_garbled(run_folder):
+    with pytest.raises(MeasureError):
+        post.cpu_seconds_per_us(1e-6)
+    (run_folder / "run.log").write_text("Transient analysis time = lots\n")
+    with pytest.raises(MeasureError):
+        post.cpu_seconds_per_us(1e-6)
+    (run_folder / "run.log").write_text("Transient analysis time = 1\nTransient analysis time = 2\n")
+    with pytest.raises(MeasureError):
+        post.cpu_seconds_per_us(1e-6)
