@@ -4,7 +4,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_counter.so
 
-.PHONY: all netlists cosim tone0 test signoff plots clean
+.PHONY: all netlists cosim tone0 test signoff crossed plots clean
 
 all: netlists cosim tone0
 
@@ -36,6 +36,12 @@ test: netlists cosim
 signoff: netlists cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# crossed corners of the block benches, recorded in doc/design_review.rst and not part of ci;
+# a missed row is a finding to record, so the target reports it and goes on
+crossed: netlists
+	-signoff run records/crossed.toml --out build/crossed
+	cat build/crossed/spec/table.md
 
 clean:
 	rm -rf build

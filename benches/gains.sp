@@ -20,7 +20,7 @@ binn inn_source 0 v = 0.35 - (time < 1.2u ? 0.2 : time < 2.4u ? 0.1 : 0.05) * si
 set wr_singlescale
 save ph0 heldp heldn
 tran 100p 3.6u
-rusage tranpoints trantime
+rusage tranpoints
 wrdata gains.txt v(ph0) v(heldp) v(heldn)
 .endc
 .end

@@ -27,7 +27,7 @@ binn inn_source 0 v = 0.35 - (time < start/2 ? dc_step : time < start ? -dc_step
 set wr_singlescale
 save ph0 heldp heldn
 tran 100p 1.25u
-rusage tranpoints trantime
+rusage tranpoints
 wrdata sweep12.txt v(ph0) v(heldp) v(heldn)
 .endc
 .end

@@ -21,7 +21,7 @@ vinn inn_source 0 pwl(0 0.35 660n 0.35 {660n+edge} 0.30 990n 0.30 {990n+edge} 0.
 set wr_singlescale
 save tclk tdo tframe
 tran 100p 1.46u
-rusage tranpoints trantime
+rusage tranpoints
 wrdata testcode.txt v(tclk) v(tframe) v(tdo)
 .endc
 .end

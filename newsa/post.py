@@ -38,22 +38,6 @@ def wall_seconds_per_us(name, stop):
     return (waves.stat().st_mtime - deck.stat().st_mtime) / (stop * 1e6)
 
 
-def cpu_seconds_per_us(stop):
-    """ngspice's own transient analysis time from run.log, per simulated microsecond."""
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    if not log.is_file():
-        raise MeasureError("no run.log to read the analysis time from")
-    times = [line.split("=")[1] for line in log.read_text().splitlines()
-             if line.strip().startswith("Transient analysis time")]
-    if len(times) != 1:
-        raise MeasureError(f"{len(times)} transient analysis times in run.log, one expected")
-    try:
-        seconds = float(times[0])
-    except ValueError:
-        raise MeasureError(f"unreadable analysis time {times[0].strip()}") from None
-    return seconds / (stop * 1e6)
-
-
 def _level(waves):
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     return supply / 2
@@ -278,7 +262,6 @@ def main(argv):
         figures = BENCHES[argv[1]]()
         if argv[1] in STOP:
             figures["wall_s_per_us"] = wall_seconds_per_us(argv[1], STOP[argv[1]])
-            figures["cpu_s_per_us"] = cpu_seconds_per_us(STOP[argv[1]])
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

@@ -83,19 +83,3 @@ def test_testcode_needs_four_frames(run_folder):
     write(run_folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
     with pytest.raises(MeasureError):
         post.testcode()
-
-
-def test_cpu_seconds_per_us(run_folder):
-    (run_folder / "run.log").write_text("Transient timepoints = 1000\n\nTransient analysis time = 460.0\n")
-    assert post.cpu_seconds_per_us(2.3e-6) == pytest.approx(200.0, rel=1e-6)
-
-
-def test_cpu_seconds_per_us_missing_or_garbled(run_folder):
-    with pytest.raises(MeasureError):
-        post.cpu_seconds_per_us(1e-6)
-    (run_folder / "run.log").write_text("Transient analysis time = lots\n")
-    with pytest.raises(MeasureError):
-        post.cpu_seconds_per_us(1e-6)
-    (run_folder / "run.log").write_text("Transient analysis time = 1\nTransient analysis time = 2\n")
-    with pytest.raises(MeasureError):
-        post.cpu_seconds_per_us(1e-6)
