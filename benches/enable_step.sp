@@ -1,7 +1,7 @@
 enable_step: enable at 50 ns, 200 mV input step at 1.05 us, charge kick into phase 1 at 1.2 us
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .include fixture.spice
 
@@ -9,9 +9,9 @@ vg1 g1_source 0 0
 vg0 g0_source 0 0
 ven en_source 0 pwl(0 0 50n 0 {50n+edge} {vdd})
 vtest test_source 0 0
+vtclk tclk_source 0 0
 vsel1 sel1_source 0 0
 vsel0 sel0_source 0 0
-vph1_stretch ph1_stretch 0 0
 vinp inp_source 0 pwl(0 0.35 1.05u 0.35 {1.05u+edge} 0.45)
 vinn inn_source 0 pwl(0 0.35 1.05u 0.35 {1.05u+edge} 0.25)
 

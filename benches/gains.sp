@@ -1,7 +1,7 @@
 gains: 0, 6 and 12 dB settings in turn at 1 MHz, 0.8 V differential peak-to-peak out
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .include fixture.spice
 .param tone=1meg
@@ -10,9 +10,9 @@ vg1 g1_source 0 pwl(0 0 2.4u 0 {2.4u+edge} {vdd})
 vg0 g0_source 0 pwl(0 0 1.2u 0 {1.2u+edge} {vdd} 2.4u {vdd} {2.4u+edge} 0)
 ven en_source 0 {vdd}
 vtest test_source 0 0
+vtclk tclk_source 0 0
 vsel1 sel1_source 0 0
 vsel0 sel0_source 0 0
-vph1_stretch ph1_stretch 0 0
 binp inp_source 0 v = 0.35 + (time < 1.2u ? 0.2 : time < 2.4u ? 0.1 : 0.05) * sin(2*pi*tone*time)
 binn inn_source 0 v = 0.35 - (time < 1.2u ? 0.2 : time < 2.4u ? 0.1 : 0.05) * sin(2*pi*tone*time)
 

@@ -1,7 +1,7 @@
 sweep12: 12 dB setting, two small dc inputs, then sixteen tones on 1.5625 MHz bins
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .include fixture.spice
 * tones of 4 mV per side (8 mV differential) with Schroeder phases for a low crest factor
@@ -17,9 +17,9 @@ vg1 g1_source 0 {vdd}
 vg0 g0_source 0 0
 ven en_source 0 {vdd}
 vtest test_source 0 0
+vtclk tclk_source 0 0
 vsel1 sel1_source 0 0
 vsel0 sel0_source 0 0
-vph1_stretch ph1_stretch 0 0
 binp inp_source 0 v = 0.35 + (time < start/2 ? dc_step : time < start ? -dc_step : tones(time-start))
 binn inn_source 0 v = 0.35 - (time < start/2 ? dc_step : time < start ? -dc_step : tones(time-start))
 

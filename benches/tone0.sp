@@ -1,7 +1,7 @@
 tone0: 0 dB setting, 1.0 V differential peak-to-peak at 1.5625 MHz, held samples
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .include fixture.spice
 .param tone=1.5625meg amplitude=0.25
@@ -10,9 +10,9 @@ vg1 g1_source 0 0
 vg0 g0_source 0 0
 ven en_source 0 {vdd}
 vtest test_source 0 0
+vtclk tclk_source 0 0
 vsel1 sel1_source 0 0
 vsel0 sel0_source 0 0
-vph1_stretch ph1_stretch 0 0
 vinp inp_source 0 sin(0.35 {amplitude} {tone})
 vinn inn_source 0 sin(0.35 {-amplitude} {tone})
 
