@@ -1,0 +1,461 @@
+# Row placer and channel router shared by the block scripts.
+#
+# Every length is in Magic internal units of 5 nm. Devices come from the kit's
+# generators without guard rings and are placed bottom-aligned in rows. Each
+# row has tap strips under its devices, gate and top-terminal stubs going up on
+# metal2 into the channel above, source, drain and tap stubs going down into
+# the channel below. Channels hold horizontal metal3 tracks, and a net that
+# spans several channels, or is a port, gets a vertical metal4 trunk.
+
+namespace eval lay {
+    variable pitch 100
+    variable stub 20
+    variable ext 9
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc lay::via {layer x y} {
+    lay::rect $layer [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# shapes of a saved cell, by layer
+proc lay::read_mag {cell} {
+    set shapes [dict create]
+    set labels {}
+    set layer ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> l x y text]} {
+            lappend labels [list $text $x $y]
+        }
+    }
+    close $file
+    return [list $shapes $labels]
+}
+
+proc lay::bbox {shapes layers} {
+    set box {}
+    foreach layer $layers {
+        if {![dict exists $shapes $layer]} continue
+        foreach r [dict get $shapes $layer] {
+            lassign $r x1 y1 x2 y2
+            if {$box eq {}} {
+                set box $r
+            } else {
+                lassign $box a b c d
+                set box [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] \
+                             [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
+            }
+        }
+    }
+    return $box
+}
+
+# rectangles grouped by column, left to right, as {xcenter ybottom ytop}
+proc lay::columns {shapes layer} {
+    set cols [dict create]
+    if {[dict exists $shapes $layer]} {
+        foreach r [dict get $shapes $layer] {
+            lassign $r x1 y1 x2 y2
+            set cx [expr {($x1 + $x2) / 2}]
+            if {[dict exists $cols $cx]} {
+                lassign [dict get $cols $cx] a b
+                dict set cols $cx [list [expr {min($a,$y1)}] [expr {max($b,$y2)}]]
+            } else {
+                dict set cols $cx [list $y1 $y2]
+            }
+        }
+    }
+    set out {}
+    foreach cx [lsort -integer [dict keys $cols]] {
+        lappend out [list $cx {*}[dict get $cols $cx]]
+    }
+    return $out
+}
+
+# generator cells
+
+proc lay::make_cell {gencell args} {
+    variable made
+    set key [list $gencell {*}$args]
+    if {[info exists made($key)]} {return $made($key)}
+    set cell [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    load $cell
+    save $cell
+    set made($key) $cell
+    return $cell
+}
+
+# MOS device: {name model wfinger l nf strip_nets gate_nets}
+# strip_nets gives the nets of the nf+1 diffusion strips from left to right,
+# gate_nets one net per finger, or a single net when every gate is joined.
+proc lay::mos_cell {dev} {
+    lassign $dev name model wf l nf strips gates
+    set joined [expr {[llength $gates] == 1 ? 1 : 0}]
+    set cell [lay::make_cell $model w $wf l $l nf $nf guard 0 topc 1 botc 0 \
+                  conn_gates $joined viasrc 0 viadrn 0 viagate 0 doports 0]
+    lassign [lay::read_mag $cell] shapes labels
+    set diffc [expr {$model eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
+    set core [lay::bbox $shapes {ndiff pdiff nmos pmos poly polycont ndiffc pdiffc metal1}]
+    set terms {}
+    set cols [lay::columns $shapes $diffc]
+    if {[llength $cols] != [llength $strips]} {
+        error "$name: [llength $cols] strips drawn, [llength $strips] nets given"
+    }
+    foreach col $cols net $strips {
+        lassign $col cx y1 y2
+        lappend terms [list down $net $cx $y1 metal1]
+    }
+    set pads [lay::columns $shapes polycont]
+    if {$joined} {
+        set pads [lrange $pads 0 0]
+    } elseif {[llength $pads] != [llength $gates]} {
+        error "$name: [llength $pads] gate contacts drawn, [llength $gates] nets given"
+    }
+    foreach pad $pads net $gates {
+        lassign $pad cx y1 y2
+        lappend terms [list up $net $cx $y2 metal1 $y1]
+    }
+    return [list $cell $core $terms]
+}
+
+# rppd segment: its two ends, R1 on top
+proc lay::res_cell {w l top bottom} {
+    set cell [lay::make_cell rppd w $w l $l bar 0 guard 0 doports 1]
+    lassign [lay::read_mag $cell] shapes labels
+    set core [lay::bbox $shapes {poly polycont ppolyres metal1 metal2}]
+    set terms {}
+    foreach label $labels {
+        lassign $label text x y
+        switch $text {
+            R1 {lappend terms [list up $top $x $y metal2]}
+            R2 {lappend terms [list down $bottom $x $y metal2]}
+        }
+    }
+    return [list $cell $core $terms]
+}
+
+# A long resistor becomes straight segments in series, joined alternately at
+# the bottom and the top by their own stubs and a track.
+proc lay::res_chain {name w l segments a b} {
+    set parts {}
+    set seg [expr {$l / $segments}]
+    set previous $a
+    for {set k 0} {$k < $segments} {incr k} {
+        set next [expr {$k == $segments - 1 ? $b : "${name}_$k"}]
+        if {$k % 2 == 0} {
+            lappend parts [lay::res_cell $w $seg $previous $next]
+        } else {
+            lappend parts [lay::res_cell $w $seg $next $previous]
+        }
+        set previous $next
+    }
+    return $parts
+}
+
+# block drawing
+#
+# rows is a list of rows from the bottom up, each a list of groups
+# {kind bulk items}: kind n or p holds MOS devices over a tap strip tied to
+# bulk (p in its own nwell), kind r holds resistors {name w l segments a b}.
+
+proc lay::block {cell ports rows} {
+    variable pitch
+    set tapgap 150
+    set devgap 100
+    set resgap 140
+    set groupgap 300
+
+    # cells and x placement
+    set placed {}
+    set groups {}
+    set nrows [llength $rows]
+    set width 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        set x 0
+        set rowitems {}
+        foreach group [lindex $rows $r] {
+            lassign $group kind bulk items
+            set parts {}
+            foreach item $items {
+                if {$kind eq "r"} {
+                    lappend parts {*}[lay::res_chain {*}$item]
+                } else {
+                    lappend parts [lay::mos_cell $item]
+                }
+            }
+            set gx0 $x
+            if {$kind ne "r"} {
+                set x [expr {$x + $tapgap}]
+            }
+            set dx1 $x
+            set gap [expr {$kind eq "r" ? $resgap : $devgap}]
+            foreach part $parts {
+                lassign $part child core terms
+                lassign $core c1 c2 c3 c4
+                set ox [expr {$x - $c1}]
+                lappend rowitems [list $child $ox $c2 $c4 $terms [llength $groups]]
+                set x [expr {$x + $c3 - $c1 + $gap}]
+            }
+            set dx2 [expr {$x - $gap}]
+            lappend groups [list $r $kind $bulk $gx0 $dx1 $dx2]
+            set x [expr {$dx2 + $groupgap}]
+        }
+        set width [expr {max($width, $x - $groupgap)}]
+        lappend placed $rowitems
+    }
+
+    # stubs: up into the channel above, down into the channel below
+    set segments [dict create]
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach item [lindex $placed $r] {
+            lassign $item child ox bottom top terms
+            foreach term $terms {
+                lassign $term way net tx
+                set key [expr {$way eq "up" ? 2 * ($r + 1) : 2 * $r + 1}]
+                lay::add_stub segments $key $net [expr {$ox + $tx}]
+            }
+        }
+    }
+    foreach group $groups {
+        lassign $group r kind bulk gx0
+        if {$kind ne "r"} {
+            lay::add_stub segments [expr {2 * $r + 1}] $bulk [expr {$gx0 + 50}]
+        }
+    }
+
+    # trunks on metal4
+    set top_key [expr {2 * $nrows + 1}]
+    set spans [dict create]
+    set centre [dict create]
+    dict for {key nets} $segments {
+        dict for {net xs} $nets {
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] lo hi
+                dict set spans $net [list [expr {min($lo,$key)}] [expr {max($hi,$key)}]]
+            } else {
+                dict set spans $net [list $key $key]
+            }
+            dict lappend centre $net {*}$xs
+        }
+    }
+    set trunks [dict create]
+    foreach net [lsort [dict keys $spans]] {
+        lassign [dict get $spans $net] lo hi
+        set is_port [expr {[lsearch -exact $ports $net] >= 0}]
+        if {$lo == $hi && !$is_port} continue
+        if {$is_port} {set hi $top_key}
+        set xs [dict get $centre $net]
+        set target [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / $pitch) * $pitch}]
+        set found ""
+        for {set k 0} {$k < 400 && $found eq ""} {incr k} {
+            set tx [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]
+            if {$tx < 50 || $tx > $width - 50} continue
+            set clear 1
+            dict for {other span} $trunks {
+                lassign $span ox olo ohi
+                if {abs($ox - $tx) < $pitch && $olo <= $hi && $lo <= $ohi} {set clear 0; break}
+            }
+            foreach sx $xs {
+                if {abs($sx - $tx) < 60} {set clear 0; break}
+            }
+            if {$clear} {set found $tx}
+        }
+        if {$found eq ""} {error "$cell: no room for the trunk of $net"}
+        dict set trunks $net [list $found $lo $hi]
+    }
+
+    # tracks on metal3, packed left to right
+    set tracks [dict create]
+    dict for {key nets} $segments {
+        set spans_here {}
+        dict for {net xs} $nets {
+            if {[dict exists $trunks $net]} {lappend xs [lindex [dict get $trunks $net] 0]}
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 29}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 29}]
+            if {$right - $left < 160} {set right [expr {$left + 160}]}
+            lappend spans_here [list $left $right $net]
+        }
+        set ends {}
+        set assigned {}
+        foreach span [lsort -integer -index 0 $spans_here] {
+            lassign $span left right net
+            set slot -1
+            for {set t 0} {$t < [llength $ends]} {incr t} {
+                if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $right
+            } else {
+                lset ends $slot $right
+            }
+            lappend assigned [list $net $left $right $slot]
+        }
+        dict set tracks $key [list [llength $ends] $assigned]
+    }
+
+    # y placement
+    set y 0
+    set rowbase {}
+    set tracky [dict create]
+    for {set key 1} {$key <= $top_key} {incr key} {
+        set count 0
+        if {[dict exists $tracks $key]} {set count [lindex [dict get $tracks $key] 0]}
+        set first [expr {$y + 120}]
+        for {set t 0} {$t < $count} {incr t} {
+            dict set tracky $key $t [expr {$first + $t * $pitch}]
+        }
+        if {$count > 0} {set y [expr {$first + ($count - 1) * $pitch}]}
+        if {$key % 2 == 1 && $key < $top_key} {
+            # row (key - 1) / 2 sits above its down tracks
+            set r [expr {($key - 1) / 2}]
+            set yb [expr {$y + 120 + 300}]
+            lappend rowbase $yb
+            set rowtop [expr {$yb + 200}]
+            foreach item [lindex $placed $r] {
+                lassign $item child ox bottom top terms
+                set oy [expr {$yb - $bottom}]
+                set rowtop [expr {max($rowtop, $oy + $top + 70)}]
+                foreach term $terms {
+                    lassign $term way net tx ty layer
+                    if {$way eq "up"} {
+                        set rowtop [expr {max($rowtop, $oy + $ty + 30 + 49)}]
+                    }
+                }
+            }
+            set y [expr {$rowtop + 40}]
+        }
+    }
+    set height [expr {$y + 120}]
+
+    # drawing
+    cellname create $cell
+    load $cell
+    units internal
+    box values 0 0 0 0
+    for {set r 0} {$r < $nrows} {incr r} {
+        set yb [lindex $rowbase $r]
+        foreach item [lindex $placed $r] {
+            lassign $item child ox bottom top terms
+            set oy [expr {$yb - $bottom}]
+            box values $ox $oy $ox $oy
+            getcell $child child 0 0
+            foreach term $terms {
+                lassign $term way net tx ty layer ty1
+                set x [expr {$ox + $tx}]
+                set key [expr {$way eq "up" ? 2 * ($r + 1) : 2 * $r + 1}]
+                set ty [expr {$oy + $ty}]
+                set track [lay::track_y $tracks $tracky $key $net]
+                if {$layer eq "metal1" && $way eq "down"} {
+                    set vy [expr {$yb - 70}]
+                    lay::rect metal1 [expr {$x - 22}] [expr {$vy - 29}] [expr {$x + 22}] [expr {$ty + 20}]
+                    lay::via via1 $x $vy
+                    lay::rect metal2 [expr {$x - 20}] [expr {$track - 29}] [expr {$x + 20}] [expr {$vy + 29}]
+                } elseif {$layer eq "metal1"} {
+                    set vy [expr {$ty + 50}]
+                    lay::rect metal1 [expr {$x - 22}] [expr {$oy + $ty1}] [expr {$x + 22}] [expr {$vy + 29}]
+                    lay::via via1 $x $vy
+                    lay::rect metal2 [expr {$x - 20}] [expr {$vy - 29}] [expr {$x + 20}] [expr {$track + 29}]
+                } elseif {$way eq "up"} {
+                    lay::rect metal2 [expr {$x - 20}] $ty [expr {$x + 20}] [expr {$track + 29}]
+                } else {
+                    lay::rect metal2 [expr {$x - 20}] [expr {$track - 29}] [expr {$x + 20}] $ty
+                }
+                lay::via via2 $x $track
+            }
+        }
+    }
+
+    # tap strips and wells
+    set gi -1
+    foreach group $groups {
+        incr gi
+        lassign $group r kind bulk gx0 dx1 dx2
+        if {$kind eq "r"} continue
+        set yb [lindex $rowbase $r]
+        set t1 [expr {$yb - 219}]
+        set t2 [expr {$yb - 159}]
+        set vx [expr {$gx0 + 50}]
+        set vy [expr {$yb - 189}]
+        lay::rect metal1 [expr {$vx - 29}] $t1 $dx2 $t2
+        if {$kind eq "p"} {
+            set diff nsubdiff
+            set cont nsubdiffcont
+            set coretop $yb
+            foreach item [lindex $placed $r] {
+                lassign $item child ox bottom top terms owner
+                if {$owner == $gi} {
+                    set coretop [expr {max($coretop, $yb - $bottom + $top)}]
+                }
+            }
+            lay::rect nwell [expr {$dx1 - 70}] [expr {$t1 - 50}] [expr {$dx2 + 70}] [expr {$coretop + 70}]
+        } else {
+            set diff psubdiff
+            set cont psubdiffcont
+        }
+        lay::rect $diff $dx1 $t1 $dx2 $t2
+        lay::rect $cont [expr {$dx1 + 14}] [expr {$t1 + 14}] [expr {$dx2 - 14}] [expr {$t2 - 14}]
+        lay::via via1 $vx $vy
+        set track [lay::track_y $tracks $tracky [expr {2 * $r + 1}] $bulk]
+        lay::rect metal2 [expr {$vx - 20}] [expr {$track - 29}] [expr {$vx + 20}] [expr {$vy + 29}]
+        lay::via via2 $vx $track
+    }
+
+    # tracks
+    dict for {key entry} $tracks {
+        foreach span [lindex $entry 1] {
+            lassign $span net left right slot
+            set ty [dict get $tracky $key $slot]
+            lay::rect metal3 $left [expr {$ty - 20}] $right [expr {$ty + 20}]
+        }
+    }
+
+    # trunks and ports
+    set index 1
+    dict for {net trunk} $trunks {
+        lassign $trunk tx lo hi
+        set ys {}
+        for {set key $lo} {$key <= $hi} {incr key} {
+            if {[catch {lay::track_y $tracks $tracky $key $net} ty]} continue
+            lappend ys $ty
+            lay::via via3 $tx $ty
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 29}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 29}]
+        if {[lsearch -exact $ports $net] >= 0} {set y2 $height}
+        lay::rect metal4 [expr {$tx - 20}] $y1 [expr {$tx + 20}] $y2
+    }
+    foreach net $ports {
+        lassign [dict get $trunks $net] tx
+        box values [expr {$tx - 20}] [expr {$height - 40}] [expr {$tx + 20}] $height
+        label $net c metal4
+        port make $index
+        incr index
+    }
+    return [list $width $height]
+}
+
+proc lay::add_stub {name key net x} {
+    upvar $name segments
+    set xs {}
+    if {[dict exists $segments $key $net]} {set xs [dict get $segments $key $net]}
+    dict set segments $key $net [linsert $xs end $x]
+}
+
+proc lay::track_y {tracks tracky key net} {
+    foreach span [lindex [dict get $tracks $key] 1] {
+        lassign $span name left right slot
+        if {$name eq $net} {return [dict get $tracky $key $slot]}
+    }
+    error "no track for $net in channel $key"
+}
