@@ -3,8 +3,14 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_counter.so
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+LAYOUT_BLOCKS := slicer class_d
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_BLOCKS)))
 
-.PHONY: all netlists cosim tone0 test signoff plots clean
+.PHONY: all netlists cosim tone0 test signoff plots clean layout layout-drc layout-lvs
 
 all: netlists cosim tone0
 
@@ -39,6 +45,37 @@ signoff: netlists cosim
 
 clean:
 	rm -rf build
+
+layout: $(LAYOUT_GDS)
+
+# magic goes on reading stdin after a script error, hence /dev/null
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl layout/fix_gds.py
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*/$*.magic.gds $@
+
+# density rules need the chip's fill, so blocks are checked without them
+layout-drc: $(LAYOUT_GDS)
+	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	  rm -rf build/layout/drc/$$cell; \
+	  $(PYTHON_EXE) $(KLAYOUT_DRC) --path=build/layout/$$cell.gds --topcell=$$cell --mp=1 --no_density \
+	    --run_dir=build/layout/drc/$$cell > build/layout/drc-$$cell.log 2>&1 \
+	    && echo "$$cell: DRC clean" || { echo "$$cell: DRC failed, see build/layout/drc-$$cell.log"; status=1; }; \
+	done; exit $$status
+
+layout-lvs: $(LAYOUT_GDS) netlists
+	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	  out=build/layout/lvs/$$cell.out; mkdir -p build/layout/lvs; rm -f $$out; \
+	  LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null \
+	    > build/layout/lvs/$$cell.magic.log 2>&1 \
+	  && netgen -batch lvs "build/layout/lvs/$$cell/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+	    $(NETGEN_SETUP) $$out > build/layout/lvs/$$cell.netgen.log 2>&1; \
+	  if grep -q '^Final result: Circuits match uniquely' $$out 2>/dev/null \
+	    && ! grep -q 'Property errors were found' $$out; then echo "$$cell: LVS match"; \
+	  else echo "$$cell: LVS failed, see $$out"; status=1; fi; \
+	done; exit $$status
 
 plots:
 	python3 -m newsa.plots build/signoff/newsa/spec/tone0/typical_vdd_1.08 doc/tone0_spectrum.png

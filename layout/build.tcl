@@ -1,19 +1,28 @@
-# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with LAYOUT_CELLS set
+# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with LAYOUT_CELL set
+#
+# Every block is drawn in its own folder, since the kit's device cells are
+# named by a hash of their parameters and two runs would write the same files.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-file mkdir build/layout
-cd build/layout
-gds readonly false
-cif ostyle gdsii
+set cell $env(LAYOUT_CELL)
+set work [file normalize build/layout/$cell]
+file delete -force $work
+file mkdir $work
+cd $work
 
-foreach cell $env(LAYOUT_CELLS) {
+if {[catch {
+    source [file join $here lib.tcl]
     source [file join $here $cell.tcl]
     lassign [${cell}::draw] width height
-    puts "$cell: [expr {$width * 0.005}] x [expr {$height * 0.005}] um"
     load $cell
     select top cell
-    save $cell
-    gds write $cell.gds
+    writeall force
+    gds readonly false
+    gds write $cell.magic.gds
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$width * 0.005}] \
+              [expr {$height * 0.005}] [expr {$width * $height * 2.5e-5}]]
+} message]} {
+    puts stderr "$cell: $message"
+    exit 1
 }
 quit -noprompt

@@ -1,14 +1,21 @@
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/extract.tcl, with LAYOUT_CELL set
 
 set cell $env(LAYOUT_CELL)
-file mkdir build/layout/lvs
-cd build/layout/lvs
+set work [file normalize build/layout/lvs/$cell]
+file delete -force $work
+file mkdir $work
+cd $work
 
-gds read ../$cell.gds
-load $cell
-select top cell
-extract path .
-extract all
-ext2spice lvs
-ext2spice -o $cell.spice $cell
+if {[catch {
+    gds read ../../$cell.gds
+    load $cell
+    select top cell
+    extract path .
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice $cell
+} message]} {
+    puts stderr "$cell: $message"
+    exit 1
+}
 quit -noprompt

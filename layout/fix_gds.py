@@ -9,9 +9,9 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
 
-def fix(path):
+def fix(source, target):
     layout = db.Layout()
-    layout.read(path)
+    layout.read(source)
     psd = layout.layer(*PSD)
     polyres = layout.layer(*POLYRES)
     extblock = layout.layer(*EXTBLOCK)
@@ -23,10 +23,10 @@ def fix(path):
         block = db.Region(cell.shapes(psd)).interacting(bodies).merged()
         cell.shapes(extblock).insert(block)
         added += block.count()
-    layout.write(path)
+    layout.write(target)
     return added
 
 
 if __name__ == "__main__":
-    for path in sys.argv[1:]:
-        print(f"{path}: {fix(path)} EXTBlock shapes added")
+    source, target = sys.argv[1:3]
+    print(f"{target}: {fix(source, target)} EXTBlock shapes added")

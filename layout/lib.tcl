@@ -8,7 +8,7 @@
 # spans several channels, or is a port, gets a vertical metal4 trunk.
 
 namespace eval lay {
-    variable pitch 100
+    variable pitch 84
     variable stub 20
     variable ext 9
 }
@@ -319,7 +319,7 @@ proc lay::block {cell ports rows} {
         if {$key % 2 == 1 && $key < $top_key} {
             # row (key - 1) / 2 sits above its down tracks
             set r [expr {($key - 1) / 2}]
-            set yb [expr {$y + 120 + 300}]
+            set yb [expr {$y + 280}]
             lappend rowbase $yb
             set rowtop [expr {$yb + 200}]
             foreach item [lindex $placed $r] {
@@ -333,7 +333,7 @@ proc lay::block {cell ports rows} {
                     }
                 }
             }
-            set y [expr {$rowtop + 40}]
+            set y [expr {$rowtop - 50}]
         }
     }
     set height [expr {$y + 120}]

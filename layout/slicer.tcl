@@ -14,9 +14,6 @@ proc slicer::draw {} {
                 [list xmt1 $n 4.0 1.0 4 {vss tail1 vss tail1 vss} {nbias}] \
                 [list xmt2 $n 4.0 1.0 6 {vss tail2 vss tail2 vss tail2 vss} {nbias}] \
                 [list xmt3 $n 4.0 1.0 4 {vss tail3 vss tail3 vss} {nbias}] \
-                [list xmb1 $n 2.0 1.0 1 {pbias vss} {nbias}] \
-                [list xmb4 $n 2.0 1.0 1 {dn vss} {nbias}] \
-                [list xmb5 $n 2.0 1.0 1 {dp vss} {nbias}] \
             ]] \
         ] \
         [list \
@@ -32,11 +29,6 @@ proc slicer::draw {} {
                 [list xmn4 $n 2.0 0.13 1 {on vss} {mn}] \
                 [list xmn5 $n 0.5 0.13 1 {mp vss} {enb}] \
                 [list xmn6 $n 0.5 0.13 1 {mn vss} {enb}] \
-                [list xmi2 $n 1.0 0.13 1 {qp vss} {on}] \
-                [list xmi4 $n 1.0 0.13 1 {qn vss} {op}] \
-                [list xmt5 $n 0.15 0.13 1 {tapb vss} {qp}] \
-                [list xmt7 $n 0.3 0.13 1 {tap vss} {tapb}] \
-                [list xme2 $n 0.3 0.13 1 {enb vss} {en}] \
             ]] \
         ] \
         [list \
@@ -46,6 +38,13 @@ proc slicer::draw {} {
                 {xr21 0.5 12.8 2 vdd a2n} \
                 {xr22 0.5 12.8 2 vdd a2p} \
             }] \
+            [list n vss [list \
+                [list xmb1 $n 2.0 1.0 1 {pbias vss} {nbias}] \
+                [list xmb4 $n 2.0 1.0 1 {dn vss} {nbias}] \
+                [list xmb5 $n 2.0 1.0 1 {dp vss} {nbias}] \
+                [list xmi2 $n 1.0 0.13 1 {qp vss} {on}] \
+                [list xmi4 $n 1.0 0.13 1 {qn vss} {op}] \
+            ]] \
         ] \
         [list \
             [list p lsp [list \
@@ -76,6 +75,11 @@ proc slicer::draw {} {
                 [list xmi3 $p 2.0 0.13 1 {qn vdd} {op}] \
                 [list xmt4 $p 0.3 0.13 1 {tapb vdd} {qp}] \
                 [list xmt6 $p 0.6 0.13 1 {tap vdd} {tapb}] \
+            ]] \
+            [list n vss [list \
+                [list xmt5 $n 0.15 0.13 1 {tapb vss} {qp}] \
+                [list xmt7 $n 0.3 0.13 1 {tap vss} {tapb}] \
+                [list xme2 $n 0.3 0.13 1 {enb vss} {en}] \
             ]] \
         ] \
     ]
