@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
-LAYOUT_BLOCKS := slicer class_d
+LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_BLOCKS)))
 
 .PHONY: all netlists cosim tone0 test signoff plots clean layout layout-drc layout-lvs
@@ -49,7 +49,7 @@ clean:
 layout: $(LAYOUT_GDS)
 
 # magic goes on reading stdin after a script error, hence /dev/null
-build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl layout/fix_gds.py
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py
 	@mkdir -p build/layout
 	rm -f $@
 	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
@@ -68,9 +68,10 @@ layout-drc: $(LAYOUT_GDS)
 layout-lvs: $(LAYOUT_GDS) netlists
 	@status=0; for cell in $(LAYOUT_BLOCKS); do \
 	  out=build/layout/lvs/$$cell.out; mkdir -p build/layout/lvs; rm -f $$out; \
+	  schematic=build/xschem/$$cell.spice; test -f layout/$$cell.spice && schematic=layout/$$cell.spice; \
 	  LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null \
 	    > build/layout/lvs/$$cell.magic.log 2>&1 \
-	  && netgen -batch lvs "build/layout/lvs/$$cell/$$cell.spice $$cell" "build/xschem/$$cell.spice $$cell" \
+	  && netgen -batch lvs "build/layout/lvs/$$cell/$$cell.spice $$cell" "$$schematic $$cell" \
 	    $(NETGEN_SETUP) $$out > build/layout/lvs/$$cell.netgen.log 2>&1; \
 	  if grep -q '^Final result: Circuits match uniquely' $$out 2>/dev/null \
 	    && ! grep -q 'Property errors were found' $$out; then echo "$$cell: LVS match"; \
