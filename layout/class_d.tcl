@@ -18,5 +18,5 @@ proc class_d::draw {} {
                 {xm3 sg13_lv_pmos 4.0 0.13 2 {vdd drive vdd} {mid}}
             }}
         }
-    }
+    } {vdd vss}
 }

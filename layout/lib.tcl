@@ -8,7 +8,7 @@
 # spans several channels, or is a port, gets a vertical metal4 trunk.
 
 namespace eval lay {
-    variable pitch 84
+    variable wide_width 160
     variable stub 20
     variable ext 9
 }
@@ -168,11 +168,10 @@ proc lay::res_chain {name w l segments a b} {
 # {kind bulk items}: kind n or p holds MOS devices over a tap strip tied to
 # bulk (p in its own nwell), kind r holds resistors {name w l segments a b}.
 
-proc lay::block {cell ports rows} {
-    variable pitch
+proc lay::block {cell ports rows {wide {}}} {
     set tapgap 150
     set devgap 100
-    set resgap 140
+    set resgap 60
     set groupgap 300
 
     # cells and x placement
@@ -254,19 +253,27 @@ proc lay::block {cell ports rows} {
         set is_port [expr {[lsearch -exact $ports $net] >= 0}]
         if {$lo == $hi && !$is_port} continue
         if {$is_port} {set hi $top_key}
+        set w [lay::width $net $wide]
         set xs [dict get $centre $net]
-        set target [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / $pitch) * $pitch}]
+        set step 42
+        set target [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / $step) * $step}]
         set found ""
-        for {set k 0} {$k < 400 && $found eq ""} {incr k} {
-            set tx [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]
-            if {$tx < 50 || $tx > $width - 50} continue
+        for {set k 0} {$k < 1000 && $found eq ""} {incr k} {
+            set tx [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $step}]
+            if {$tx < $w / 2 + 30 || $tx > $width - $w / 2 - 30} continue
             set clear 1
             dict for {other span} $trunks {
                 lassign $span ox olo ohi
-                if {abs($ox - $tx) < $pitch && $olo <= $hi && $lo <= $ohi} {set clear 0; break}
+                set ow [lay::width $other $wide]
+                set gap [expr {max($w, $ow) > 78 ? 60 : 44}]
+                if {abs($ox - $tx) < ($ow + $w) / 2 + $gap && $olo <= $hi && $lo <= $ohi} {
+                    set clear 0
+                    break
+                }
             }
+            # a wide trunk may land on a stub's via2, where Magic stacks the vias
             foreach sx $xs {
-                if {abs($sx - $tx) < 60} {set clear 0; break}
+                if {$w <= 40 && abs($sx - $tx) < 60} {set clear 0; break}
             }
             if {$clear} {set found $tx}
         }
@@ -279,16 +286,23 @@ proc lay::block {cell ports rows} {
     dict for {key nets} $segments {
         set spans_here {}
         dict for {net xs} $nets {
-            if {[dict exists $trunks $net]} {lappend xs [lindex [dict get $trunks $net] 0]}
             set left [expr {[tcl::mathfunc::min {*}$xs] - 29}]
             set right [expr {[tcl::mathfunc::max {*}$xs] + 29}]
+            if {[dict exists $trunks $net]} {
+                set tx [lindex [dict get $trunks $net] 0]
+                set reach [expr {max(29, [lay::width $net $wide] / 2 + 9)}]
+                set left [expr {min($left, $tx - $reach)}]
+                set right [expr {max($right, $tx + $reach)}]
+            }
             if {$right - $left < 160} {set right [expr {$left + 160}]}
             lappend spans_here [list $left $right $net]
         }
         set ends {}
+        set widths {}
         set assigned {}
         foreach span [lsort -integer -index 0 $spans_here] {
             lassign $span left right net
+            set w [lay::width $net $wide]
             set slot -1
             for {set t 0} {$t < [llength $ends]} {incr t} {
                 if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
@@ -296,12 +310,14 @@ proc lay::block {cell ports rows} {
             if {$slot < 0} {
                 set slot [llength $ends]
                 lappend ends $right
+                lappend widths $w
             } else {
                 lset ends $slot $right
+                lset widths $slot [expr {max($w, [lindex $widths $slot])}]
             }
             lappend assigned [list $net $left $right $slot]
         }
-        dict set tracks $key [list [llength $ends] $assigned]
+        dict set tracks $key [list $widths $assigned]
     }
 
     # y placement
@@ -309,13 +325,21 @@ proc lay::block {cell ports rows} {
     set rowbase {}
     set tracky [dict create]
     for {set key 1} {$key <= $top_key} {incr key} {
-        set count 0
-        if {[dict exists $tracks $key]} {set count [lindex [dict get $tracks $key] 0]}
-        set first [expr {$y + 120}]
-        for {set t 0} {$t < $count} {incr t} {
-            dict set tracky $key $t [expr {$first + $t * $pitch}]
+        set widths {}
+        if {[dict exists $tracks $key]} {set widths [lindex [dict get $tracks $key] 0]}
+        set previous ""
+        for {set t 0} {$t < [llength $widths]} {incr t} {
+            set w [lindex $widths $t]
+            if {$previous eq ""} {
+                set ty [expr {$y + 120 + ($w - 40) / 2}]
+            } else {
+                set gap [expr {max($w, $previous) > 78 ? 60 : 44}]
+                set ty [expr {$ty + $previous / 2 + $gap + $w / 2}]
+            }
+            dict set tracky $key $t $ty
+            set previous $w
         }
-        if {$count > 0} {set y [expr {$first + ($count - 1) * $pitch}]}
+        if {$previous ne ""} {set y [expr {$ty + ($previous - 40) / 2}]}
         if {$key % 2 == 1 && $key < $top_key} {
             # row (key - 1) / 2 sits above its down tracks
             set r [expr {($key - 1) / 2}]
@@ -416,7 +440,8 @@ proc lay::block {cell ports rows} {
         foreach span [lindex $entry 1] {
             lassign $span net left right slot
             set ty [dict get $tracky $key $slot]
-            lay::rect metal3 $left [expr {$ty - 20}] $right [expr {$ty + 20}]
+            set half [expr {[lay::width $net $wide] / 2}]
+            lay::rect metal3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
         }
     }
 
@@ -424,25 +449,138 @@ proc lay::block {cell ports rows} {
     set index 1
     dict for {net trunk} $trunks {
         lassign $trunk tx lo hi
+        set half [expr {[lay::width $net $wide] / 2}]
+        set inset [expr {$half > 20 ? $half - 10 : 20}]
         set ys {}
         for {set key $lo} {$key <= $hi} {incr key} {
             if {[catch {lay::track_y $tracks $tracky $key $net} ty]} continue
             lappend ys $ty
-            lay::via via3 $tx $ty
+            lay::rect via3 [expr {$tx - $inset}] [expr {$ty - $inset}] [expr {$tx + $inset}] [expr {$ty + $inset}]
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 29}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 29}]
+        set reach [expr {max(29, $half)}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
         if {[lsearch -exact $ports $net] >= 0} {set y2 $height}
-        lay::rect metal4 [expr {$tx - 20}] $y1 [expr {$tx + 20}] $y2
+        lay::rect metal4 [expr {$tx - $half}] $y1 [expr {$tx + $half}] $y2
     }
+    set edge {}
     foreach net $ports {
         lassign [dict get $trunks $net] tx
-        box values [expr {$tx - 20}] [expr {$height - 40}] [expr {$tx + 20}] $height
+        set half [expr {[lay::width $net $wide] / 2}]
+        box values [expr {$tx - $half}] [expr {$height - 40}] [expr {$tx + $half}] $height
         label $net c metal4
+        port make $index
+        incr index
+        lappend edge $net $tx
+    }
+    variable blocks
+    set blocks($cell) [list $width $height $edge]
+    return [list $width $height]
+}
+
+# Blocks side by side, bottom-aligned, their ports joined above them: each
+# port trunk goes on up in metal4 to a metal5 track of its net. blocks is a
+# list of {instance cell {port net ...}}.
+proc lay::join {cell ports placement {wide {}}} {
+    variable blocks
+    set gap 400
+    set x 0
+    set stubs [dict create]
+    set top 0
+    set placed {}
+    foreach entry $placement {
+        lassign $entry instance block netmap
+        lassign $blocks($block) width height edge
+        lappend placed [list $instance $block $x $height]
+        foreach {port px} $edge {
+            set net [dict get $netmap $port]
+            dict lappend stubs $net [list [expr {$x + $px}] $height]
+        }
+        set top [expr {max($top, $height)}]
+        set x [expr {$x + $width + $gap}]
+    }
+    set width [expr {$x - $gap}]
+
+    # one track per net, packed left to right, ports first in their own order
+    set spans {}
+    dict for {net list} $stubs {
+        if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0} continue
+        set xs [lmap stub $list {lindex $stub 0}]
+        set reach [expr {max(29, [lay::width $net $wide] / 2 + 9)}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $left + 160)}]
+        lappend spans [list $left $right $net]
+    }
+    set ends {}
+    set widths {}
+    set slots [dict create]
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span left right net
+        set w [lay::width $net $wide]
+        set slot -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
+        }
+        if {$slot < 0} {
+            set slot [llength $ends]
+            lappend ends $right
+            lappend widths $w
+        } else {
+            lset ends $slot $right
+            lset widths $slot [expr {max($w, [lindex $widths $slot])}]
+        }
+        dict set slots $net [list $slot $left $right]
+    }
+    set levels {}
+    set previous ""
+    foreach w $widths {
+        if {$previous eq ""} {
+            set ty [expr {$top + 200 + $w / 2}]
+        } else {
+            set ty [expr {$ty + $previous / 2 + (max($w, $previous) > 78 ? 60 : 44) + $w / 2}]
+        }
+        lappend levels $ty
+        set previous $w
+    }
+    set height [expr {$ty + $previous / 2 + 100}]
+
+    cellname create $cell
+    load $cell
+    units internal
+    foreach entry $placed {
+        lassign $entry instance block bx
+        box values $bx 0 $bx 0
+        getcell $block child 0 0
+        identify $instance
+    }
+    dict for {net slot} $slots {
+        lassign $slot index left right
+        set ty [lindex $levels $index]
+        set half [expr {[lay::width $net $wide] / 2}]
+        lay::rect metal5 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
+        set inset [expr {$half > 20 ? $half - 10 : 20}]
+        foreach stub [dict get $stubs $net] {
+            lassign $stub sx sy
+            lay::rect metal4 [expr {$sx - $half}] [expr {$sy - 40}] [expr {$sx + $half}] [expr {$ty + max(29, $half)}]
+            lay::rect via4 [expr {$sx - $inset}] [expr {$ty - $inset}] [expr {$sx + $inset}] [expr {$ty + $inset}]
+        }
+    }
+    set index 1
+    foreach net $ports {
+        if {![dict exists $slots $net]} continue
+        lassign [dict get $slots $net] slot left
+        set ty [lindex $levels $slot]
+        box values $left [expr {$ty - 20}] [expr {$left + 40}] [expr {$ty + 20}]
+        label $net c metal5
         port make $index
         incr index
     }
     return [list $width $height]
+}
+
+proc lay::width {net wide} {
+    variable wide_width
+    return [expr {[lsearch -exact $wide $net] >= 0 ? $wide_width : 40}]
 }
 
 proc lay::add_stub {name key net x} {

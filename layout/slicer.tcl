@@ -82,5 +82,5 @@ proc slicer::draw {} {
                 [list xme2 $n 0.3 0.13 1 {enb vss} {en}] \
             ]] \
         ] \
-    ]
+    ] {vdd vss}
 }
