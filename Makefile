@@ -8,7 +8,9 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks
-LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_BLOCKS)))
+# the phase unit gets no LVS of its own until every block in it is drawn
+LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: all netlists cosim tone0 test signoff plots clean layout layout-drc layout-lvs
 
@@ -58,7 +60,7 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py
 
 # density rules need the chip's fill, so blocks are checked without them
 layout-drc: $(LAYOUT_GDS)
-	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	@status=0; for cell in $(LAYOUT_CELLS); do \
 	  rm -rf build/layout/drc/$$cell; \
 	  $(PYTHON_EXE) $(KLAYOUT_DRC) --path=build/layout/$$cell.gds --topcell=$$cell --mp=1 --no_density \
 	    --run_dir=build/layout/drc/$$cell > build/layout/drc-$$cell.log 2>&1 \

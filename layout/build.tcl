@@ -13,14 +13,16 @@ cd $work
 if {[catch {
     source [file join $here lib.tcl]
     source [file join $here $cell.tcl]
-    lassign [${cell}::draw] width height
+    ${cell}::draw
     load $cell
     select top cell
     writeall force
     gds readonly false
     gds write $cell.magic.gds
-    puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$width * 0.005}] \
-              [expr {$height * 0.005}] [expr {$width * $height * 2.5e-5}]]
+    units microns
+    lassign [box values] x1 y1 x2 y2
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+              [expr {($x2 - $x1) * ($y2 - $y1)}]]
 } message]} {
     puts stderr "$cell: $message"
     exit 1

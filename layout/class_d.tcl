@@ -1,4 +1,3 @@
-# tapered inverter chain and its rout (xschem/class_d.sch)
 namespace eval class_d {}
 
 proc class_d::draw {} {

@@ -1,16 +1,7 @@
-# Row placer and channel router shared by the block scripts.
-#
-# Every length is in Magic internal units of 5 nm. Devices come from the kit's
-# generators without guard rings and are placed bottom-aligned in rows. Each
-# row has tap strips under its devices, gate and top-terminal stubs going up on
-# metal2 into the channel above, source, drain and tap stubs going down into
-# the channel below. Channels hold horizontal metal3 tracks, and a net that
-# spans several channels, or is a port, gets a vertical metal4 trunk.
+# Every length here is in Magic internal units of 5 nm, so 200 is 1 um.
 
 namespace eval lay {
     variable wide_width 160
-    variable stub 20
-    variable ext 9
 }
 
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -148,10 +139,12 @@ proc lay::res_cell {w l top bottom} {
 # the bottom and the top by their own stubs and a track.
 proc lay::res_chain {name w l segments a b} {
     set parts {}
-    set seg [expr {$l / $segments}]
+    set step [expr {round($l / $segments / 0.005)}]
     set previous $a
     for {set k 0} {$k < $segments} {incr k} {
-        set next [expr {$k == $segments - 1 ? $b : "${name}_$k"}]
+        set last [expr {$k == $segments - 1}]
+        set next [expr {$last ? $b : "${name}_$k"}]
+        set seg [format %.3f [expr {0.005 * ($last ? round($l / 0.005) - $step * ($segments - 1) : $step)}]]
         if {$k % 2 == 0} {
             lappend parts [lay::res_cell $w $seg $previous $next]
         } else {
@@ -162,11 +155,24 @@ proc lay::res_chain {name w l segments a b} {
     return $parts
 }
 
+# segments of matched resistors taken in turn: a1 b1 a2 b2 ...
+proc lay::interleave {chains} {
+    set parts {}
+    set longest [tcl::mathfunc::max {*}[lmap chain $chains {llength $chain}]]
+    for {set k 0} {$k < $longest} {incr k} {
+        foreach chain $chains {
+            if {$k < [llength $chain]} {lappend parts [lindex $chain $k]}
+        }
+    }
+    return $parts
+}
+
 # block drawing
 #
 # rows is a list of rows from the bottom up, each a list of groups
 # {kind bulk items}: kind n or p holds MOS devices over a tap strip tied to
-# bulk (p in its own nwell), kind r holds resistors {name w l segments a b}.
+# bulk (p in its own nwell), kind r holds resistors {name w l segments a b}
+# and kind rr the same with the segments of its resistors interleaved.
 
 proc lay::block {cell ports rows {wide {}}} {
     set tapgap 150
@@ -185,19 +191,23 @@ proc lay::block {cell ports rows {wide {}}} {
         foreach group [lindex $rows $r] {
             lassign $group kind bulk items
             set parts {}
-            foreach item $items {
-                if {$kind eq "r"} {
+            if {$kind eq "r"} {
+                foreach item $items {
                     lappend parts {*}[lay::res_chain {*}$item]
-                } else {
+                }
+            } elseif {$kind eq "rr"} {
+                set parts [lay::interleave [lmap item $items {lay::res_chain {*}$item}]]
+            } else {
+                foreach item $items {
                     lappend parts [lay::mos_cell $item]
                 }
             }
             set gx0 $x
-            if {$kind ne "r"} {
+            if {$kind in {n p}} {
                 set x [expr {$x + $tapgap}]
             }
             set dx1 $x
-            set gap [expr {$kind eq "r" ? $resgap : $devgap}]
+            set gap [expr {$kind in {r rr} ? $resgap : $devgap}]
             foreach part $parts {
                 lassign $part child core terms
                 lassign $core c1 c2 c3 c4
@@ -227,7 +237,7 @@ proc lay::block {cell ports rows {wide {}}} {
     }
     foreach group $groups {
         lassign $group r kind bulk gx0
-        if {$kind ne "r"} {
+        if {$kind in {n p}} {
             lay::add_stub segments [expr {2 * $r + 1}] $bulk [expr {$gx0 + 50}]
         }
     }
@@ -405,7 +415,7 @@ proc lay::block {cell ports rows {wide {}}} {
     foreach group $groups {
         incr gi
         lassign $group r kind bulk gx0 dx1 dx2
-        if {$kind eq "r"} continue
+        if {$kind ni {n p}} continue
         set yb [lindex $rowbase $r]
         set t1 [expr {$yb - 219}]
         set t2 [expr {$yb - 159}]

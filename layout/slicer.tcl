@@ -1,10 +1,7 @@
 namespace eval slicer {}
 
-# level shift, three gain stages, output latch-free logic (xschem/slicer.sch)
-#
-# The first pair is one eight-strip device, ABBA around the shared tail:
-# fingers 0 and 3 are xm11, fingers 1 and 2 are xm12.
-
+# The first pair is one device of four fingers, ABBA around two shared tail
+# strips: fingers 0 and 3 are xm11, fingers 1 and 2 are xm12.
 proc slicer::draw {} {
     set n sg13_lv_nmos
     set p sg13_lv_pmos
@@ -32,9 +29,11 @@ proc slicer::draw {} {
             ]] \
         ] \
         [list \
-            [list r vss { \
+            [list rr vss { \
                 {xr11 0.5 19.2 3 vdd a1n} \
                 {xr12 0.5 19.2 3 vdd a1p} \
+            }] \
+            [list rr vss { \
                 {xr21 0.5 12.8 2 vdd a2n} \
                 {xr22 0.5 12.8 2 vdd a2p} \
             }] \

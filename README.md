@@ -58,7 +58,7 @@ Worst figure of each row at each corner, from `signoff run signoff/newsa.toml, 2
 <!-- end of results -->
 
 Every figure comes from the schematic: the leaf cells are netlisted from xschem with
-junction areas from the kit but without estimated wire loads, and no block is drawn yet. The open list in signoff/pending holds
+junction areas from the kit but without estimated wire loads, and no drawn block is simulated yet. The open list in signoff/pending holds
 the rows and parts not built yet (the real-number model, the counter's bench, reset test and
 flow, the layout and the planted faults). Worst duty spread of any phase from the mean over
 the five mismatch samples of tone0 at slow_cold is 0.037 (tone0.duty_spread, same run).
@@ -76,6 +76,42 @@ whole run took 83 minutes on eight cores, against the plan's aim of 30 and its l
 The gains run alone takes about 34 minutes and starts after the rows ahead of it in the
 limits file. On two cores the run would take about four times as long.
 
+## Layout
+
+The blocks are drawn by the Tcl scripts in layout/, with Magic and the kit's device generators,
+and built into build/layout/. No GDS is committed. Devices stand bottom-aligned in rows, NMOS
+over a substrate tap strip and PMOS in an nwell with its own tap strip, tied to the bulk of its
+devices. Gates and the upper ends of resistors go up on Metal2 into the channel above their row,
+and sources, drains, taps and lower ends go down into the channel below. Channels hold Metal3
+tracks, and a net that spans several channels, or is a port, has a Metal4 trunk. The vdd and
+vss tracks and trunks are 0.8 um wide, every other wire is 0.2 um. Ports end on Metal4 at the
+top edge of the block, numbered in the schematic's order. Long rppd resistors are straight
+segments in series joined by their own tracks, and matched resistors have their segments
+interleaved. The phase unit places the blocks side by side and joins their ports on Metal5
+above them.
+
+| Cell | Size (um) | Area (um2) | DRC | LVS |
+|---|---|---|---|---|
+| slicer | 24.40 x 52.32 | 1277 | clean | match |
+| class_d | 6.56 x 21.97 | 144 | clean | match |
+| integrator_pair | 12.09 x 9.49 | 115 | clean | match |
+| ramp_sinks | 42.47 x 5.74 | 244 | clean | match |
+| phase_unit, slicer and two class_d only | 41.39 x 57.02 | 2360 | clean | not run |
+
+Sizes are the bounding boxes that `make layout` prints, and the checks are those of
+`make layout-drc` and `make layout-lvs`.
+
+The slicer's first pair is one row of four fingers in the order xm11, xm12, xm12, xm11 around
+two shared tail strips. integrator::input_pair repeats that order ng/2 times and adds a dummy
+finger at each end, with its gate at vdd and both strips on intp. pwm_ramp::ramp_sinks splits
+each sink into two fingers in the same order. Both take their sizes as arguments and are
+checked in cells of their own against layout/integrator_pair.spice and layout/ramp_sinks.spice,
+which list the dummies because netgen keeps shorted devices. The phase unit holds only the
+slicer and the two class_d drivers so far, so it gets DRC but no LVS.
+
+Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
+cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
+
 ## Use
 
 | Command | What it does |
@@ -84,6 +120,9 @@ limits file. On two cores the run would take about four times as long.
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the PNG plots in doc/ from the last full run |
 | `signoff sim signoff/newsa.toml headroom --corner slow_cold` | prints the saturation margin of every current source and tail (doc/design_review.rst) |
+| `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/ |
+| `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
+| `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
 ngspice, xschem, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. A run is signed off only
@@ -95,6 +134,7 @@ every failure is on the open list in signoff/pending.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| layout/ | Magic Tcl that draws the blocks, and the EXTBlock fix-up of its GDS |
 | netlist/ | phase_unit, newsa_core and newsa, hand-written SPICE above the leaf cells |
 | rtl/ | the test counter in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
