@@ -94,7 +94,7 @@ above them.
 |---|---|---|---|---|
 | slicer | 24.40 x 52.32 | 1277 | clean | match |
 | class_d | 6.56 x 21.97 | 144 | clean | match |
-| integrator_pair | 12.09 x 9.49 | 115 | clean | match |
+| integrator_pair | 12.09 x 9.07 | 110 | clean | match |
 | ramp_sinks | 42.47 x 5.74 | 244 | clean | match |
 | phase_unit, slicer and two class_d only | 41.39 x 57.02 | 2360 | clean | not run |
 
@@ -102,12 +102,14 @@ Sizes are the bounding boxes that `make layout` prints, and the checks are those
 `make layout-drc` and `make layout-lvs`.
 
 The slicer's first pair is one row of four fingers in the order xm11, xm12, xm12, xm11 around
-two shared tail strips. integrator::input_pair repeats that order ng/2 times and adds a dummy
-finger at each end, with its gate at vdd and both strips on intp. pwm_ramp::ramp_sinks splits
-each sink into two fingers in the same order. Both take their sizes as arguments and are
-checked in cells of their own against layout/integrator_pair.spice and layout/ramp_sinks.spice,
-which list the dummies because netgen keeps shorted devices. The phase unit holds only the
-slicer and the two class_d drivers so far, so it gets DRC but no LVS.
+two shared tail strips. integrator::input_pair draws the integrator pair as twins of fingers
+that share a drain strip, in the order A B B A between tail strips, so that intp and intn get the
+same number of drain strips, with a dummy finger at each end whose drain, gate and source are on
+tail. The centroid is exact when ng is a multiple of 4. pwm_ramp::ramp_sinks splits each sink
+into two fingers in the order A B B A. Both procedures take their sizes as arguments and are
+checked in cells of their own against layout/integrator_pair.spice and layout/ramp_sinks.spice.
+The first lists the dummies, because netgen keeps shorted devices (signoff drops them). The phase
+unit holds only the slicer and the two class_d drivers so far, so it gets DRC but no LVS.
 
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
