@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with LAYOUT_CELL set
-#
 # Every block is drawn in its own folder, since the kit's device cells are
 # named by a hash of their parameters and two runs would write the same files.
 

@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile <kit magicrc> layout/extract.tcl, with LAYOUT_CELL set
-
 set cell $env(LAYOUT_CELL)
 set work [file normalize build/layout/lvs/$cell]
 file delete -force $work

@@ -1,5 +1,3 @@
-"""Add the EXTBlock layer that Magic leaves out of rppd resistors."""
-
 import sys
 
 import klayout.db as db

@@ -488,9 +488,9 @@ proc lay::block {cell ports rows {wide {}}} {
     return [list $width $height]
 }
 
-# Blocks side by side, bottom-aligned, their ports joined above them: each
-# port trunk goes on up in metal4 to a metal5 track of its net. blocks is a
-# list of {instance cell {port net ...}}.
+# Blocks stand side by side, bottom-aligned, and each port trunk goes on up in
+# metal4 to a metal5 track of its net above them. placement lists
+# {instance cell {port net ...}}.
 proc lay::join {cell ports placement {wide {}}} {
     variable blocks
     set gap 400

@@ -3,10 +3,9 @@ namespace eval phase_unit {}
 source [file join [file dirname [info script]] slicer.tcl]
 source [file join [file dirname [info script]] class_d.tcl]
 
-# Signal flow runs left to right: integrator with the ramp, slicer, the two
-# class_d drivers. ugb_rc and the balance low-pass go beside the drivers once
-# drawn; until then the unit holds the blocks that are drawn, and dp, dn and
-# the integrator nodes end at the block edges.
+# Blocks stand left to right in signal order. The integrator and the ramp go
+# left of the slicer, and ugb_rc and the balance low-pass beside the drivers,
+# once they are drawn. Until then dp and dn end at the drivers' top edges.
 proc phase_unit::draw {} {
     slicer::draw
     class_d::draw
