@@ -10,9 +10,14 @@ BEGIN = "<!-- results: written by python3 -m newsa.results -->"
 END = "<!-- end of results -->"
 
 
-def limits(path):
-    table = tomllib.loads(Path(path).read_text())
-    return {row["name"]: row for row in table["spec"]}
+def limits(paths):
+    rows = {}
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row["name"] in rows:
+                raise SystemExit(f"row {row['name']} is defined twice")
+            rows[row["name"]] = row
+    return rows
 
 
 def margin(row, value):
@@ -32,8 +37,8 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def table(values_csv, limits_toml, run_name):
-    rows = limits(limits_toml)
+def table(values_csv, limits_files, run_name):
+    rows = limits(limits_files)
     worst = {}
     statuses = {}
     with open(values_csv, newline="") as handle:
@@ -82,11 +87,13 @@ def table(values_csv, limits_toml, run_name):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values_csv")
-    parser.add_argument("--limits", default="signoff/newsa.limits.toml")
+    parser.add_argument("--limits", action="append",
+                        help="a file of [[spec]] rows; default the locked limits and the project's own rows")
     parser.add_argument("--run", required=True, help="the run that made values_csv, as named in the README")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
-    text = table(arguments.values_csv, arguments.limits, arguments.run)
+    files = arguments.limits or ["signoff/newsa.limits.toml", "signoff/newsa.toml"]
+    text = table(arguments.values_csv, files, arguments.run)
     readme = Path(arguments.readme)
     content = readme.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)

@@ -1,3 +1,5 @@
+import pytest
+
 from newsa import results
 
 LIMITS = """
@@ -19,7 +21,7 @@ unit = "mW"
 def run(tmp_path, lines):
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
-    return results.table(tmp_path / "values.csv", tmp_path / "limits.toml", "trial")
+    return results.table(tmp_path / "values.csv", [tmp_path / "limits.toml"], "trial")
 
 
 def test_worst_value_in_either_order(tmp_path):
@@ -32,3 +34,19 @@ def test_missed_row_is_not_met(tmp_path):
     text = run(tmp_path, ["power,slow_cold sample 2,4.5,mW,schematic", "gain,typical,12.0,dB,schematic"])
     assert "| power | at most 4 | mW |  |  | 4.5 |  | schematic | no |" in text
     assert "| gain | 11.7 to 12.3 | dB | 12 |" in text
+
+
+def test_own_rows_join_the_locked_ones(tmp_path):
+    (tmp_path / "own.toml").write_text('[[spec]]\nname = "spread"\nfigure = "b.spread"\nmax = 0.05\n')
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nspread,slow_cold,0.07,,schematic\n")
+    text = results.table(tmp_path / "values.csv", [tmp_path / "limits.toml", tmp_path / "own.toml"], "trial")
+    assert "| spread | at most 0.05 |  |  |  | 0.07 |  | schematic | no |" in text
+    assert "| gain | 11.7 to 12.3 | dB |  |  |  |  |  | not run |" in text
+
+
+def test_row_defined_twice_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(SystemExit):
+        results.table(tmp_path / "values.csv", [tmp_path / "limits.toml", tmp_path / "limits.toml"], "trial")
