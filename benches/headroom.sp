@@ -17,7 +17,11 @@ xramp vdd 0 ph phb intp intn nbias pwm_ramp
 xslicer vdd 0 intp intn qp qn tap nbias vdd slicer
 xdrivep vdd 0 qp dp sump class_d
 xdriven vdd 0 qn dn sumn class_d
-xbalance vdd 0 dutyp dutyn sump sumn intp intn nbias phase_balance
+xbalance vdd 0 dutyp dutyn starp starn intp intn bcm nbias vdd phase_balance
+* the other three star arms, each a drive of vdd/2 divided by four behind 237.5k
+vstar star 0 {vdd/8}
+rstarp star starp 79.2k
+rstarn star starn 79.2k
 vsum sum 0 {vdd/2}
 rsump sum sump 1k
 rsumn sum sumn 1k

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,7 +18,13 @@ STOP = {
     "enable_step": 3.2e-6,
     "testcode": 1.46e-6,
     "gains": 3.6e-6,
+    "power_up": 1.2e-6,
+    "dc_hold": 20e-6,
 }
+
+# 12 dB setting: rf of four 5 kohm units, rin of one, and the 50 ohm source
+GAIN_12DB = 20e3 / (5e3 + 50)
+DC_INPUT = 0.1
 
 
 def _load(name, vectors, stop):
@@ -164,6 +171,64 @@ def enable_step():
     }
 
 
+def _held_dc(name, names, start, count):
+    time, waves = _load(name, ["ph0", "heldp", "heldn"] + names, STOP[name])
+    _, held = _held(time, waves, start, count)
+    expected = -DC_INPUT * GAIN_12DB
+    for phase, node in enumerate(names):
+        late = measure.average(time, waves[node], start, time[-1])
+        print(f"# balance {phase}: integrating node {1e3 * late:7.2f} mV from its reference after {start * 1e6:g} us")
+    return {
+        "held_mv": 1e3 * held.mean(),
+        "expected_mv": 1e3 * expected,
+        "error_mv": 1e3 * (held.mean() - expected),
+        "held_drift_mv": 1e3 * (held[-count // 4:].mean() - held[:count // 4].mean()),
+    }
+
+
+BALANCE_ENABLE = 0.2e-6
+START_BAND = 5e-3
+
+
+def start_time(time, nodes, start, band):
+    """Time after start from which every node stays within band of zero, its reference."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not (time[0] <= start < time[-1]):
+        raise MeasureError("record does not span the start")
+    late = time > start
+    outside = np.zeros(time.size, dtype=bool)
+    for node in nodes:
+        node = np.asarray(node, dtype=float)
+        if node.shape != time.shape or not np.all(np.isfinite(node)):
+            raise MeasureError("node record does not match its time axis")
+        outside |= np.abs(node) > band
+    outside &= late
+    if outside[-1]:
+        raise MeasureError("a node is outside the band at the end of the record")
+    if not outside.any():
+        return 0.0
+    return time[np.nonzero(outside)[0][-1] + 1] - start
+
+
+def balance_start():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = [f"hold{k}" for k in range(4)]
+    result = {}
+    for level, rail in (("0", "low"), ("1", "high")):
+        time, waves = measure.load_wrdata(folder / f"balance_start_{level}.txt", names)
+        settle = start_time(time, [waves[name] for name in names], BALANCE_ENABLE, START_BAND)
+        result[f"start_{rail}_us"] = settle * 1e6
+    return result
+
+
+def power_up():
+    return _held_dc("power_up", [f"hold{k}" for k in range(4)], 0.9e-6, 28)
+
+
+def dc_hold():
+    return _held_dc("dc_hold", [f"hold{k}" for k in range(4)], 10e-6, 990)
+
+
 def testcode():
     time, waves = _load("testcode", ["tclk", "tframe", "tdo"], STOP["testcode"])
     codes = measure.decode_codes(time, waves["tclk"], waves["tframe"], waves["tdo"], _level(waves))
@@ -200,8 +265,10 @@ SOURCES = {
                     "xm20": "cross-pair tail", "xm6": "reference sink"},
     "xramp": {"xm3": "ramp source", "xm6": "ramp sink", "xm7": "ramp sink", "xm8": "sink reference",
               "xm1": "reference sink"},
-    "xbalance": {"xm1": "reference sink", "xm3": "proportional tail", "xm6": "integrating tail",
-                 "xm12": "output tail", "xm13": "output tail"},
+    "xbalance": {"xm2": "reference sink", "xm5": "integrating tail", "xm8": "integrating tail",
+                 "xm12": "mirror sink", "xm13": "proportional tail", "xm16": "proportional tail",
+                 "xm21": "common-mode tail", "xm25": "common-mode sink", "xm26": "output tail",
+                 "xm28": "output tail"},
     "xslicer": {"xmb1": "reference sink", "xms1": "follower source", "xms2": "follower source",
                 "xmt1": "pair-1 tail", "xmt2": "pair-2 tail", "xmt3": "pair-3 tail",
                 "xmb4": "bleed sink", "xmb5": "bleed sink"},
@@ -259,6 +326,63 @@ def headroom():
     return {"min_margin_v": margins[worst][0]}
 
 
+# devices whose drain is the balance's integrating node, and its output pair
+HOLD_DEVICES = ("xm6", "xm9", "xm12", "xm25")
+OUTPUT_PAIR = ("xm27", "xm29")
+LEVELS = ("-1", "0", "1")
+
+
+def _device(table, prefix):
+    matches = [name for name in table if name.startswith(prefix + ".")]
+    if len(matches) != 1 or set(table[matches[0]]) != {"vds", "vdss", "ids"}:
+        raise MeasureError(f"no single operating point for {prefix}")
+    return table[matches[0]]
+
+
+def balance_points(log_text):
+    """Per level of balance_dc: the printed output and mean, and the device table."""
+    parts = re.split(r"^operating point at level (\S+)$", log_text, flags=re.M)
+    points = {}
+    for level, body in zip(parts[1::2], parts[2::2]):
+        values = dict(re.findall(r"^(out|mean) = (\S+)$", body, flags=re.M))
+        if set(values) != {"out", "mean"}:
+            raise MeasureError(f"no output or mean printed at level {level}")
+        points[level] = (float(values["out"]), float(values["mean"]), operating_points(body))
+    if sorted(points) != sorted(LEVELS):
+        raise MeasureError(f"levels {sorted(points)} in the log, {list(LEVELS)} expected")
+    return points
+
+
+def balance_dc():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.is_file():
+        raise MeasureError("no run.log to read")
+    points = balance_points(log.read_text())
+    margins, shares = [], []
+    for level in LEVELS:
+        _, _, table = points[level]
+        for phase in range(4):
+            block = f"n.xbalance{phase}"
+            margin = min(abs(_device(table, f"{block}.{name}")["vds"]) - _device(table, f"{block}.{name}")["vdss"]
+                         for name in HOLD_DEVICES)
+            currents = [abs(_device(table, f"{block}.{name}")["ids"]) for name in OUTPUT_PAIR]
+            if sum(currents) <= 0:
+                raise MeasureError(f"output pair of phase {phase} carries no current")
+            share = min(currents) / sum(currents)
+            margins.append(margin)
+            shares.append(share)
+            print(f"# level {level:>2} phase {phase}: integrating-node margin {margin:6.3f} V, output share {share:5.3f}")
+    zero = points["0"][1]
+    move = max(abs(points[level][1] - zero) for level in ("-1", "1"))
+    return {
+        "output_minus_v": points["-1"][0],
+        "output_plus_v": points["1"][0],
+        "hold_margin_v": min(margins),
+        "output_share": min(shares),
+        "mean_move_mv": 1e3 * move,
+    }
+
+
 BENCHES = {
     "tone0": tone0,
     "tone12": tone12,
@@ -267,6 +391,10 @@ BENCHES = {
     "testcode": testcode,
     "gains": gains,
     "headroom": headroom,
+    "balance_dc": balance_dc,
+    "balance_start": balance_start,
+    "power_up": power_up,
+    "dc_hold": dc_hold,
 }
 
 

@@ -5,106 +5,30 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=dp}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=dn}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=sump}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=sumn}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=intp}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=intn}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=nbias}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
+C {iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 80 0 0 {name=p3 lab=dp}
+C {iopin.sym} -600 120 0 0 {name=p4 lab=dn}
+C {iopin.sym} -600 160 0 0 {name=p5 lab=starp}
+C {iopin.sym} -600 200 0 0 {name=p6 lab=starn}
+C {iopin.sym} -600 240 0 0 {name=p7 lab=intp}
+C {iopin.sym} -600 280 0 0 {name=p8 lab=intn}
+C {iopin.sym} -600 320 0 0 {name=p9 lab=bcm}
+C {iopin.sym} -600 360 0 0 {name=p10 lab=nbias}
+C {iopin.sym} -600 400 0 0 {name=p11 lab=en}
+C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=R1
 w=0.5u
-l=385u
+l=288u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=dp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sa}
-T {200k, loads the summing node lightly} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2
-w=0.5u
-l=385u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 170 0 0 {name=l3 lab=sumn}
-C {lab_pin.sym} 0 230 0 0 {name=l4 lab=sa}
-T {200k} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R3
-w=0.5u
-l=385u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 370 0 0 {name=l5 lab=dn}
-C {lab_pin.sym} 0 430 0 0 {name=l6 lab=sb}
-T {200k} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R4
-w=0.5u
-l=385u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 570 0 0 {name=l7 lab=sump}
-C {lab_pin.sym} 0 630 0 0 {name=l8 lab=sb}
-T {200k} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R5
-w=0.5u
-l=192u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 770 0 0 {name=l9 lab=sa}
-C {lab_pin.sym} 0 830 0 0 {name=l10 lab=vss}
-T {100k, sense at vdd/4 for the pmos pairs} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=R6
-w=0.5u
-l=192u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 970 0 0 {name=l11 lab=sb}
-C {lab_pin.sym} 0 1030 0 0 {name=l12 lab=vss}
-T {100k} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1
-model=cap_cmim
-w=9u
-l=9u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l13 lab=sa}
-C {lab_pin.sym} 0 1230 0 0 {name=l14 lab=vss}
-T {first low-pass, 25 MHz} 40 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C2
-model=cap_cmim
-w=9u
-l=9u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l15 lab=sb}
-C {lab_pin.sym} 0 1430 0 0 {name=l16 lab=vss}
-T {first low-pass} 40 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R7
+C {lab_pin.sym} 0 -480 0 0 {name=l1 lab=dp}
+C {lab_pin.sym} 0 -420 0 0 {name=l2 lab=dpd}
+T {150k, drive to vdd/4} 40 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=R2
 w=0.5u
 l=96u
 model=rppd
@@ -113,243 +37,554 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 300 -30 0 0 {name=l17 lab=sa}
-C {lab_pin.sym} 300 30 0 0 {name=l18 lab=fa}
-T {50k, second low-pass} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R8
-w=0.5u
-l=96u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 300 170 0 0 {name=l19 lab=sb}
-C {lab_pin.sym} 300 230 0 0 {name=l20 lab=fb}
-T {50k} 340 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C3
+C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=dpd}
+C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=vss}
+T {50k} 40 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1
 model=cap_cmim
-w=9u
-l=9u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 300 370 0 0 {name=l21 lab=fa}
-C {lab_pin.sym} 300 430 0 0 {name=l22 lab=vss}
-T {second low-pass, 25 MHz} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C4
-model=cap_cmim
-w=9u
-l=9u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l23 lab=fb}
-C {lab_pin.sym} 300 630 0 0 {name=l24 lab=vss}
-T {second low-pass} 340 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M1
-l=1u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 770 0 0 {name=l25 lab=pbias}
-C {lab_pin.sym} 280 800 0 0 {name=l26 lab=nbias}
-C {lab_pin.sym} 320 830 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 320 800 0 0 {name=l28 lab=vss}
-T {1 uA from nbias} 340 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M2
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1030 0 0 {name=l29 lab=pbias}
-C {lab_pin.sym} 280 1000 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 320 970 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 320 1000 0 0 {name=l32 lab=vdd}
-T {pmos reference 1 uA, low density for headroom} 340 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M3
-l=2u
-w=0.8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1230 0 0 {name=l33 lab=ptail}
-C {lab_pin.sym} 280 1200 0 0 {name=l34 lab=pbias}
-C {lab_pin.sym} 320 1170 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 320 1200 0 0 {name=l36 lab=vdd}
-T {proportional tail 0.4 uA} 340 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M4
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 1430 0 0 {name=l37 lab=intp}
-C {lab_pin.sym} 280 1400 0 0 {name=l38 lab=fa}
-C {lab_pin.sym} 320 1370 0 0 {name=l39 lab=ptail}
-C {lab_pin.sym} 320 1400 0 0 {name=l40 lab=vdd}
-T {proportional path, sets the crossover} 340 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 30 0 0 {name=l41 lab=intn}
-C {lab_pin.sym} 580 0 0 0 {name=l42 lab=fb}
-C {lab_pin.sym} 620 -30 0 0 {name=l43 lab=ptail}
-C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vdd}
-T {proportional path} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M6
-l=2u
-w=0.4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 230 0 0 {name=l45 lab=itail}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=pbias}
-C {lab_pin.sym} 620 170 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
-T {integrating stage tail 0.2 uA} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M7
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 430 0 0 {name=l49 lab=mirror}
-C {lab_pin.sym} 580 400 0 0 {name=l50 lab=fa}
-C {lab_pin.sym} 620 370 0 0 {name=l51 lab=itail}
-C {lab_pin.sym} 620 400 0 0 {name=l52 lab=vdd}
-T {integrating stage pair, 8 um2 for offset} 640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M8
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 630 0 0 {name=l53 lab=hold}
-C {lab_pin.sym} 580 600 0 0 {name=l54 lab=fb}
-C {lab_pin.sym} 620 570 0 0 {name=l55 lab=itail}
-C {lab_pin.sym} 620 600 0 0 {name=l56 lab=vdd}
-T {integrating stage pair} 640 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M9
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 770 0 0 {name=l57 lab=mirror}
-C {lab_pin.sym} 580 800 0 0 {name=l58 lab=mirror}
-C {lab_pin.sym} 620 830 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 620 800 0 0 {name=l60 lab=vss}
-T {mirror, long l for offset and gain} 640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=M10
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 970 0 0 {name=l61 lab=hold}
-C {lab_pin.sym} 580 1000 0 0 {name=l62 lab=mirror}
-C {lab_pin.sym} 620 1030 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 620 1000 0 0 {name=l64 lab=vss}
-T {mirror} 640 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M11
+w=10u
 l=10u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 120 0 0 {name=l5 lab=dpd}
+C {lab_pin.sym} 0 180 0 0 {name=l6 lab=vss}
+T {0.15 pF, first low-pass} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 -450 0 0 {name=R3
+w=0.5u
+l=385u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 250 -480 0 0 {name=l7 lab=dpd}
+C {lab_pin.sym} 250 -420 0 0 {name=l8 lab=dpf}
+T {200k, own low-pass} 290 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 -150 0 0 {name=C2
+model=cap_cmim
+w=8.2u
+l=8.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 250 -180 0 0 {name=l9 lab=dpf}
+C {lab_pin.sym} 250 -120 0 0 {name=l10 lab=vss}
+T {0.1 pF, matches the star} 290 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=R4
+w=0.5u
+l=385u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 250 120 0 0 {name=l11 lab=dpd}
+C {lab_pin.sym} 250 180 0 0 {name=l12 lab=starp}
+T {200k star arm} 290 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 450 0 0 {name=C3
+model=cap_cmim
+w=8.2u
+l=8.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 250 420 0 0 {name=l13 lab=starp}
+C {lab_pin.sym} 250 480 0 0 {name=l14 lab=vss}
+T {0.1 pF, a quarter of the star pole} 290 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=R5
+w=0.5u
+l=288u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 -480 0 0 {name=l15 lab=dn}
+C {lab_pin.sym} 800 -420 0 0 {name=l16 lab=dnd}
+T {150k} 840 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -150 0 0 {name=R6
+w=0.5u
+l=96u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 800 -180 0 0 {name=l17 lab=dnd}
+C {lab_pin.sym} 800 -120 0 0 {name=l18 lab=vss}
+T {50k} 840 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=C4
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 800 120 0 0 {name=l19 lab=dnd}
+C {lab_pin.sym} 800 180 0 0 {name=l20 lab=vss}
+T {0.15 pF} 840 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 550 -450 0 0 {name=R7
+w=0.5u
+l=385u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 550 -480 0 0 {name=l21 lab=dnd}
+C {lab_pin.sym} 550 -420 0 0 {name=l22 lab=dnf}
+T {200k} 590 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 550 -150 0 0 {name=C5
+model=cap_cmim
+w=8.2u
+l=8.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 550 -180 0 0 {name=l23 lab=dnf}
+C {lab_pin.sym} 550 -120 0 0 {name=l24 lab=vss}
+T {0.1 pF} 590 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 550 150 0 0 {name=R8
+w=0.5u
+l=385u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 550 120 0 0 {name=l25 lab=dnd}
+C {lab_pin.sym} 550 180 0 0 {name=l26 lab=starn}
+T {200k star arm} 590 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 550 450 0 0 {name=C6
+model=cap_cmim
+w=8.2u
+l=8.2u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 550 420 0 0 {name=l27 lab=starn}
+C {lab_pin.sym} 550 480 0 0 {name=l28 lab=vss}
+T {0.1 pF} 590 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -500 0 0 {name=M1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 -530 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1170 -470 0 0 {name=l30 lab=pbias}
+C {lab_pin.sym} 1130 -500 0 1 {name=l31 lab=pbias}
+C {lab_pin.sym} 1170 -500 0 0 {name=l32 lab=vdd}
+T {pmos reference, 1 uA} 1190 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=M2
+l=1u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 370 0 0 {name=l33 lab=pbias}
+C {lab_pin.sym} 1170 430 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 1130 400 0 1 {name=l35 lab=nbias}
+C {lab_pin.sym} 1170 400 0 0 {name=l36 lab=vss}
+T {1 uA from nbias} 1190 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -500 0 0 {name=M3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 -530 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 1430 -500 0 1 {name=l39 lab=en}
+C {lab_pin.sym} 1470 -500 0 0 {name=l40 lab=vdd}
+T {enable inverter} 1490 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 400 0 0 {name=M4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 370 0 0 {name=l41 lab=enb}
+C {lab_pin.sym} 1470 430 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1430 400 0 1 {name=l43 lab=en}
+C {lab_pin.sym} 1470 400 0 0 {name=l44 lab=vss}
+T {enable inverter} 1490 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -500 0 0 {name=M5
+l=20u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1870 -530 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1870 -470 0 0 {name=l46 lab=taila}
+C {lab_pin.sym} 1830 -500 0 1 {name=l47 lab=pbias}
+C {lab_pin.sym} 1870 -500 0 0 {name=l48 lab=vdd}
+T {20 nA tail, long l for the ratio} 1890 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=M6
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1770 -230 0 0 {name=l49 lab=taila}
+C {lab_pin.sym} 1770 -170 0 0 {name=l50 lab=hold}
+C {lab_pin.sym} 1730 -200 0 1 {name=l51 lab=dpf}
+C {lab_pin.sym} 1770 -200 0 0 {name=l52 lab=vdd}
+T {weak inversion, 8 um2} 1790 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -200 0 0 {name=M7
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1970 -230 0 0 {name=l53 lab=taila}
+C {lab_pin.sym} 1970 -170 0 0 {name=l54 lab=mir}
+C {lab_pin.sym} 1930 -200 0 1 {name=l55 lab=starp}
+C {lab_pin.sym} 1970 -200 0 0 {name=l56 lab=vdd}
+T {} 1990 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
+l=20u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2330 -530 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2330 -470 0 1 {name=l58 lab=tailb}
+C {lab_pin.sym} 2370 -500 0 0 {name=l59 lab=pbias}
+C {lab_pin.sym} 2330 -500 0 1 {name=l60 lab=vdd}
+T {20 nA tail} 2310 -460 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 1 {name=M9
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2230 -230 0 1 {name=l61 lab=tailb}
+C {lab_pin.sym} 2230 -170 0 1 {name=l62 lab=hold}
+C {lab_pin.sym} 2270 -200 0 0 {name=l63 lab=starn}
+C {lab_pin.sym} 2230 -200 0 1 {name=l64 lab=vdd}
+T {} 2210 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -200 0 1 {name=M10
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2430 -230 0 1 {name=l65 lab=tailb}
+C {lab_pin.sym} 2430 -170 0 1 {name=l66 lab=mir}
+C {lab_pin.sym} 2470 -200 0 0 {name=l67 lab=dnf}
+C {lab_pin.sym} 2430 -200 0 1 {name=l68 lab=vdd}
+T {} 2410 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 400 0 0 {name=M11
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1870 370 0 0 {name=l69 lab=mir}
+C {lab_pin.sym} 1870 430 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1830 400 0 1 {name=l71 lab=mir}
+C {lab_pin.sym} 1870 400 0 0 {name=l72 lab=vss}
+T {mirror diode} 1890 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 400 0 1 {name=M12
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2330 370 0 1 {name=l73 lab=hold}
+C {lab_pin.sym} 2330 430 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 2370 400 0 0 {name=l75 lab=mir}
+C {lab_pin.sym} 2330 400 0 1 {name=l76 lab=vss}
+T {half mirror, the common-mode sink takes the rest} 2310 440 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -500 0 0 {name=M13
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2970 -530 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 2970 -470 0 0 {name=l78 lab=tailp}
+C {lab_pin.sym} 2930 -500 0 1 {name=l79 lab=pbias}
+C {lab_pin.sym} 2970 -500 0 0 {name=l80 lab=vdd}
+T {100 nA tail} 2990 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -200 0 0 {name=M14
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2870 -230 0 0 {name=l81 lab=tailp}
+C {lab_pin.sym} 2870 -170 0 0 {name=l82 lab=q1}
+C {lab_pin.sym} 2830 -200 0 1 {name=l83 lab=dpf}
+C {lab_pin.sym} 2870 -200 0 0 {name=l84 lab=vdd}
+T {proportional pair} 2890 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -200 0 0 {name=M15
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3070 -230 0 0 {name=l85 lab=tailp}
+C {lab_pin.sym} 3070 -170 0 0 {name=l86 lab=q2}
+C {lab_pin.sym} 3030 -200 0 1 {name=l87 lab=starp}
+C {lab_pin.sym} 3070 -200 0 0 {name=l88 lab=vdd}
+T {} 3090 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -500 0 1 {name=M16
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3430 -530 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 3430 -470 0 1 {name=l90 lab=tailn}
+C {lab_pin.sym} 3470 -500 0 0 {name=l91 lab=pbias}
+C {lab_pin.sym} 3430 -500 0 1 {name=l92 lab=vdd}
+T {100 nA tail} 3410 -460 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -200 0 1 {name=M17
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3330 -230 0 1 {name=l93 lab=tailn}
+C {lab_pin.sym} 3330 -170 0 1 {name=l94 lab=q1}
+C {lab_pin.sym} 3370 -200 0 0 {name=l95 lab=starn}
+C {lab_pin.sym} 3330 -200 0 1 {name=l96 lab=vdd}
+T {} 3310 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -200 0 1 {name=M18
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3530 -230 0 1 {name=l97 lab=tailn}
+C {lab_pin.sym} 3530 -170 0 1 {name=l98 lab=q2}
+C {lab_pin.sym} 3570 -200 0 0 {name=l99 lab=dnf}
+C {lab_pin.sym} 3530 -200 0 1 {name=l100 lab=vdd}
+T {} 3510 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3050 100 0 0 {name=R9
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3050 70 0 0 {name=l101 lab=q1}
+C {lab_pin.sym} 3050 130 0 0 {name=l102 lab=qc}
+T {100k, proportional gain} 3090 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3350 100 0 0 {name=R10
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3350 70 0 0 {name=l103 lab=q2}
+C {lab_pin.sym} 3350 130 0 0 {name=l104 lab=qc}
+T {100k} 3390 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M19
+l=1u
 w=10u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1230 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 580 1200 0 0 {name=l66 lab=hold}
-C {lab_pin.sym} 620 1170 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=l68 lab=vdd}
-T {integrating capacitor, gate oxide for density} 640 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=M12
-l=2u
-w=1u
-ng=1
+C {lab_pin.sym} 3220 370 0 0 {name=l105 lab=qc}
+C {lab_pin.sym} 3220 430 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 3180 400 0 1 {name=l107 lab=qc}
+C {lab_pin.sym} 3220 400 0 0 {name=l108 lab=vss}
+T {sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
+model=cap_cmim
+w=25.8u
+l=25.8u
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1430 0 0 {name=l69 lab=otailp}
-C {lab_pin.sym} 580 1400 0 0 {name=l70 lab=pbias}
-C {lab_pin.sym} 620 1370 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 620 1400 0 0 {name=l72 lab=vdd}
-T {output tail 0.5 uA} 640 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M13
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 30 0 0 {name=l73 lab=otailn}
-C {lab_pin.sym} 880 0 0 0 {name=l74 lab=pbias}
-C {lab_pin.sym} 920 -30 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 920 0 0 0 {name=l76 lab=vdd}
-T {output tail 0.5 uA} 940 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M14
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 230 0 0 {name=l77 lab=intp}
-C {lab_pin.sym} 880 200 0 0 {name=l78 lab=hold}
-C {lab_pin.sym} 920 170 0 0 {name=l79 lab=otailp}
-C {lab_pin.sym} 920 200 0 0 {name=l80 lab=vdd}
-T {output pair, integral path} 940 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=M15
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 430 0 0 {name=l81 lab=intn}
-C {lab_pin.sym} 880 400 0 0 {name=l82 lab=mirror}
-C {lab_pin.sym} 920 370 0 0 {name=l83 lab=otailn}
-C {lab_pin.sym} 920 400 0 0 {name=l84 lab=vdd}
-T {output pair} 940 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R9
+spiceprefix=X}
+C {lab_pin.sym} 3850 -30 0 0 {name=l109 lab=hold}
+C {lab_pin.sym} 3850 30 0 0 {name=l110 lab=q1}
+T {1 pF, floating so that its state is zero at reset} 3890 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 400 0 0 {name=M20
+l=0.13u
 w=0.5u
-l=385u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4070 370 0 0 {name=l111 lab=hold}
+C {lab_pin.sym} 4070 430 0 0 {name=l112 lab=q1}
+C {lab_pin.sym} 4030 400 0 1 {name=l113 lab=enb}
+C {lab_pin.sym} 4070 400 0 0 {name=l114 lab=vss}
+T {reset while en is low} 4090 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
+l=20u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4570 -530 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 4570 -470 0 0 {name=l116 lab=tailc}
+C {lab_pin.sym} 4530 -500 0 1 {name=l117 lab=pbias}
+C {lab_pin.sym} 4570 -500 0 0 {name=l118 lab=vdd}
+T {80 nA tail} 4590 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4470 -230 0 0 {name=l119 lab=tailc}
+C {lab_pin.sym} 4470 -170 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 4430 -200 0 1 {name=l121 lab=hold}
+C {lab_pin.sym} 4470 -200 0 0 {name=l122 lab=vdd}
+T {common-mode sense} 4490 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4630 -230 0 1 {name=l123 lab=tailc}
+C {lab_pin.sym} 4630 -170 0 1 {name=l124 lab=bcm}
+C {lab_pin.sym} 4670 -200 0 0 {name=l125 lab=q2}
+C {lab_pin.sym} 4630 -200 0 1 {name=l126 lab=vdd}
+T {} 4610 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4630 370 0 1 {name=l127 lab=bcm}
+C {lab_pin.sym} 4630 430 0 1 {name=l128 lab=vss}
+C {lab_pin.sym} 4670 400 0 0 {name=l129 lab=bcm}
+C {lab_pin.sym} 4630 400 0 1 {name=l130 lab=vss}
+T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4470 370 0 0 {name=l131 lab=hold}
+C {lab_pin.sym} 4470 430 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 4430 400 0 1 {name=l133 lab=bcm}
+C {lab_pin.sym} 4470 400 0 0 {name=l134 lab=vss}
+T {mean correction, a quarter of the diode} 4490 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5070 -530 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 5070 -470 0 0 {name=l136 lab=outa}
+C {lab_pin.sym} 5030 -500 0 1 {name=l137 lab=pbias}
+C {lab_pin.sym} 5070 -500 0 0 {name=l138 lab=vdd}
+T {output tail 1 uA, for 3 sigma of integrator offset} 5090 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -200 0 0 {name=M27
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5070 -230 0 0 {name=l139 lab=outa}
+C {lab_pin.sym} 5070 -170 0 0 {name=l140 lab=intn}
+C {lab_pin.sym} 5030 -200 0 1 {name=l141 lab=hold}
+C {lab_pin.sym} 5070 -200 0 0 {name=l142 lab=vdd}
+T {output pair} 5090 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -500 0 1 {name=M28
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5530 -530 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 5530 -470 0 1 {name=l144 lab=outb}
+C {lab_pin.sym} 5570 -500 0 0 {name=l145 lab=pbias}
+C {lab_pin.sym} 5530 -500 0 1 {name=l146 lab=vdd}
+T {output tail 1 uA, for 3 sigma of integrator offset} 5510 -460 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -200 0 1 {name=M29
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5530 -230 0 1 {name=l147 lab=outb}
+C {lab_pin.sym} 5530 -170 0 1 {name=l148 lab=intp}
+C {lab_pin.sym} 5570 -200 0 0 {name=l149 lab=q2}
+C {lab_pin.sym} 5530 -200 0 1 {name=l150 lab=vdd}
+T {} 5510 -160 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
+w=0.5u
+l=48u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 570 0 0 {name=l85 lab=otailp}
-C {lab_pin.sym} 900 630 0 0 {name=l86 lab=otailn}
-T {200k degeneration, range of 1 uA over 0.3 V} 940 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5300 -380 0 0 {name=l151 lab=outa}
+C {lab_pin.sym} 5300 -320 0 0 {name=l152 lab=outb}
+T {50k degeneration} 5340 -310 0 0 0.2 0.2 {}
