@@ -4,7 +4,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/test_counter.so
 
-.PHONY: all netlists cosim tone0 test signoff plots clean
+.PHONY: all netlists cosim tone0 test signoff plots clean dc_hold
 
 all: netlists cosim tone0
 
@@ -36,6 +36,10 @@ test: netlists cosim
 signoff: netlists cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# 20 us of the whole amplifier, too long for CI
+dc_hold: netlists cosim
+	signoff sim records/long.toml dc_hold --corner typical --out build/records/dc_hold
 
 clean:
 	rm -rf build

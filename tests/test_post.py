@@ -99,3 +99,99 @@ def test_cpu_seconds_per_us_missing_or_garbled(run_folder):
     (run_folder / "run.log").write_text("Transient analysis time = 1\nTransient analysis time = 2\n")
     with pytest.raises(MeasureError):
         post.cpu_seconds_per_us(1e-6)
+
+
+def show_table(devices):
+    """Device rows as ngspice's show prints them, names cut to 20 characters."""
+    lines = []
+    for start in range(0, len(devices), 3):
+        group = devices[start:start + 3]
+        lines.append("     device " + " ".join(f"{name[:20]:>21}" for name, _ in group))
+        for field in ("vds", "vdss", "ids"):
+            lines.append(f"{field:>11} " + " ".join(f"{values[field]:>21.6e}" for _, values in group))
+    return "\n".join(lines) + "\n"
+
+
+def balance_log(margins, shares, means, skip=None):
+    text = "Circuit: balance_dc\n"
+    for level, margin, share, mean in zip(post.LEVELS, margins, shares, means):
+        if level == skip:
+            continue
+        devices = []
+        for phase in range(4):
+            prefix = f"n.xbalance{phase}"
+            for name in post.HOLD_DEVICES:
+                low = margin if (phase, name) == (2, "xm12") else margin + 0.1
+                devices.append((f"{prefix}.{name}.nsg13_lv_nmos", {"vds": 0.1 + low, "vdss": 0.1, "ids": 1e-8}))
+            pair = share if phase == 1 else 0.5
+            devices.append((f"{prefix}.xm27.nsg13_lv_pmos", {"vds": -0.3, "vdss": 0.1, "ids": -pair * 2e-6}))
+            devices.append((f"{prefix}.xm29.nsg13_lv_pmos", {"vds": -0.3, "vdss": 0.1, "ids": -(1 - pair) * 2e-6}))
+        text += f"operating point at level {level}\nout = {float(level):.6e}\nmean = {mean:.6e}\n"
+        text += show_table(devices)
+    return text
+
+
+def test_balance_dc_worst_margin_share_and_mean(run_folder):
+    log = balance_log([0.08, 0.03, 0.06], [0.4, 0.45, 0.25], [0.004, 0.003, 0.0015])
+    (run_folder / "run.log").write_text(log)
+    figures = post.balance_dc()
+    assert figures["hold_margin_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["output_share"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["mean_move_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["output_plus_v"] == pytest.approx(1.0)
+    log = balance_log([0.03, 0.08, 0.06], [0.25, 0.45, 0.4], [0.0015, 0.003, 0.004])
+    (run_folder / "run.log").write_text(log)
+    figures = post.balance_dc()
+    assert figures["hold_margin_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["output_share"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["mean_move_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_balance_dc_missing_level_or_log_fails(run_folder):
+    with pytest.raises(MeasureError):
+        post.balance_dc()
+    (run_folder / "run.log").write_text(balance_log([0.08] * 3, [0.4] * 3, [0.0] * 3, skip="1"))
+    with pytest.raises(MeasureError):
+        post.balance_dc()
+    (run_folder / "run.log").write_text(balance_log([0.08] * 3, [0.4] * 3, [0.0] * 3).replace("mean = ", "mean: "))
+    with pytest.raises(MeasureError):
+        post.balance_dc()
+
+
+def test_start_time_of_a_decay():
+    t = np.linspace(0, 3e-6, 3001)
+    decay = np.where(t < 0.2e-6, 0.5, 0.5 * np.exp(-(t - 0.2e-6) / 0.1e-6))
+    quiet = np.zeros_like(t)
+    settle = post.start_time(t, [quiet, decay], 0.2e-6, 5e-3)
+    assert settle == pytest.approx(0.1e-6 * np.log(100), rel=0.01)
+    assert post.start_time(t, [decay, quiet], 0.2e-6, 5e-3) == pytest.approx(settle)
+    assert post.start_time(t, [-decay], 0.2e-6, 5e-3) == pytest.approx(settle)
+
+
+def test_start_time_unsettled_or_garbled():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError):
+        post.start_time(t, [np.full_like(t, 0.01)], 0.2e-6, 5e-3)
+    with pytest.raises(MeasureError):
+        post.start_time(t, [np.zeros(10)], 0.2e-6, 5e-3)
+    with pytest.raises(MeasureError):
+        post.start_time(t, [np.full_like(t, np.nan)], 0.2e-6, 5e-3)
+
+
+def test_power_up_error_against_the_network_gain(run_folder):
+    t = np.arange(0, 1.2e-6 + 1e-12, 50e-12)
+    expected = -0.1 * 20e3 / 5.05e3
+    out = np.where(t < 0.5e-6, 0.0, expected + 0.004)
+    hold = np.full_like(t, 0.002)
+    write(run_folder, "power_up", [t, clock(t), 0.6 + out / 2, 0.6 - out / 2, hold, hold, -hold, hold])
+    figures = post.power_up()
+    assert figures["expected_mv"] == pytest.approx(-396.04, abs=0.01)
+    assert figures["error_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["held_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_power_up_short_record_fails(run_folder):
+    t = np.arange(0, 1.0e-6, 50e-12)
+    write(run_folder, "power_up", [t, clock(t), t, t, t, t, t, t])
+    with pytest.raises(MeasureError):
+        post.power_up()

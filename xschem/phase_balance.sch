@@ -69,7 +69,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 250 -180 0 0 {name=l9 lab=dpf}
 C {lab_pin.sym} 250 -120 0 0 {name=l10 lab=vss}
-T {0.1 pF, matches the star} 290 -110 0 0 0.2 0.2 {}
+T {0.1 pF, same pole as the star} 290 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=R4
 w=0.5u
 l=385u
@@ -81,7 +81,7 @@ m=1
 }
 C {lab_pin.sym} 250 120 0 0 {name=l11 lab=dpd}
 C {lab_pin.sym} 250 180 0 0 {name=l12 lab=starp}
-T {200k star arm} 290 190 0 0 0.2 0.2 {}
+T {200k star arm, equal in all four} 290 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 450 0 0 {name=C3
 model=cap_cmim
 w=8.2u
@@ -90,7 +90,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 250 420 0 0 {name=l13 lab=starp}
 C {lab_pin.sym} 250 480 0 0 {name=l14 lab=vss}
-T {0.1 pF, a quarter of the star pole} 290 490 0 0 0.2 0.2 {}
+T {0.1 pF, a quarter of the star capacitor} 290 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -450 0 0 {name=R5
 w=0.5u
 l=288u
@@ -204,7 +204,7 @@ C {lab_pin.sym} 1470 -530 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1430 -500 0 1 {name=l39 lab=en}
 C {lab_pin.sym} 1470 -500 0 0 {name=l40 lab=vdd}
-T {enable inverter} 1490 -460 0 0 0.2 0.2 {}
+T {enable inverter, minimum} 1490 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 400 0 0 {name=M4
 l=0.13u
 w=0.5u
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1870 -530 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1870 -470 0 0 {name=l46 lab=taila}
 C {lab_pin.sym} 1830 -500 0 1 {name=l47 lab=pbias}
 C {lab_pin.sym} 1870 -500 0 0 {name=l48 lab=vdd}
-T {20 nA tail, long l for the ratio} 1890 -460 0 0 0.2 0.2 {}
+T {25 nA tail, long l for the ratio} 1890 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=M6
 l=8u
 w=2u
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1770 -230 0 0 {name=l49 lab=taila}
 C {lab_pin.sym} 1770 -170 0 0 {name=l50 lab=hold}
 C {lab_pin.sym} 1730 -200 0 1 {name=l51 lab=dpf}
 C {lab_pin.sym} 1770 -200 0 0 {name=l52 lab=vdd}
-T {weak inversion, 8 um2} 1790 -160 0 0 0.2 0.2 {}
+T {own p drive, 16 um2 in weak inversion} 1790 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -200 0 0 {name=M7
 l=8u
 w=2u
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1970 -230 0 0 {name=l53 lab=taila}
 C {lab_pin.sym} 1970 -170 0 0 {name=l54 lab=mir}
 C {lab_pin.sym} 1930 -200 0 1 {name=l55 lab=starp}
 C {lab_pin.sym} 1970 -200 0 0 {name=l56 lab=vdd}
-T {} 1990 -160 0 0 0.2 0.2 {}
+T {star p} 1990 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
 l=20u
 w=0.4u
@@ -269,7 +269,7 @@ C {lab_pin.sym} 2330 -530 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2330 -470 0 1 {name=l58 lab=tailb}
 C {lab_pin.sym} 2370 -500 0 0 {name=l59 lab=pbias}
 C {lab_pin.sym} 2330 -500 0 1 {name=l60 lab=vdd}
-T {20 nA tail} 2310 -460 0 1 0.2 0.2 {}
+T {25 nA tail} 2310 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 1 {name=M9
 l=8u
 w=2u
@@ -282,7 +282,7 @@ C {lab_pin.sym} 2230 -230 0 1 {name=l61 lab=tailb}
 C {lab_pin.sym} 2230 -170 0 1 {name=l62 lab=hold}
 C {lab_pin.sym} 2270 -200 0 0 {name=l63 lab=starn}
 C {lab_pin.sym} 2230 -200 0 1 {name=l64 lab=vdd}
-T {} 2210 -160 0 1 0.2 0.2 {}
+T {star n} 2210 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -200 0 1 {name=M10
 l=8u
 w=2u
@@ -295,7 +295,7 @@ C {lab_pin.sym} 2430 -230 0 1 {name=l65 lab=tailb}
 C {lab_pin.sym} 2430 -170 0 1 {name=l66 lab=mir}
 C {lab_pin.sym} 2470 -200 0 0 {name=l67 lab=dnf}
 C {lab_pin.sym} 2430 -200 0 1 {name=l68 lab=vdd}
-T {} 2410 -160 0 1 0.2 0.2 {}
+T {own n drive} 2410 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1850 400 0 0 {name=M11
 l=4u
 w=2u
@@ -308,7 +308,7 @@ C {lab_pin.sym} 1870 370 0 0 {name=l69 lab=mir}
 C {lab_pin.sym} 1870 430 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1830 400 0 1 {name=l71 lab=mir}
 C {lab_pin.sym} 1870 400 0 0 {name=l72 lab=vss}
-T {mirror diode} 1890 440 0 0 0.2 0.2 {}
+T {mirror diode, 8 um2} 1890 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 400 0 1 {name=M12
 l=4u
 w=1u
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2970 -530 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 2970 -470 0 0 {name=l78 lab=tailp}
 C {lab_pin.sym} 2930 -500 0 1 {name=l79 lab=pbias}
 C {lab_pin.sym} 2970 -500 0 0 {name=l80 lab=vdd}
-T {100 nA tail} 2990 -460 0 0 0.2 0.2 {}
+T {0.5 uA tail} 2990 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -200 0 0 {name=M14
 l=2u
 w=2u
@@ -347,7 +347,7 @@ C {lab_pin.sym} 2870 -230 0 0 {name=l81 lab=tailp}
 C {lab_pin.sym} 2870 -170 0 0 {name=l82 lab=q1}
 C {lab_pin.sym} 2830 -200 0 1 {name=l83 lab=dpf}
 C {lab_pin.sym} 2870 -200 0 0 {name=l84 lab=vdd}
-T {proportional pair} 2890 -160 0 0 0.2 0.2 {}
+T {own p drive} 2890 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -200 0 0 {name=M15
 l=2u
 w=2u
@@ -360,7 +360,7 @@ C {lab_pin.sym} 3070 -230 0 0 {name=l85 lab=tailp}
 C {lab_pin.sym} 3070 -170 0 0 {name=l86 lab=q2}
 C {lab_pin.sym} 3030 -200 0 1 {name=l87 lab=starp}
 C {lab_pin.sym} 3070 -200 0 0 {name=l88 lab=vdd}
-T {} 3090 -160 0 0 0.2 0.2 {}
+T {star p} 3090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -500 0 1 {name=M16
 l=2u
 w=1u
@@ -373,7 +373,7 @@ C {lab_pin.sym} 3430 -530 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 3430 -470 0 1 {name=l90 lab=tailn}
 C {lab_pin.sym} 3470 -500 0 0 {name=l91 lab=pbias}
 C {lab_pin.sym} 3430 -500 0 1 {name=l92 lab=vdd}
-T {100 nA tail} 3410 -460 0 1 0.2 0.2 {}
+T {0.5 uA tail} 3410 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -200 0 1 {name=M17
 l=2u
 w=2u
@@ -386,7 +386,7 @@ C {lab_pin.sym} 3330 -230 0 1 {name=l93 lab=tailn}
 C {lab_pin.sym} 3330 -170 0 1 {name=l94 lab=q1}
 C {lab_pin.sym} 3370 -200 0 0 {name=l95 lab=starn}
 C {lab_pin.sym} 3330 -200 0 1 {name=l96 lab=vdd}
-T {} 3310 -160 0 1 0.2 0.2 {}
+T {star n} 3310 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -200 0 1 {name=M18
 l=2u
 w=2u
@@ -399,7 +399,7 @@ C {lab_pin.sym} 3530 -230 0 1 {name=l97 lab=tailn}
 C {lab_pin.sym} 3530 -170 0 1 {name=l98 lab=q2}
 C {lab_pin.sym} 3570 -200 0 0 {name=l99 lab=dnf}
 C {lab_pin.sym} 3530 -200 0 1 {name=l100 lab=vdd}
-T {} 3510 -160 0 1 0.2 0.2 {}
+T {own n drive} 3510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3050 100 0 0 {name=R9
 w=0.5u
 l=192u
@@ -436,7 +436,7 @@ C {lab_pin.sym} 3220 370 0 0 {name=l105 lab=qc}
 C {lab_pin.sym} 3220 430 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 3180 400 0 1 {name=l107 lab=qc}
 C {lab_pin.sym} 3220 400 0 0 {name=l108 lab=vss}
-T {sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
+T {wide, sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
 model=cap_cmim
 w=25.8u
@@ -458,7 +458,7 @@ C {lab_pin.sym} 4070 370 0 0 {name=l111 lab=hold}
 C {lab_pin.sym} 4070 430 0 0 {name=l112 lab=q1}
 C {lab_pin.sym} 4030 400 0 1 {name=l113 lab=enb}
 C {lab_pin.sym} 4070 400 0 0 {name=l114 lab=vss}
-T {reset while en is low} 4090 440 0 0 0.2 0.2 {}
+T {shorts the capacitor while en is low} 4090 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
 l=20u
 w=0.4u
@@ -471,7 +471,7 @@ C {lab_pin.sym} 4570 -530 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 4570 -470 0 0 {name=l116 lab=tailc}
 C {lab_pin.sym} 4530 -500 0 1 {name=l117 lab=pbias}
 C {lab_pin.sym} 4570 -500 0 0 {name=l118 lab=vdd}
-T {80 nA tail} 4590 -460 0 0 0.2 0.2 {}
+T {25 nA tail, as the integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
 l=4u
 w=1u
@@ -484,7 +484,7 @@ C {lab_pin.sym} 4470 -230 0 0 {name=l119 lab=tailc}
 C {lab_pin.sym} 4470 -170 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 4430 -200 0 1 {name=l121 lab=hold}
 C {lab_pin.sym} 4470 -200 0 0 {name=l122 lab=vdd}
-T {common-mode sense} 4490 -160 0 0 0.2 0.2 {}
+T {senses the integrating node} 4490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
 l=4u
 w=1u
@@ -497,7 +497,7 @@ C {lab_pin.sym} 4630 -230 0 1 {name=l123 lab=tailc}
 C {lab_pin.sym} 4630 -170 0 1 {name=l124 lab=bcm}
 C {lab_pin.sym} 4670 -200 0 0 {name=l125 lab=q2}
 C {lab_pin.sym} 4630 -200 0 1 {name=l126 lab=vdd}
-T {} 4610 -160 0 1 0.2 0.2 {}
+T {against q2, into the shared diode} 4610 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
 l=4u
 w=1u
@@ -523,7 +523,7 @@ C {lab_pin.sym} 4470 370 0 0 {name=l131 lab=hold}
 C {lab_pin.sym} 4470 430 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 4430 400 0 1 {name=l133 lab=bcm}
 C {lab_pin.sym} 4470 400 0 0 {name=l134 lab=vss}
-T {mean correction, a quarter of the diode} 4490 440 0 0 0.2 0.2 {}
+T {mean correction, a quarter of the shared current} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
 w=2u
@@ -575,7 +575,7 @@ C {lab_pin.sym} 5530 -230 0 1 {name=l147 lab=outb}
 C {lab_pin.sym} 5530 -170 0 1 {name=l148 lab=intp}
 C {lab_pin.sym} 5570 -200 0 0 {name=l149 lab=q2}
 C {lab_pin.sym} 5530 -200 0 1 {name=l150 lab=vdd}
-T {} 5510 -160 0 1 0.2 0.2 {}
+T {output pair} 5510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
 w=0.5u
 l=48u
@@ -587,4 +587,11 @@ m=1
 }
 C {lab_pin.sym} 5300 -380 0 0 {name=l151 lab=outa}
 C {lab_pin.sym} 5300 -320 0 0 {name=l152 lab=outb}
-T {50k degeneration} 5340 -310 0 0 0.2 0.2 {}
+T {25k degeneration} 5340 -310 0 0 0.2 0.2 {}
+T {local dividers, own low-pass and star arms} -50 -750 0 0 0.4 0.4 {}
+T {bias and enable} 1100 -750 0 0 0.4 0.4 {}
+T {integrating transconductor} 1700 -750 0 0 0.4 0.4 {}
+T {proportional transconductor} 2800 -750 0 0 0.4 0.4 {}
+T {integrating capacitor} 3800 -750 0 0 0.4 0.4 {}
+T {mean of the four integrating nodes} 4400 -750 0 0 0.4 0.4 {}
+T {output pair into intp and intn} 5000 -750 0 0 0.4 0.4 {}
