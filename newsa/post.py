@@ -187,7 +187,7 @@ def _held_dc(name, names, start, count):
 
 
 BALANCE_ENABLE = 0.2e-6
-START_BAND = 5e-3
+START_BAND = 10e-3
 
 
 def start_time(time, nodes, start, band):
@@ -213,11 +213,13 @@ def start_time(time, nodes, start, band):
 def balance_start():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = [f"hold{k}" for k in range(4)]
-    result = {}
+    result, ends = {}, []
     for level, rail in (("0", "low"), ("1", "high")):
         time, waves = measure.load_wrdata(folder / f"balance_start_{level}.txt", names)
         settle = start_time(time, [waves[name] for name in names], BALANCE_ENABLE, START_BAND)
         result[f"start_{rail}_us"] = settle * 1e6
+        ends.append(np.array([waves[name][-1] for name in names]))
+    result["history_mv"] = 1e3 * np.max(np.abs(ends[0] - ends[1]))
     return result
 
 

@@ -297,10 +297,10 @@ C {lab_pin.sym} 2470 -200 0 0 {name=l67 lab=dnf}
 C {lab_pin.sym} 2430 -200 0 1 {name=l68 lab=vdd}
 T {own n drive} 2410 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1850 400 0 0 {name=M11
-l=4u
-w=2u
+l=12u
+w=1u
 ng=1
-m=1
+m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -308,9 +308,9 @@ C {lab_pin.sym} 1870 370 0 0 {name=l69 lab=mir}
 C {lab_pin.sym} 1870 430 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1830 400 0 1 {name=l71 lab=mir}
 C {lab_pin.sym} 1870 400 0 0 {name=l72 lab=vss}
-T {mirror diode, 8 um2} 1890 440 0 0 0.2 0.2 {}
+T {mirror diode, two units} 1890 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 400 0 1 {name=M12
-l=4u
+l=12u
 w=1u
 ng=1
 m=1
@@ -499,7 +499,7 @@ C {lab_pin.sym} 4670 -200 0 0 {name=l125 lab=q2}
 C {lab_pin.sym} 4630 -200 0 1 {name=l126 lab=vdd}
 T {against q2, into the shared diode} 4610 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
-l=4u
+l=12u
 w=1u
 ng=1
 m=1
@@ -512,8 +512,8 @@ C {lab_pin.sym} 4670 400 0 0 {name=l129 lab=bcm}
 C {lab_pin.sym} 4630 400 0 1 {name=l130 lab=vss}
 T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
-l=4u
-w=1u
+l=12u
+w=0.93u
 ng=1
 m=1
 model=sg13_lv_nmos
