@@ -27,15 +27,16 @@ xrc1 intp1 intn3 0 ugb_rc
 xrc2 intp2 intn0 0 ugb_rc
 xrc3 intp3 intn1 0 ugb_rc
 
-* slicer inputs
-cslicerp0 intp0 0 20f
-cslicern0 intn0 0 20f
-cslicerp1 intp1 0 20f
-cslicern1 intn1 0 20f
-cslicerp2 intp2 0 20f
-cslicern2 intn2 0 20f
-cslicerp3 intp3 0 20f
-cslicern3 intn3 0 20f
+* slicer inputs; extra stands for drawn capacitance on the integrator outputs
+.param extra=0
+cslicerp0 intp0 0 {20f + extra}
+cslicern0 intn0 0 {20f + extra}
+cslicerp1 intp1 0 {20f + extra}
+cslicern1 intn1 0 {20f + extra}
+cslicerp2 intp2 0 {20f + extra}
+cslicern2 intn2 0 {20f + extra}
+cslicerp3 intp3 0 {20f + extra}
+cslicern3 intn3 0 {20f + extra}
 
 bdn0 dn0 0 v = {vdd} - v(dp0)
 bdn1 dn1 0 v = {vdd} - v(dp1)

@@ -193,31 +193,31 @@ C {lab_pin.sym} 1130 400 0 1 {name=l35 lab=nbias}
 C {lab_pin.sym} 1170 400 0 0 {name=l36 lab=vss}
 T {1 uA from nbias} 1190 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -500 0 0 {name=M3
-l=0.13u
-w=0.5u
+l=20u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1470 -530 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=enb}
-C {lab_pin.sym} 1430 -500 0 1 {name=l39 lab=en}
+C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=reset}
+C {lab_pin.sym} 1430 -500 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1470 -500 0 0 {name=l40 lab=vdd}
-T {enable inverter, minimum} 1490 -460 0 0 0.2 0.2 {}
+T {weak pull-up, always on} 1490 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 400 0 0 {name=M4
-l=0.13u
-w=0.5u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 370 0 0 {name=l41 lab=enb}
+C {lab_pin.sym} 1470 370 0 0 {name=l41 lab=reset}
 C {lab_pin.sym} 1470 430 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 1430 400 0 1 {name=l43 lab=en}
+C {lab_pin.sym} 1430 400 0 1 {name=l43 lab=nbias}
 C {lab_pin.sym} 1470 400 0 0 {name=l44 lab=vss}
-T {enable inverter} 1490 440 0 0 0.2 0.2 {}
+T {pulls reset low once nbias carries current} 1490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -500 0 0 {name=M5
 l=20u
 w=0.4u
@@ -456,9 +456,35 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4070 370 0 0 {name=l111 lab=hold}
 C {lab_pin.sym} 4070 430 0 0 {name=l112 lab=q1}
-C {lab_pin.sym} 4030 400 0 1 {name=l113 lab=enb}
+C {lab_pin.sym} 4030 400 0 1 {name=l113 lab=reset}
 C {lab_pin.sym} 4070 400 0 0 {name=l114 lab=vss}
-T {shorts the capacitor while en is low} 4090 440 0 0 0.2 0.2 {}
+T {shorts the capacitor until the bias is up} 4090 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 100 0 0 {name=M30
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4070 70 0 0 {name=l115 lab=mir}
+C {lab_pin.sym} 4070 130 0 0 {name=l116 lab=qc}
+C {lab_pin.sym} 4030 100 0 1 {name=l117 lab=reset}
+C {lab_pin.sym} 4070 100 0 0 {name=l118 lab=vss}
+T {precharges the mirror} 4090 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4250 100 0 0 {name=M31
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4270 70 0 0 {name=l119 lab=bcm}
+C {lab_pin.sym} 4270 130 0 0 {name=l120 lab=qc}
+C {lab_pin.sym} 4230 100 0 1 {name=l121 lab=reset}
+C {lab_pin.sym} 4270 100 0 0 {name=l122 lab=vss}
+T {precharges the shared diode} 4290 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
 l=20u
 w=0.4u
@@ -467,10 +493,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4570 -530 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 4570 -470 0 0 {name=l116 lab=tailc}
-C {lab_pin.sym} 4530 -500 0 1 {name=l117 lab=pbias}
-C {lab_pin.sym} 4570 -500 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 4570 -530 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 4570 -470 0 0 {name=l124 lab=tailc}
+C {lab_pin.sym} 4530 -500 0 1 {name=l125 lab=pbias}
+C {lab_pin.sym} 4570 -500 0 0 {name=l126 lab=vdd}
 T {25 nA tail, as the integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
 l=4u
@@ -480,10 +506,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4470 -230 0 0 {name=l119 lab=tailc}
-C {lab_pin.sym} 4470 -170 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 4430 -200 0 1 {name=l121 lab=hold}
-C {lab_pin.sym} 4470 -200 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 4470 -230 0 0 {name=l127 lab=tailc}
+C {lab_pin.sym} 4470 -170 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 4430 -200 0 1 {name=l129 lab=hold}
+C {lab_pin.sym} 4470 -200 0 0 {name=l130 lab=vdd}
 T {senses the integrating node} 4490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
 l=4u
@@ -493,10 +519,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4630 -230 0 1 {name=l123 lab=tailc}
-C {lab_pin.sym} 4630 -170 0 1 {name=l124 lab=bcm}
-C {lab_pin.sym} 4670 -200 0 0 {name=l125 lab=q2}
-C {lab_pin.sym} 4630 -200 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 4630 -230 0 1 {name=l131 lab=tailc}
+C {lab_pin.sym} 4630 -170 0 1 {name=l132 lab=bcm}
+C {lab_pin.sym} 4670 -200 0 0 {name=l133 lab=q2}
+C {lab_pin.sym} 4630 -200 0 1 {name=l134 lab=vdd}
 T {against q2, into the shared diode} 4610 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
 l=12u
@@ -506,10 +532,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4630 370 0 1 {name=l127 lab=bcm}
-C {lab_pin.sym} 4630 430 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 4670 400 0 0 {name=l129 lab=bcm}
-C {lab_pin.sym} 4630 400 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 4630 370 0 1 {name=l135 lab=bcm}
+C {lab_pin.sym} 4630 430 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 4670 400 0 0 {name=l137 lab=bcm}
+C {lab_pin.sym} 4630 400 0 1 {name=l138 lab=vss}
 T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
 l=12u
@@ -519,10 +545,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4470 370 0 0 {name=l131 lab=hold}
-C {lab_pin.sym} 4470 430 0 0 {name=l132 lab=vss}
-C {lab_pin.sym} 4430 400 0 1 {name=l133 lab=bcm}
-C {lab_pin.sym} 4470 400 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 4470 370 0 0 {name=l139 lab=hold}
+C {lab_pin.sym} 4470 430 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 4430 400 0 1 {name=l141 lab=bcm}
+C {lab_pin.sym} 4470 400 0 0 {name=l142 lab=vss}
 T {mean correction, a quarter of the shared current} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
@@ -532,10 +558,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5070 -530 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 5070 -470 0 0 {name=l136 lab=outa}
-C {lab_pin.sym} 5030 -500 0 1 {name=l137 lab=pbias}
-C {lab_pin.sym} 5070 -500 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 5070 -530 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 5070 -470 0 0 {name=l144 lab=outa}
+C {lab_pin.sym} 5030 -500 0 1 {name=l145 lab=pbias}
+C {lab_pin.sym} 5070 -500 0 0 {name=l146 lab=vdd}
 T {output tail 1 uA, for 3 sigma of integrator offset} 5090 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -200 0 0 {name=M27
 l=1u
@@ -545,10 +571,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5070 -230 0 0 {name=l139 lab=outa}
-C {lab_pin.sym} 5070 -170 0 0 {name=l140 lab=intn}
-C {lab_pin.sym} 5030 -200 0 1 {name=l141 lab=hold}
-C {lab_pin.sym} 5070 -200 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 5070 -230 0 0 {name=l147 lab=outa}
+C {lab_pin.sym} 5070 -170 0 0 {name=l148 lab=intn}
+C {lab_pin.sym} 5030 -200 0 1 {name=l149 lab=hold}
+C {lab_pin.sym} 5070 -200 0 0 {name=l150 lab=vdd}
 T {output pair} 5090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -500 0 1 {name=M28
 l=2u
@@ -558,10 +584,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5530 -530 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 5530 -470 0 1 {name=l144 lab=outb}
-C {lab_pin.sym} 5570 -500 0 0 {name=l145 lab=pbias}
-C {lab_pin.sym} 5530 -500 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 5530 -530 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 5530 -470 0 1 {name=l152 lab=outb}
+C {lab_pin.sym} 5570 -500 0 0 {name=l153 lab=pbias}
+C {lab_pin.sym} 5530 -500 0 1 {name=l154 lab=vdd}
 T {output tail 1 uA, for 3 sigma of integrator offset} 5510 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -200 0 1 {name=M29
 l=1u
@@ -571,10 +597,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5530 -230 0 1 {name=l147 lab=outb}
-C {lab_pin.sym} 5530 -170 0 1 {name=l148 lab=intp}
-C {lab_pin.sym} 5570 -200 0 0 {name=l149 lab=q2}
-C {lab_pin.sym} 5530 -200 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 5530 -230 0 1 {name=l155 lab=outb}
+C {lab_pin.sym} 5530 -170 0 1 {name=l156 lab=intp}
+C {lab_pin.sym} 5570 -200 0 0 {name=l157 lab=q2}
+C {lab_pin.sym} 5530 -200 0 1 {name=l158 lab=vdd}
 T {output pair} 5510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
 w=0.5u
@@ -585,11 +611,11 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 5300 -380 0 0 {name=l151 lab=outa}
-C {lab_pin.sym} 5300 -320 0 0 {name=l152 lab=outb}
+C {lab_pin.sym} 5300 -380 0 0 {name=l159 lab=outa}
+C {lab_pin.sym} 5300 -320 0 0 {name=l160 lab=outb}
 T {25k degeneration} 5340 -310 0 0 0.2 0.2 {}
 T {local dividers, own low-pass and star arms} -50 -750 0 0 0.4 0.4 {}
-T {bias and enable} 1100 -750 0 0 0.4 0.4 {}
+T {bias and reset} 1100 -750 0 0 0.4 0.4 {}
 T {integrating transconductor} 1700 -750 0 0 0.4 0.4 {}
 T {proportional transconductor} 2800 -750 0 0 0.4 0.4 {}
 T {integrating capacitor} 3800 -750 0 0 0.4 0.4 {}
