@@ -193,7 +193,7 @@ C {lab_pin.sym} 1130 400 0 1 {name=l35 lab=nbias}
 C {lab_pin.sym} 1170 400 0 0 {name=l36 lab=vss}
 T {1 uA from nbias} 1190 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -500 0 0 {name=M3
-l=20u
+l=40u
 w=0.4u
 ng=1
 m=1
@@ -201,23 +201,84 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1470 -530 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=reset}
+C {lab_pin.sym} 1470 -470 0 0 {name=l38 lab=waiting}
 C {lab_pin.sym} 1430 -500 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1470 -500 0 0 {name=l40 lab=vdd}
-T {weak pull-up, always on} 1490 -460 0 0 0.2 0.2 {}
+T {weak pull-up, always on, 0.2 uA} 1490 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 400 0 0 {name=M4
-l=1u
+l=2u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 370 0 0 {name=l41 lab=reset}
+C {lab_pin.sym} 1470 370 0 0 {name=l41 lab=waiting}
 C {lab_pin.sym} 1470 430 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1430 400 0 1 {name=l43 lab=nbias}
 C {lab_pin.sym} 1470 400 0 0 {name=l44 lab=vss}
-T {pulls reset low once nbias carries current} 1490 440 0 0 0.2 0.2 {}
+T {about 1 uA from nbias} 1490 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=C8
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1450 -230 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1450 -170 0 0 {name=l46 lab=waiting}
+T {0.3 pF, follows a supply ramp and delays the release} 1490 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -1000 0 0 {name=M32
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1770 -1030 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1770 -970 0 0 {name=l48 lab=waitingb}
+C {lab_pin.sym} 1730 -1000 0 1 {name=l49 lab=waiting}
+C {lab_pin.sym} 1770 -1000 0 0 {name=l50 lab=vdd}
+T {inverter} 1790 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 700 0 0 {name=M33
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1770 670 0 0 {name=l51 lab=waitingb}
+C {lab_pin.sym} 1770 730 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1730 700 0 1 {name=l53 lab=waiting}
+C {lab_pin.sym} 1770 700 0 0 {name=l54 lab=vss}
+T {inverter} 1790 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -1000 0 0 {name=M34
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 -1030 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 2070 -970 0 0 {name=l56 lab=reset}
+C {lab_pin.sym} 2030 -1000 0 1 {name=l57 lab=waitingb}
+C {lab_pin.sym} 2070 -1000 0 0 {name=l58 lab=vdd}
+T {inverter} 2090 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 700 0 0 {name=M35
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2070 670 0 0 {name=l59 lab=reset}
+C {lab_pin.sym} 2070 730 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 2030 700 0 1 {name=l61 lab=waitingb}
+C {lab_pin.sym} 2070 700 0 0 {name=l62 lab=vss}
+T {inverter} 2090 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -500 0 0 {name=M5
 l=20u
 w=0.4u
@@ -226,10 +287,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1870 -530 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1870 -470 0 0 {name=l46 lab=taila}
-C {lab_pin.sym} 1830 -500 0 1 {name=l47 lab=pbias}
-C {lab_pin.sym} 1870 -500 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1870 -530 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1870 -470 0 0 {name=l64 lab=taila}
+C {lab_pin.sym} 1830 -500 0 1 {name=l65 lab=pbias}
+C {lab_pin.sym} 1870 -500 0 0 {name=l66 lab=vdd}
 T {25 nA tail, long l for the ratio} 1890 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=M6
 l=8u
@@ -239,10 +300,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1770 -230 0 0 {name=l49 lab=taila}
-C {lab_pin.sym} 1770 -170 0 0 {name=l50 lab=hold}
-C {lab_pin.sym} 1730 -200 0 1 {name=l51 lab=dpf}
-C {lab_pin.sym} 1770 -200 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 1770 -230 0 0 {name=l67 lab=taila}
+C {lab_pin.sym} 1770 -170 0 0 {name=l68 lab=hold}
+C {lab_pin.sym} 1730 -200 0 1 {name=l69 lab=dpf}
+C {lab_pin.sym} 1770 -200 0 0 {name=l70 lab=vdd}
 T {own p drive, 16 um2 in weak inversion} 1790 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -200 0 0 {name=M7
 l=8u
@@ -252,10 +313,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1970 -230 0 0 {name=l53 lab=taila}
-C {lab_pin.sym} 1970 -170 0 0 {name=l54 lab=mir}
-C {lab_pin.sym} 1930 -200 0 1 {name=l55 lab=starp}
-C {lab_pin.sym} 1970 -200 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1970 -230 0 0 {name=l71 lab=taila}
+C {lab_pin.sym} 1970 -170 0 0 {name=l72 lab=mir}
+C {lab_pin.sym} 1930 -200 0 1 {name=l73 lab=starp}
+C {lab_pin.sym} 1970 -200 0 0 {name=l74 lab=vdd}
 T {star p} 1990 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
 l=20u
@@ -265,10 +326,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2330 -530 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 2330 -470 0 1 {name=l58 lab=tailb}
-C {lab_pin.sym} 2370 -500 0 0 {name=l59 lab=pbias}
-C {lab_pin.sym} 2330 -500 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 2330 -530 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 2330 -470 0 1 {name=l76 lab=tailb}
+C {lab_pin.sym} 2370 -500 0 0 {name=l77 lab=pbias}
+C {lab_pin.sym} 2330 -500 0 1 {name=l78 lab=vdd}
 T {25 nA tail} 2310 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 1 {name=M9
 l=8u
@@ -278,10 +339,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2230 -230 0 1 {name=l61 lab=tailb}
-C {lab_pin.sym} 2230 -170 0 1 {name=l62 lab=hold}
-C {lab_pin.sym} 2270 -200 0 0 {name=l63 lab=starn}
-C {lab_pin.sym} 2230 -200 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 2230 -230 0 1 {name=l79 lab=tailb}
+C {lab_pin.sym} 2230 -170 0 1 {name=l80 lab=hold}
+C {lab_pin.sym} 2270 -200 0 0 {name=l81 lab=starn}
+C {lab_pin.sym} 2230 -200 0 1 {name=l82 lab=vdd}
 T {star n} 2210 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -200 0 1 {name=M10
 l=8u
@@ -291,10 +352,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2430 -230 0 1 {name=l65 lab=tailb}
-C {lab_pin.sym} 2430 -170 0 1 {name=l66 lab=mir}
-C {lab_pin.sym} 2470 -200 0 0 {name=l67 lab=dnf}
-C {lab_pin.sym} 2430 -200 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 2430 -230 0 1 {name=l83 lab=tailb}
+C {lab_pin.sym} 2430 -170 0 1 {name=l84 lab=mir}
+C {lab_pin.sym} 2470 -200 0 0 {name=l85 lab=dnf}
+C {lab_pin.sym} 2430 -200 0 1 {name=l86 lab=vdd}
 T {own n drive} 2410 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1850 400 0 0 {name=M11
 l=12u
@@ -304,10 +365,10 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1870 370 0 0 {name=l69 lab=mir}
-C {lab_pin.sym} 1870 430 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 1830 400 0 1 {name=l71 lab=mir}
-C {lab_pin.sym} 1870 400 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1870 370 0 0 {name=l87 lab=mir}
+C {lab_pin.sym} 1870 430 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1830 400 0 1 {name=l89 lab=mir}
+C {lab_pin.sym} 1870 400 0 0 {name=l90 lab=vss}
 T {mirror diode, two units} 1890 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 400 0 1 {name=M12
 l=12u
@@ -317,10 +378,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2330 370 0 1 {name=l73 lab=hold}
-C {lab_pin.sym} 2330 430 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 2370 400 0 0 {name=l75 lab=mir}
-C {lab_pin.sym} 2330 400 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2330 370 0 1 {name=l91 lab=hold}
+C {lab_pin.sym} 2330 430 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 2370 400 0 0 {name=l93 lab=mir}
+C {lab_pin.sym} 2330 400 0 1 {name=l94 lab=vss}
 T {half mirror, the common-mode sink takes the rest} 2310 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -500 0 0 {name=M13
 l=2u
@@ -330,10 +391,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2970 -530 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 2970 -470 0 0 {name=l78 lab=tailp}
-C {lab_pin.sym} 2930 -500 0 1 {name=l79 lab=pbias}
-C {lab_pin.sym} 2970 -500 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 2970 -530 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 2970 -470 0 0 {name=l96 lab=tailp}
+C {lab_pin.sym} 2930 -500 0 1 {name=l97 lab=pbias}
+C {lab_pin.sym} 2970 -500 0 0 {name=l98 lab=vdd}
 T {0.5 uA tail} 2990 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -200 0 0 {name=M14
 l=2u
@@ -343,10 +404,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2870 -230 0 0 {name=l81 lab=tailp}
-C {lab_pin.sym} 2870 -170 0 0 {name=l82 lab=q1}
-C {lab_pin.sym} 2830 -200 0 1 {name=l83 lab=dpf}
-C {lab_pin.sym} 2870 -200 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 2870 -230 0 0 {name=l99 lab=tailp}
+C {lab_pin.sym} 2870 -170 0 0 {name=l100 lab=q1}
+C {lab_pin.sym} 2830 -200 0 1 {name=l101 lab=dpf}
+C {lab_pin.sym} 2870 -200 0 0 {name=l102 lab=vdd}
 T {own p drive} 2890 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -200 0 0 {name=M15
 l=2u
@@ -356,10 +417,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3070 -230 0 0 {name=l85 lab=tailp}
-C {lab_pin.sym} 3070 -170 0 0 {name=l86 lab=q2}
-C {lab_pin.sym} 3030 -200 0 1 {name=l87 lab=starp}
-C {lab_pin.sym} 3070 -200 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 3070 -230 0 0 {name=l103 lab=tailp}
+C {lab_pin.sym} 3070 -170 0 0 {name=l104 lab=q2}
+C {lab_pin.sym} 3030 -200 0 1 {name=l105 lab=starp}
+C {lab_pin.sym} 3070 -200 0 0 {name=l106 lab=vdd}
 T {star p} 3090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -500 0 1 {name=M16
 l=2u
@@ -369,10 +430,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3430 -530 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 3430 -470 0 1 {name=l90 lab=tailn}
-C {lab_pin.sym} 3470 -500 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 3430 -500 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 3430 -530 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 3430 -470 0 1 {name=l108 lab=tailn}
+C {lab_pin.sym} 3470 -500 0 0 {name=l109 lab=pbias}
+C {lab_pin.sym} 3430 -500 0 1 {name=l110 lab=vdd}
 T {0.5 uA tail} 3410 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -200 0 1 {name=M17
 l=2u
@@ -382,10 +443,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3330 -230 0 1 {name=l93 lab=tailn}
-C {lab_pin.sym} 3330 -170 0 1 {name=l94 lab=q1}
-C {lab_pin.sym} 3370 -200 0 0 {name=l95 lab=starn}
-C {lab_pin.sym} 3330 -200 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 3330 -230 0 1 {name=l111 lab=tailn}
+C {lab_pin.sym} 3330 -170 0 1 {name=l112 lab=q1}
+C {lab_pin.sym} 3370 -200 0 0 {name=l113 lab=starn}
+C {lab_pin.sym} 3330 -200 0 1 {name=l114 lab=vdd}
 T {star n} 3310 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3550 -200 0 1 {name=M18
 l=2u
@@ -395,10 +456,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3530 -230 0 1 {name=l97 lab=tailn}
-C {lab_pin.sym} 3530 -170 0 1 {name=l98 lab=q2}
-C {lab_pin.sym} 3570 -200 0 0 {name=l99 lab=dnf}
-C {lab_pin.sym} 3530 -200 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 3530 -230 0 1 {name=l115 lab=tailn}
+C {lab_pin.sym} 3530 -170 0 1 {name=l116 lab=q2}
+C {lab_pin.sym} 3570 -200 0 0 {name=l117 lab=dnf}
+C {lab_pin.sym} 3530 -200 0 1 {name=l118 lab=vdd}
 T {own n drive} 3510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3050 100 0 0 {name=R9
 w=0.5u
@@ -409,8 +470,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 3050 70 0 0 {name=l101 lab=q1}
-C {lab_pin.sym} 3050 130 0 0 {name=l102 lab=qc}
+C {lab_pin.sym} 3050 70 0 0 {name=l119 lab=q1}
+C {lab_pin.sym} 3050 130 0 0 {name=l120 lab=qc}
 T {100k, proportional gain} 3090 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3350 100 0 0 {name=R10
 w=0.5u
@@ -421,8 +482,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 3350 70 0 0 {name=l103 lab=q2}
-C {lab_pin.sym} 3350 130 0 0 {name=l104 lab=qc}
+C {lab_pin.sym} 3350 70 0 0 {name=l121 lab=q2}
+C {lab_pin.sym} 3350 130 0 0 {name=l122 lab=qc}
 T {100k} 3390 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M19
 l=1u
@@ -432,10 +493,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 370 0 0 {name=l105 lab=qc}
-C {lab_pin.sym} 3220 430 0 0 {name=l106 lab=vss}
-C {lab_pin.sym} 3180 400 0 1 {name=l107 lab=qc}
-C {lab_pin.sym} 3220 400 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 3220 370 0 0 {name=l123 lab=qc}
+C {lab_pin.sym} 3220 430 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 3180 400 0 1 {name=l125 lab=qc}
+C {lab_pin.sym} 3220 400 0 0 {name=l126 lab=vss}
 T {wide, sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
 model=cap_cmim
@@ -443,8 +504,8 @@ w=25.8u
 l=25.8u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 3850 -30 0 0 {name=l109 lab=hold}
-C {lab_pin.sym} 3850 30 0 0 {name=l110 lab=q1}
+C {lab_pin.sym} 3850 -30 0 0 {name=l127 lab=hold}
+C {lab_pin.sym} 3850 30 0 0 {name=l128 lab=q1}
 T {1 pF, floating so that its state is zero at reset} 3890 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4050 400 0 0 {name=M20
 l=0.13u
@@ -454,10 +515,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4070 370 0 0 {name=l111 lab=hold}
-C {lab_pin.sym} 4070 430 0 0 {name=l112 lab=q1}
-C {lab_pin.sym} 4030 400 0 1 {name=l113 lab=reset}
-C {lab_pin.sym} 4070 400 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 4070 370 0 0 {name=l129 lab=hold}
+C {lab_pin.sym} 4070 430 0 0 {name=l130 lab=q1}
+C {lab_pin.sym} 4030 400 0 1 {name=l131 lab=reset}
+C {lab_pin.sym} 4070 400 0 0 {name=l132 lab=vss}
 T {shorts the capacitor until the bias is up} 4090 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4050 100 0 0 {name=M30
 l=0.13u
@@ -467,10 +528,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4070 70 0 0 {name=l115 lab=mir}
-C {lab_pin.sym} 4070 130 0 0 {name=l116 lab=qc}
-C {lab_pin.sym} 4030 100 0 1 {name=l117 lab=reset}
-C {lab_pin.sym} 4070 100 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 4070 70 0 0 {name=l133 lab=mir}
+C {lab_pin.sym} 4070 130 0 0 {name=l134 lab=qc}
+C {lab_pin.sym} 4030 100 0 1 {name=l135 lab=reset}
+C {lab_pin.sym} 4070 100 0 0 {name=l136 lab=vss}
 T {precharges the mirror} 4090 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4250 100 0 0 {name=M31
 l=0.13u
@@ -480,10 +541,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4270 70 0 0 {name=l119 lab=bcm}
-C {lab_pin.sym} 4270 130 0 0 {name=l120 lab=qc}
-C {lab_pin.sym} 4230 100 0 1 {name=l121 lab=reset}
-C {lab_pin.sym} 4270 100 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 4270 70 0 0 {name=l137 lab=bcm}
+C {lab_pin.sym} 4270 130 0 0 {name=l138 lab=qc}
+C {lab_pin.sym} 4230 100 0 1 {name=l139 lab=reset}
+C {lab_pin.sym} 4270 100 0 0 {name=l140 lab=vss}
 T {precharges the shared diode} 4290 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
 l=20u
@@ -493,10 +554,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4570 -530 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 4570 -470 0 0 {name=l124 lab=tailc}
-C {lab_pin.sym} 4530 -500 0 1 {name=l125 lab=pbias}
-C {lab_pin.sym} 4570 -500 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 4570 -530 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 4570 -470 0 0 {name=l142 lab=tailc}
+C {lab_pin.sym} 4530 -500 0 1 {name=l143 lab=pbias}
+C {lab_pin.sym} 4570 -500 0 0 {name=l144 lab=vdd}
 T {25 nA tail, as the integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
 l=4u
@@ -506,10 +567,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4470 -230 0 0 {name=l127 lab=tailc}
-C {lab_pin.sym} 4470 -170 0 0 {name=l128 lab=vss}
-C {lab_pin.sym} 4430 -200 0 1 {name=l129 lab=hold}
-C {lab_pin.sym} 4470 -200 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 4470 -230 0 0 {name=l145 lab=tailc}
+C {lab_pin.sym} 4470 -170 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 4430 -200 0 1 {name=l147 lab=hold}
+C {lab_pin.sym} 4470 -200 0 0 {name=l148 lab=vdd}
 T {senses the integrating node} 4490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
 l=4u
@@ -519,10 +580,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4630 -230 0 1 {name=l131 lab=tailc}
-C {lab_pin.sym} 4630 -170 0 1 {name=l132 lab=bcm}
-C {lab_pin.sym} 4670 -200 0 0 {name=l133 lab=q2}
-C {lab_pin.sym} 4630 -200 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 4630 -230 0 1 {name=l149 lab=tailc}
+C {lab_pin.sym} 4630 -170 0 1 {name=l150 lab=bcm}
+C {lab_pin.sym} 4670 -200 0 0 {name=l151 lab=q2}
+C {lab_pin.sym} 4630 -200 0 1 {name=l152 lab=vdd}
 T {against q2, into the shared diode} 4610 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
 l=12u
@@ -532,10 +593,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4630 370 0 1 {name=l135 lab=bcm}
-C {lab_pin.sym} 4630 430 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 4670 400 0 0 {name=l137 lab=bcm}
-C {lab_pin.sym} 4630 400 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 4630 370 0 1 {name=l153 lab=bcm}
+C {lab_pin.sym} 4630 430 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 4670 400 0 0 {name=l155 lab=bcm}
+C {lab_pin.sym} 4630 400 0 1 {name=l156 lab=vss}
 T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
 l=12u
@@ -545,10 +606,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4470 370 0 0 {name=l139 lab=hold}
-C {lab_pin.sym} 4470 430 0 0 {name=l140 lab=vss}
-C {lab_pin.sym} 4430 400 0 1 {name=l141 lab=bcm}
-C {lab_pin.sym} 4470 400 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 4470 370 0 0 {name=l157 lab=hold}
+C {lab_pin.sym} 4470 430 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 4430 400 0 1 {name=l159 lab=bcm}
+C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
 T {mean correction, a quarter of the shared current} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
@@ -558,10 +619,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5070 -530 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 5070 -470 0 0 {name=l144 lab=outa}
-C {lab_pin.sym} 5030 -500 0 1 {name=l145 lab=pbias}
-C {lab_pin.sym} 5070 -500 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 5070 -530 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 5070 -470 0 0 {name=l162 lab=outa}
+C {lab_pin.sym} 5030 -500 0 1 {name=l163 lab=pbias}
+C {lab_pin.sym} 5070 -500 0 0 {name=l164 lab=vdd}
 T {output tail 1 uA, for 3 sigma of integrator offset} 5090 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -200 0 0 {name=M27
 l=1u
@@ -571,10 +632,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5070 -230 0 0 {name=l147 lab=outa}
-C {lab_pin.sym} 5070 -170 0 0 {name=l148 lab=intn}
-C {lab_pin.sym} 5030 -200 0 1 {name=l149 lab=hold}
-C {lab_pin.sym} 5070 -200 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 5070 -230 0 0 {name=l165 lab=outa}
+C {lab_pin.sym} 5070 -170 0 0 {name=l166 lab=intn}
+C {lab_pin.sym} 5030 -200 0 1 {name=l167 lab=hold}
+C {lab_pin.sym} 5070 -200 0 0 {name=l168 lab=vdd}
 T {output pair} 5090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -500 0 1 {name=M28
 l=2u
@@ -584,10 +645,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5530 -530 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 5530 -470 0 1 {name=l152 lab=outb}
-C {lab_pin.sym} 5570 -500 0 0 {name=l153 lab=pbias}
-C {lab_pin.sym} 5530 -500 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 5530 -530 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 5530 -470 0 1 {name=l170 lab=outb}
+C {lab_pin.sym} 5570 -500 0 0 {name=l171 lab=pbias}
+C {lab_pin.sym} 5530 -500 0 1 {name=l172 lab=vdd}
 T {output tail 1 uA, for 3 sigma of integrator offset} 5510 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -200 0 1 {name=M29
 l=1u
@@ -597,10 +658,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5530 -230 0 1 {name=l155 lab=outb}
-C {lab_pin.sym} 5530 -170 0 1 {name=l156 lab=intp}
-C {lab_pin.sym} 5570 -200 0 0 {name=l157 lab=q2}
-C {lab_pin.sym} 5530 -200 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 5530 -230 0 1 {name=l173 lab=outb}
+C {lab_pin.sym} 5530 -170 0 1 {name=l174 lab=intp}
+C {lab_pin.sym} 5570 -200 0 0 {name=l175 lab=q2}
+C {lab_pin.sym} 5530 -200 0 1 {name=l176 lab=vdd}
 T {output pair} 5510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
 w=0.5u
@@ -611,8 +672,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 5300 -380 0 0 {name=l159 lab=outa}
-C {lab_pin.sym} 5300 -320 0 0 {name=l160 lab=outb}
+C {lab_pin.sym} 5300 -380 0 0 {name=l177 lab=outa}
+C {lab_pin.sym} 5300 -320 0 0 {name=l178 lab=outb}
 T {25k degeneration} 5340 -310 0 0 0.2 0.2 {}
 T {local dividers, own low-pass and star arms} -50 -750 0 0 0.4 0.4 {}
 T {bias and reset} 1100 -750 0 0 0.4 0.4 {}
