@@ -12,7 +12,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed plots clean layout layout-drc layout-lvs
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold plots clean layout layout-drc layout-lvs
 
 all: netlists cosim tone0
 
@@ -50,6 +50,10 @@ signoff: netlists cosim
 crossed: netlists
 	-signoff run records/crossed.toml --out build/crossed
 	cat build/crossed/spec/table.md
+
+# 20 us of the whole amplifier, too long for CI
+dc_hold: netlists cosim
+	signoff sim records/long.toml dc_hold --corner typical --out build/records/dc_hold
 
 clean:
 	rm -rf build
