@@ -40,8 +40,8 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {pmos reference} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3
 l=1u
-w=5u
-ng=2
+w=12u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -50,10 +50,10 @@ C {lab_pin.sym} 20 430 0 0 {name=l9 lab=steer}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
-T {ipwm 6.2 uA, enough for the node parasitics alone} 40 380 0 0 0.2 0.2 {}
+T {ipwm 15 uA, six 2u fingers against m2, for the drawn caps and the node's own} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4
 l=0.2u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -66,7 +66,7 @@ C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vdd}
 T {steer to intp while ph high, l=0.2u so it cascodes m3} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5
 l=0.2u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -78,8 +78,8 @@ C {lab_pin.sym} 20 770 0 0 {name=l19 lab=steer}
 C {lab_pin.sym} 20 800 0 0 {name=l20 lab=vdd}
 T {steer to intn while phb high} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M6
-l=10u
-w=3u
+l=20u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -89,10 +89,10 @@ C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
-T {ipwm/2 sink 3.1 uA, l=10u for low gds per uA at 0.37 V} 40 980 0 0 0.2 0.2 {}
+T {ipwm/2 sink 7.5 uA, 10u/20u has the least gds per uA at 0.37 V that keeps 0.25 V} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
-l=10u
-w=3u
+l=20u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -102,11 +102,11 @@ C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=intn}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 20 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l28 lab=vss}
-T {ipwm/2 sink 3.1 uA} 40 1180 0 0 0.2 0.2 {}
+T {ipwm/2 sink 7.5 uA} 40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M8
 l=1u
-w=2.5u
-ng=1
+w=6u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -115,10 +115,10 @@ C {lab_pin.sym} 320 30 0 0 {name=l29 lab=nsink}
 C {lab_pin.sym} 280 0 0 0 {name=l30 lab=pref}
 C {lab_pin.sym} 320 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l32 lab=vdd}
-T {3.1 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
+T {7.5 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M9
-l=10u
-w=3u
+l=20u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -129,3 +129,102 @@ C {lab_pin.sym} 280 200 0 0 {name=l34 lab=nsink}
 C {lab_pin.sym} 320 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l36 lab=vss}
 T {sink diode, same size as m6 and m7} 340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C1
+model=cap_cmim
+w=7.75u
+l=7.75u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l37 lab=intp}
+C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
+T {90 fF, more than the node's own 81 fF, so the ramp and K follow drawn capacitance} 340 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=C2
+model=cap_cmim
+w=7.75u
+l=7.75u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l39 lab=intn}
+C {lab_pin.sym} 300 830 0 0 {name=l40 lab=vss}
+T {90 fF, same as c1} 340 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M10
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 30 0 0 {name=l41 lab=xtail}
+C {lab_pin.sym} 580 0 0 0 {name=l42 lab=pref}
+C {lab_pin.sym} 620 -30 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vdd}
+T {cross-pair tail, about 0.3 uA} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M11
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 230 0 0 {name=l45 lab=intp}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=lowpassn}
+C {lab_pin.sym} 620 170 0 0 {name=l47 lab=xtail}
+C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
+T {negative conductance against most of the sinks' own} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M12
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 430 0 0 {name=l49 lab=intn}
+C {lab_pin.sym} 580 400 0 0 {name=l50 lab=lowpassp}
+C {lab_pin.sym} 620 370 0 0 {name=l51 lab=xtail}
+C {lab_pin.sym} 620 400 0 0 {name=l52 lab=vdd}
+T {mirror of m11} 640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R1
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 570 0 0 {name=l53 lab=intn}
+C {lab_pin.sym} 600 630 0 0 {name=l54 lab=lowpassn}
+T {100k with c3, near 10 MHz, so the ramp leaves the cross pair linear} 620 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=R2
+w=0.5u
+l=192u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 770 0 0 {name=l55 lab=intp}
+C {lab_pin.sym} 600 830 0 0 {name=l56 lab=lowpassp}
+T {same as r1} 620 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=C3
+model=cap_cmim
+w=10.3u
+l=10.3u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l57 lab=lowpassn}
+C {lab_pin.sym} 600 1030 0 0 {name=l58 lab=vss}
+T {160 fF} 620 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C4
+model=cap_cmim
+w=10.3u
+l=10.3u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l59 lab=lowpassp}
+C {lab_pin.sym} 600 1230 0 0 {name=l60 lab=vss}
+T {160 fF} 620 1180 0 0 0.2 0.2 {}
