@@ -199,7 +199,7 @@ SOURCES = {
                     "xm11": "cmfb tail", "xm14": "cmfb tail", "xm18": "cmfb sink", "xm19": "cmfb sink",
                     "xm20": "cross-pair tail", "xm6": "reference sink"},
     "xramp": {"xm3": "ramp source", "xm6": "ramp sink", "xm7": "ramp sink", "xm8": "sink reference",
-              "xm1": "reference sink"},
+              "xm1": "reference sink", "xm10": "cross-pair tail"},
     "xbalance": {"xm1": "reference sink", "xm3": "proportional tail", "xm6": "integrating tail",
                  "xm12": "output tail", "xm13": "output tail"},
     "xslicer": {"xmb1": "reference sink", "xms1": "follower source", "xms2": "follower source",
