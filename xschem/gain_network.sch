@@ -235,11 +235,3 @@ C {lab_pin.sym} 240 1120 0 0 {name=l130 sig_type=std_logic lab=g0b}
 C {lab_pin.sym} 280 1090 0 0 {name=l131 sig_type=std_logic lab=s6_stack}
 C {lab_pin.sym} 280 1120 0 0 {name=l132 sig_type=std_logic lab=vdd}
 T {series pair, 2u for rise} 300 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1580 0 0 0 {name=CFP model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l_cfp1 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 1580 30 0 0 {name=l_cfp2 sig_type=std_logic lab=sump}
-T {100 fF across rf, a lead against the virtual-ground pole; larger puts the class-d edges on vg, bottom plate on sump} 1600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1580 420 0 0 {name=CFN model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1580 390 0 0 {name=l_cfn1 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 1580 450 0 0 {name=l_cfn2 sig_type=std_logic lab=sumn}
-T {same as cfp} 1600 360 0 0 0.2 0.2 {}

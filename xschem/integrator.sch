@@ -14,8 +14,8 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=intn}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=nbias}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
-l=0.7u
-w=16u
+l=0.5u
+w=12u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -25,10 +25,10 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=intp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vgp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {input pair, weak inversion for gm at 0.35 V, 5 uA} 40 -20 0 0 0.2 0.2 {}
+T {input pair, weak inversion for gm at 0.35 V, 5 uA, 6 um2 to keep the virtual-ground pole off the crossover} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M2
-l=0.7u
-w=16u
+l=0.5u
+w=12u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l5 lab=intn}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vgn}
 C {lab_pin.sym} 20 170 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-T {input pair, 11 um2 for 1 mV sigma} 40 180 0 0 0.2 0.2 {}
+T {input pair, 6 um2 for about 1.4 mV sigma} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3
 l=10u
 w=4u

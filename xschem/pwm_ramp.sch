@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {pmos reference} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3
 l=1u
-w=12u
+w=13.2u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l9 lab=steer}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
-T {ipwm 15 uA, six 2u fingers against m2, for the drawn caps and the node's own} 40 380 0 0 0.2 0.2 {}
+T {ipwm 16.5 uA for the drawn caps and the node's own, k 5.5 to 6.7 over the corners} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4
 l=0.2u
 w=3u
@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
-T {ipwm/2 sink 7.5 uA, 10u/20u has the least gds per uA at 0.37 V that keeps 0.25 V} 40 980 0 0 0.2 0.2 {}
+T {ipwm/2 sink 8.25 uA, 10u/20u has the least gds per uA at 0.37 V that keeps 0.25 V} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
 l=20u
 w=10u
@@ -102,10 +102,10 @@ C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=intn}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 20 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l28 lab=vss}
-T {ipwm/2 sink 7.5 uA} 40 1180 0 0 0.2 0.2 {}
+T {ipwm/2 sink 8.25 uA} 40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M8
 l=1u
-w=6u
+w=6.6u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -115,7 +115,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l29 lab=nsink}
 C {lab_pin.sym} 280 0 0 0 {name=l30 lab=pref}
 C {lab_pin.sym} 320 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l32 lab=vdd}
-T {7.5 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
+T {8.25 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M9
 l=20u
 w=10u

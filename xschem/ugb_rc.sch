@@ -10,7 +10,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=b}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=1u
-l=24.2u
+l=30.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -19,7 +19,7 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=mid}
-T {zero near 32 MHz with C1, for lead at the 0 dB crossover} 40 -20 0 0 0.2 0.2 {}
+T {zero near 26 MHz with C1, for lead at the 0 dB crossover at fast_cold} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1
 model=cap_cmim
 w=22.8u
