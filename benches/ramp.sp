@@ -26,8 +26,9 @@ xdrivep2 vdd 0 qp2 dp2 sum class_d
 xdriven2 vdd 0 qn2 dn2 sum class_d
 xrc2 intp2 intn0 0 ugb_rc
 
-* one more phase without its rc, which is open at dc and would only slow the settling,
-* under a virtual ground stepped by plus and minus step
+* one more phase, stepped by plus and minus step, without its rc so that it settles in the run;
+* with the rc in place the earlier cells read about 4 db more after 3 us, so take the gain as a
+* lower bound
 vdiff diff 0 pwl(0 0 0.1u 0 {0.1u+edge} {step} 1u {step} {1u+edge} {-step})
 bvgp vgp 0 v = 0.35 + v(diff)/2
 bvgn vgn 0 v = 0.35 - v(diff)/2
