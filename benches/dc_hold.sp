@@ -1,7 +1,7 @@
 dc_hold: 100 mV dc input held for 20 us at 12 dB, held output and the balances' integrating nodes
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .include fixture.spice
 .param input=0.1
@@ -12,7 +12,7 @@ ven en_source 0 {vdd}
 vtest test_source 0 0
 vsel1 sel1_source 0 0
 vsel0 sel0_source 0 0
-vph1_stretch ph1_stretch 0 0
+vtclk tclk_source 0 0
 vinp inp_source 0 {0.35 + input/2}
 vinn inn_source 0 {0.35 - input/2}
 

@@ -1,27 +1,39 @@
-headroom: operating point of one phase unit, the servo and the bias, with the integrator held at its trip point
+headroom: operating point of one phase unit at a ramp extreme for a held duty, with the servo and the bias
+* kpwm of 5, the least that the pwm_gain row allows, gives the largest ramp
+.param kpwm=5
+* differential ramp of 2 vdd / kpwm peak-to-peak; at duty d the integrator outputs sit (2d-1) vdd/kpwm
+* apart on average and reach (2d-1 +- 1) vdd/kpwm at the ramp's extremes, so the far extreme is held
+.param extreme={(2*duty - 1 + sgn(2*duty - 1)) * vdd / kpwm}
+
 vsupply vdd 0 {vdd}
 iref 0 ibias dc 10u
 xbias vdd 0 ibias vdd nbias bias
 
-* the main loop holds the virtual ground; this phase's balance loop holds its own duty, which
-* the bench forms from the integrator outputs as the ramp and slicer do on average
-vvgp vgp 0 0.35
-vvgn vgn 0 0.35
-bdutyp dutyp 0 v = max(0, min({vdd}, {vdd/2} + {vdd/0.4} * (v(intp) - v(intn))))
-bdutyn dutyn 0 v = {vdd} - v(dutyp)
-* both ramp switches on stand for the average of the two clock phases
+* the bench moves the virtual ground until the integrator outputs stand at the extreme, as the
+* main loop and the ramp do for a moment in each period
+bvgp vgp 0 v = 0.35 + 0.5 * (v(intp) - v(intn) - {extreme})
+bvgn vgn 0 v = 0.35 - 0.5 * (v(intp) - v(intn) - {extreme})
+
+* both ramp switches on stand for the ramp current, which flows into one node for half a period
+* and no static state can carry
 vph ph 0 0
 vphb phb 0 0
+
 xintegrator vdd 0 vgp vgn intp intn nbias vdd integrator
 xramp vdd 0 ph phb intp intn nbias pwm_ramp
 xslicer vdd 0 intp intn qp qn tap nbias vdd slicer
 xdrivep vdd 0 qp dp sump class_d
 xdriven vdd 0 qn dn sumn class_d
+
+* every phase holds the same duty at a dc output, so the balance sees its own drive averages
+* and a star whose other three arms, each a drive divided by four behind 237.5k, agree with it
+vdutyp dutyp 0 {duty * vdd}
+vdutyn dutyn 0 {(1 - duty) * vdd}
 xbalance vdd 0 dutyp dutyn starp starn intp intn bcm nbias vdd phase_balance
-* the other three star arms, each a drive of vdd/2 divided by four behind 237.5k
-vstar star 0 {vdd/8}
-rstarp star starp 79.2k
-rstarn star starn 79.2k
+vstarp armp 0 {duty * vdd / 4}
+vstarn armn 0 {(1 - duty) * vdd / 4}
+rstarp armp starp 79.2k
+rstarn armn starn 79.2k
 vsum sum 0 {vdd/2}
 rsump sum sump 1k
 rsumn sum sumn 1k
@@ -37,6 +49,8 @@ rsumn2 sum sumn2 1k
 
 .control
 op
+let held_diff_v = v(intp) - v(intn)
+print held_diff_v
 show all : vds vdss ids
 .endc
 .end

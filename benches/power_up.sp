@@ -1,7 +1,7 @@
 power_up: supply ramped from 0 with en tied high, 100 mV dc input at 12 dB, held output after settling
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
-.include ../netlist/newsa.spice
+.include dut_idle.spice
 .include adc_load.spice
 .param period=10n edge=100p ramp_time=0.4u input=0.1
 
@@ -32,7 +32,7 @@ vinn inn_source 0 {0.35 - input/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-xdut vdd 0 inp inn outp outn vcm ibias ph0 ph1 ph2 ph3 g1 g0 en test sel1 sel0 tclk tdo tframe newsa
+xdut vdd 0 inp inn outp outn vcm ibias ph0 ph1 ph2 ph3 g1 g0 en test sel1 sel0 tclk tdo tframe dut
 xloadp outp heldp ph0 ph2 vdd 0 adc_load
 xloadn outn heldn ph0 ph2 vdd 0 adc_load
 

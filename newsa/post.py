@@ -250,7 +250,7 @@ SOURCES = {
                     "xm11": "cmfb tail", "xm14": "cmfb tail", "xm18": "cmfb sink", "xm19": "cmfb sink",
                     "xm20": "cross-pair tail", "xm6": "reference sink"},
     "xramp": {"xm3": "ramp source", "xm6": "ramp sink", "xm7": "ramp sink", "xm8": "sink reference",
-              "xm1": "reference sink"},
+              "xm1": "reference sink", "xm10": "cross-pair tail"},
     "xbalance": {"xm2": "reference sink", "xm5": "integrating tail", "xm8": "integrating tail",
                  "xm12": "mirror sink", "xm13": "proportional tail", "xm16": "proportional tail",
                  "xm21": "common-mode tail", "xm25": "common-mode sink", "xm26": "output tail",
