@@ -1,4 +1,4 @@
-enable_step: enable at 50 ns, 200 mV input step at 1.05 us, charge kick into phase 1 at 1.2 us
+enable_step: enable at 50 ns, 200 mV input step at 1.05 us, 10 fC kick into phase 1 at 1.2 us
 .include ../netlist/phase_unit.spice
 .include ../netlist/newsa_core.spice
 .include dut_idle.spice
@@ -15,8 +15,9 @@ vsel0 sel0_source 0 0
 vinp inp_source 0 pwl(0 0.35 1.05u 0.35 {1.05u+edge} 0.45)
 vinn inn_source 0 pwl(0 0.35 1.05u 0.35 {1.05u+edge} 0.25)
 
-* 2.5 fC into one integrator output moves that phase alone, as an offset of its own would
-ikick 0 xdut.xcore.intp1 pulse(0 1u 1.2u {edge} {edge} 2.4n 1)
+* 10 fC into one integrator output moves that phase alone, as an offset of its own would, by
+* about ten times the period-to-period jitter of its duty
+ikick 0 xdut.xcore.intp1 pulse(0 4u 1.2u {edge} {edge} 2.4n 1)
 
 .control
 set wr_singlescale

@@ -242,6 +242,15 @@ def average(t, v, start, stop):
     return np.trapezoid(values, grid) / (stop - start)
 
 
+def block_mean(values, size):
+    """Means of consecutive blocks of size values; a short last block is dropped."""
+    values = np.asarray(values, dtype=float)
+    if size < 1 or values.size < size:
+        raise MeasureError("block longer than the series")
+    count = values.size // size
+    return values[: count * size].reshape(count, size).mean(axis=1)
+
+
 def ringing_pct(values, first):
     """Swing to the far side of the baseline after the largest kick, as a share of the kick.
 

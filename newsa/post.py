@@ -142,10 +142,13 @@ def enable_step():
     summing = waves["sump"] - waves["sumn"]
     loop_overshoot = measure.overshoot_pct(time[window], summing[window], step, 2.5e-9, 100e-9, 50e-9)
 
-    start = kick - 5 * PERIOD
+    start = kick - 8 * PERIOD
     count = int(round((STOP["enable_step"] - start) / PERIOD)) - 1
     duties = np.array([measure.duties(time, waves[f"tap{k}"], level, start, PERIOD, count) for k in phases])
-    ringing = measure.ringing_pct(duties[1] - duties.mean(axis=0), 5)
+    # duties jitter by a few thousandths from period to period, so the kick's return is read on
+    # means of eight periods, far shorter than the balance loop's own period
+    relative = measure.block_mean(duties[1] - duties.mean(axis=0), 8)
+    ringing = measure.ringing_pct(relative, 1)
     return {
         "cm_settle_us": cm_settle * 1e6,
         "internal_settle_us": max(internal) * 1e6,

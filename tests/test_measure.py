@@ -342,3 +342,23 @@ def test_ringing_of_monotonic_recovery_is_zero():
 def test_ringing_without_kick_fails():
     with pytest.raises(MeasureError):
         measure.ringing_pct(np.full(50, 0.5), 10)
+
+
+def test_block_mean_known_answer_and_short_tail():
+    values = [1, 3, 2, 4, 10, 20, 7]
+    assert list(measure.block_mean(values, 2)) == [2.0, 3.0, 15.0]
+
+
+def test_block_mean_hides_period_jitter_but_keeps_a_slow_swing():
+    jitter = 0.003 * (-1.0) ** np.arange(400)
+    swing = 0.02 * np.sin(2 * np.pi * np.arange(400) / 100)
+    means = measure.block_mean(jitter + swing, 8)
+    assert np.max(np.abs(means - measure.block_mean(swing, 8))) < 1e-12
+    assert np.max(means) == pytest.approx(0.02, rel=0.05)
+
+
+def test_block_mean_longer_than_series_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.block_mean([1.0, 2.0], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.block_mean([1.0, 2.0], 0)
