@@ -131,6 +131,150 @@ Gains bench timed out
    The 3.9 us gains run took more than the 30 minutes that a run gets by default (signoff sim
    of gains at typical, beside five other runs), at about 9 CPU minutes per simulated
    microsecond. The whole-circuit benches now set their own time
+Phase balance against a star
+----------------------------
+
+Balance crossover near 0.1 MHz
+   The first star balance assumed that the integrator outputs look like 0.18 pF alone. They
+   measure about 270 kohm at DC, with a pole near 0.6 MHz and a shelf near 60 kohm above
+   4 MHz, so both balance modes crossed near 0.1 MHz (balance_loop, hand-run at typical). The
+   proportional gain was raised and the output degeneration cut, which puts the modes at 0.2 to
+   1.9 MHz with 93 degrees or more over the corners.
+
+Mean of the integrating nodes 28 mV off
+   A common-mode tail of l=5u against integrating tails of l=20u moved the mean of the four
+   integrating nodes 28 mV from its reference (balance_dc at typical). The tails now have one
+   geometry.
+
+Balance output pair out of range under mismatch
+   With 0.5 uA tails and 200 kohm degeneration, 40 samples at slow_hot left a share of 0.148 in
+   one device, a node margin of -0.046 V and a mean move of 4 mV (balance_dc). The output pairs
+   now run 1 uA with 25 kohm.
+
+Mean 6 to 13 mV low at the corners
+   Channel-length modulation of l=4u mirrors and sinks held the mean below its reference, and
+   balance_start failed at fast_cold. The mirror and the common-mode sinks are l=12u with unit
+   ratios, and the sink is 0.93 of the mirror's width to cancel the drain-voltage difference.
+
+Supply ramp left the balance 22 mV off
+   With en tied high the enable reset never acted, and the slow common-mode loop (16 to 45 kHz)
+   let the four integrating nodes collect 22 mV during the supply ramp, so power_up read
+   +12 mV of error at typical. A reset released when nbias rose did not help, since its node
+   could not follow the ramp. The reset node now follows vdd through 0.3 pF, is pulled down by
+   an nbias copy about 0.5 us after nbias rises, and precharges the mirror and the common-mode
+   diode. power_up then read -5.9 mV at typical on the cells before the ramp changes below.
+
+PWM ramp and main loop
+----------------------
+
+Ramp set by drawn capacitance cost 4 dB of integrator gain
+   A 90 fF cap_cmim on intp and intn with the ramp current raised to match lowered the
+   integrator gain from 33.1 to 29.2 dB (ramp bench at typical), through the larger ramp sinks.
+   Longer sinks do not help (3u/10u about 0.17 uS per uA at 0.37 V, 10u/20u about 0.134) and a
+   cascode has no headroom at 0.25 to 0.45 V. A low-passed PMOS cross pair in pwm_ramp with a
+   0.3 uA tail cancels most of the sinks' conductance (34.9 dB); 0.62 uA over-cancelled.
+
+Lead capacitor across rf
+   A 200 fF capacitor across rf cancelled the virtual-ground pole but put the class-D edges on
+   the virtual-ground common mode as 17 mV spikes, so internal_settling failed at fast_cold and
+   slow_hot. 100 fF still left 10 mV. It was removed, and the ugb_rc zero was lowered to about
+   26 MHz instead, with the input pair cut from 16u/0.7u to 12u/0.5u for less virtual-ground
+   capacitance. The summing-node overshoot fell from 21.9 % to 3.8 % at fast_cold (enable_step).
+
+PWM gain at slow_hot
+   kpwm read 7.08 at slow_hot against the range of 5 to 7 (ramp bench). The ramp source and the
+   sink reference were widened 4.5 %, which gives 5.58 to 6.96 over the corners.
+
+Balance ringing read the duty's jitter
+   After the drawn ramp capacitors, a 2.5 fC kick moved phase 1's duty by only 0.006, while
+   its duty jitters by 0.002 to 0.003 from period to period, so balance_ringing read 17 to 84 %
+   with no ringing in the waveform (enable_step at fast_cold) while balance_loop gave 110
+   degrees. The kick is now 10 fC, and the return is read on means of eight periods.
+
+Simulator settings and bench lengths
+------------------------------------
+
+CI took 83 to 87 minutes
+   The first whole run held about 59 simulated microseconds of whole-circuit transients at 450
+   to 540 s of one core per microsecond. The d_cosim counter in every deck made ngspice cut
+   trtol to 1 for the whole circuit, and the benches ran longer than their figures need. The
+   integration method is now trap with trtol 4 (`set xtrtol=4` for the deck that keeps the
+   counter), the decks that hold test low leave the counter out and keep tclk idle (7,147
+   against 7,505 timepoints over the first 0.3 us of tone12 at typical), and testcode, gains,
+   tone12 and sweep12 are shorter (table below).
+
+Settings against the recorded run
+   Every locked row was run with the new settings and bench lengths (`signoff run` of commit
+   8216d9d, with the counter still in every deck, on a machine shared with other runs) and
+   compared with the first recorded run (gear, trtol 1, commit abc82a1, same circuit). It took
+   16,724 CPU seconds and 98 minutes on six of eight cores, beside other runs. The
+   tolerances were set before the run: THD within 1 dB, gains within 0.02 dB, bandwidth within
+   3 %, settling within 0.01 us, overshoot within 1 point, codes within 1 count, power within
+   1 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Recorded run
+        - New settings
+        - Largest difference
+      * - gain_12db
+        - 11.76 to 11.84 dB
+        - 11.762 to 11.843 dB
+        - 0.004 dB
+      * - thd_0db
+        - -51.26 to -57.97 dBc
+        - -51.47 to -57.69 dBc
+        - 0.28 dB (typical)
+      * - thd_0db_mismatch, worst of 5
+        - -49.2 dBc
+        - -49.30 dBc
+        - 0.1 dB
+      * - function
+        - -0.0454 to 0.0109 dB
+        - -0.0453 to 0.0105 dB
+        - 0.0004 dB
+      * - bandwidth_12db
+        - 8.11 to 13.82 MHz
+        - 8.31 to 14.01 MHz
+        - 2.4 % (slow_hot)
+      * - overshoot_0db
+        - 6.91 to 12.87 %
+        - 7.55 to 13.15 %
+        - 0.64 points (slow_hot)
+      * - cm_settling, internal_settling
+        - 0.255 to 0.316 us, 0.443 to 0.501 us
+        - 0.255 to 0.316 us, 0.443 to 0.501 us
+        - 0.001 us
+      * - test codes (rise, fall)
+        - 5 to 7, 4 to 6
+        - 6 to 7, 4 to 6
+        - 1 count (rise at typical)
+      * - power
+        - 2.417 mW
+        - 2.419 mW
+        - 0.1 %
+      * - duty spread, worst of 5
+        - 0.037
+        - 0.037
+        - 0.0002
+      * - function_typical
+        - 0.2172 dB
+        - 0.2171 dB
+        - 0.0001 dB
+      * - offset, offset_total, cmfb and servo margins
+        - 2.79 mV, 4.98 mV, 68.8 and 62.0 deg
+        - 2.79 mV, 4.98 mV, 68.8 and 62.0 deg
+        - none
+
+Convergence of THD at typical
+   tone0 at typical with trap, trtol 1 and reltol 1e-4 (`signoff sim` of commit 8216d9d with
+   those options, 162,728 timepoints) reads -57.80 dBc and a gain of -0.0156 dB. The new
+   settings read -57.69 dBc (53,547 timepoints) and the recorded run -57.97 dBc, so both are
+   within 0.2 dB of the tighter run. The review's run at slow_cold (gear, reltol 1e-4, -51.44
+   dBc) lies 0.03 dB from the new settings' -51.47 dBc.
+
    limit.
 
 Budgets not met in the first cut

@@ -12,6 +12,14 @@ modulated streams, 90 degrees apart at 100 MHz, and a two-section RC filter outs
 removes their 400 MHz ripple before the ADC's sampling switch. A production-test counter
 counts the slicer stream of one phase and shifts out a 6-bit code.
 
+The main loop fixes only the mean of the four duties, so each phase unit holds its own duty to
+the others with a slow balance loop. Each class-D drive is divided locally to a quarter of the
+supply, and equal rppd arms join the four divided drives in a star that loads nothing but
+capacitors and gates. A phase's error is its own divided drive against the star, so the four
+errors sum to zero at every input, DC and full scale included. A shared common-mode loop holds
+the mean of the four integrating nodes, and a reset holds them at their reference until about
+0.5 us after the bias current is up, whether en rises or the supply ramps with en high.
+
 ```
           rin (g1:g0)          rf
   inp ---/\/\/---+------------/\/\/-----------+ sump --[post_filter]-- outp --[switch]-- 1 pF
@@ -21,7 +29,7 @@ counts the slicer stream of one phase and shifts out a 6-bit code.
       ^  ^  ^                 |
       |  |  +-- pwm_ramp (ph k, ph k+2)       +-- tap k --> test_counter --> tdo
       |  +----- ugb_rc to intn of phase k+2
-      +-------- phase_balance (own rout voltage)
+      +-------- phase_balance (own drive against the star of four)
 ```
 
 ## Results
@@ -121,7 +129,9 @@ cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
 | `make` | netlists the xschem leaf cells, builds the d_cosim library of the test counter and runs the tone0 bench at the typical corner |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the PNG plots in doc/ from the last full run |
-| `signoff sim signoff/newsa.toml headroom --corner slow_cold` | prints the saturation margin of every current source and tail (doc/design_review.rst) |
+| `signoff sim signoff/newsa.toml headroom --corner slow_cold --at duty=0.95` | prints the saturation margin of every current source and tail at the ramp's far extreme for that duty |
+| `make crossed` | runs the block benches at crossed corners (records/crossed.toml) and prints their table; not part of CI |
+| `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical (records/long.toml), too long for CI |
 | `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/ |
 | `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
 | `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
@@ -142,5 +152,6 @@ every failure is on the open list in signoff/pending.
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
 | newsa/ | measurement module, bench post-processing and plots |
 | signoff/ | the configuration, the locked limits and the open list |
-| tests/ | tests of the measurement code |
+| records/ | configurations of the runs recorded outside CI: crossed corners and the 20 us DC hold |
+| tests/ | tests of the measurement code, and in tests/faults/ the planted faults |
 | doc/ | design review table, design notes, plots |
