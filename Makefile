@@ -12,7 +12,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed dc_hold plots clean layout layout-drc layout-lvs
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold plots clean layout layout-drc layout-lvs layout-plot
 
 all: netlists cosim tone0
 
@@ -92,3 +92,6 @@ layout-lvs: $(LAYOUT_GDS) netlists
 
 plots:
 	python3 -m newsa.plots build/signoff/newsa/spec/tone0/typical_vdd_1.08 doc/tone0_spectrum.png
+
+layout-plot: build/layout/phase_unit.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/phase_unit_layout.png

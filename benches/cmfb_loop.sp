@@ -25,8 +25,9 @@ xra vdd 0 ph ph ipa ina nbias pwm_ramp
 xrb vdd 0 ph ph ipb inb nbias pwm_ramp
 xua ipa inb 0 ugb_rc
 xub ipb ina 0 ugb_rc
-xba vdd 0 half half half half ipa ina nbias phase_balance
-xbb vdd 0 half half half half ipb inb nbias phase_balance
+* each balance sees its own drives on its star, so it rests at its reference as a load
+xba vdd 0 half half starpa starna ipa ina bcm nbias en phase_balance
+xbb vdd 0 half half starpb starnb ipb inb bcm nbias en phase_balance
 * slicer inputs
 cspa ipa 0 20f
 csna ina 0 20f

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the specification and the
-plan, and a second time later on the same terms. Each finding below gives the failing case,
+plan, a second time later on the same terms, and the first circuit once it met its rows. Each finding below gives the failing case,
 its severity, the fix as built (or the reason for none) and the test or run that covers it.
 Runs are named by bench and corner as `signoff run signoff/newsa.toml` writes them under
 build/signoff/newsa/spec/. The recorded run is the one of the README's results table.
@@ -107,84 +107,131 @@ Second review
        recorded run; tests/test_measure.py checks a 4.7 MHz one-pole response against both
        references.
 
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists, benches and measurement code and by
+runs outside the project, and its revised plan once more on the same terms. Figures below are
+from the recorded run of the README unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 38 30
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 11. The balance integrators wind up under any DC output, because the four sensed errors
+       share Vout/81 that they cannot null (a 100 mV input at 12 dB read -358 mV against
+       -396 mV).
+     - critical
+     - Each phase's error is its own divided drive against a star of the four divided drives,
+       so the four errors sum to zero. A shared loop holds the mean of the four integrating
+       nodes.
+     - balance_dc rows at plus and minus full scale and zero, every corner and 40 samples
+       (balance_hold_range, balance_output_range, balance_mean_move and their mismatch rows);
+       the 20 us DC hold (make dc_hold), see the README.
+   * - 12. The balance integrating nodes float to a rail while en is low, so the output after
+       a supply ramp depends on history.
+     - serious
+     - A reset shorts each balance integrating capacitor and precharges its mirror and the
+       common-mode diode until about 0.5 us after nbias rises, with en low or with a supply
+       ramp.
+     - balance_start (starts from each rail, history figure), power_up_error (supply ramp
+       with en high, 100 mV at 12 dB).
+   * - 13. The main loop's margin is hidden behind the post filter, which cuts the step's
+       overshoot at the pins.
+     - serious
+     - enable_step reads the step on the 2.5 ns average of the summing nodes too. The ugb_rc
+       zero moved to about 26 MHz and the input pair shrank to 12u/0.5u.
+     - loop_overshoot (at most 10 %, every corner); it read 17.9 to 21.9 % before the change.
+   * - 14. The PWM gain is set by parasitic capacitance, so it rises once wires and extraction
+       are in.
+     - serious
+     - 90 fF cap_cmim on intp and intn with the ramp current raised to 17.2 uA, and a
+       low-passed cross pair in pwm_ramp against the sinks' conductance.
+     - pwm_gain (ramp bench, kpwm 5 to 7, every corner). The extracted unit is not built yet.
+   * - 15. balance_ringing excites one balance mode, and too briefly.
+     - serious
+     - A 10 fC kick into intp of phase 1 alone at 1.2 us, read for 2 us on means of eight
+       periods.
+     - balance_ringing (enable_step); balance_loop rows for both modes and the common mode.
+   * - 16. CI takes 83 to 87 minutes on 8 cores.
+     - critical
+     - trap with trtol 4, decks without the counter where test is low, shorter testcode, gains,
+       tone12 and sweep12, each checked against the recorded run (doc/notes.rst).
+     - Total CPU and wall time of the recorded run in the README.
+   * - 17. THD sits near the simulator's accuracy floor.
+     - moderate
+     - tone0 at typical with trap, trtol 1 and reltol 1e-4 reads -57.80 dBc against -57.69 with
+       the settings in use.
+     - The comparison in doc/notes.rst.
+   * - 18. Gain and overshoot margins are thin before layout.
+     - moderate
+     - Loop gain raised by the ramp's cross pair, estimated wire loads on the long nets
+       (netlist/wire_loads.spice), kept out of phase_unit so that LVS never reads them.
+     - gain_12db, function_typical and overshoot_0db. The extracted unit is not built yet.
+   * - 19. Checks that never run or gate (duty spread, headroom).
+     - moderate
+     - Rows of the project's own.
+     - duty_spread (5 samples at slow_cold) and headroom (duties 0.05 and 0.95, every corner).
+   * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
+     - serious
+     - Each drive is divided locally (150 kohm over 50 kohm), and separate 200 kohm arms form
+       the star, which feeds only capacitors and gates.
+     - balance_dc at plus and minus full scale with 40 samples.
+   * - 21. The slow balance mode first undershoots 3.5 us after a disturbance, past any short
+       window.
+     - serious
+     - AC loop gain of the averaged four-phase netlist broken at the integrating nodes in the
+       patterns (+,-,+,-) and (+,0,-,0) and for the common-mode loop.
+     - balance_margin_together, balance_margin_apart and balance_margin_common (at least 60
+       degrees, every corner).
+   * - 22. 3 CPU-hours asks about 160 s per simulated microsecond.
+     - serious
+     - The budget is 4 CPU-hours and 40 minutes on 8 cores.
+     - The recorded run's totals in the README.
+   * - 23. The headroom bench at zero-signal ramp extremes is 0.09 V optimistic.
+     - moderate
+     - The headroom bench holds the integrator outputs at the ramp's far extreme for duties of
+       0.05 and 0.95 with kpwm 5.
+     - headroom; it reads -0.072 V on the ramp sinks at slow_cold, on the open list.
+   * - 24. A 15 % bound on the summing-node overshoot passes a loop with about 50 degrees.
+     - moderate
+     - The bound is 10 %.
+     - loop_overshoot.
+
 Headroom
 --------
 
-Finding 5 asks for the saturation margin of every current source and tail at slow_cold. The
-headroom bench (benches/headroom.sp) takes the operating point of one phase unit, the servo
-in its network and the bias at slow_cold, with the virtual ground held at 0.35 V and the
-phase's drive averages formed from its integrator outputs, so that the balance loop closes.
-It is a DC approximation of the clocked circuit: both ramp switches are on, and the slicer sits
-at its trip point. Run: `signoff sim signoff/newsa.toml headroom --corner slow_cold`.
+Findings 5, 19 and 23 ask for the saturation margin of every current source and tail. The
+headroom bench (benches/headroom.sp) takes the operating point of one phase unit, the servo in
+its network and the bias with the integrator outputs held, by a bench loop on the virtual
+ground, at the ramp's far extreme for a duty of 0.05 or 0.95 with kpwm 5, both ramp switches on,
+and the balance's drives and star at that duty. The headroom row holds it to 0.1 V at every
+corner and both duties. In the recorded run every corner misses:
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - Role
-     - Current (uA)
-     - Margin (V)
-   * - integrator xm5
-     - input tail
-     - 9.20
-     - 0.109
-   * - integrator xm3, xm4
-     - loads
-     - 3.44, 3.41
-     - 0.184, 0.149
-   * - integrator xm11, xm14
-     - CMFB tails
-     - 2.72, 2.73
-     - 0.098, 0.118
-   * - integrator xm18, xm19
-     - CMFB sinks
-     - 1.81, 1.80
-     - 0.195, 0.159
-   * - integrator xm20
-     - cross-pair tail
-     - 0.07
-     - 0.173
-   * - pwm_ramp xm3
-     - ramp source
-     - 5.63
-     - 0.280
-   * - pwm_ramp xm6, xm7
-     - ramp sinks
-     - 2.81
-     - 0.160
-   * - phase_balance xm3, xm6
-     - proportional and integrating tails
-     - 0.35, 0.18
-     - 0.192, 0.217
-   * - phase_balance xm12, xm13
-     - output tails
-     - 0.42
-     - 0.135, 0.124
-   * - slicer xms1, xms2
-     - follower sources
-     - 10.03
-     - 0.130
-   * - slicer xmt1, xmt2, xmt3
-     - pair tails
-     - 37.5, 54.3, 36.2
-     - 0.166, 0.107, 0.107
-   * - slicer xmb4, xmb5
-     - bleed sinks
-     - 4.98
-     - 0.273
-   * - vcm_servo xmpt1, xmpt2
-     - sense tails
-     - 2.81
-     - 0.178
-   * - vcm_servo xmkp1 to xmkn2
-     - sinks
-     - 4.20
-     - 0.145
-   * - bias xmncopy, xmpm
-     - bench-current copy, nbias source
-     - 4.96, 4.99
-     - 0.247, 0.491
+   * - Corner
+     - Least margin (V), ramp sink at the valley
+     - Next devices under 0.1 V
+   * - typical
+     - -0.061
+     - integrator CMFB sink -0.024, integrator load -0.001
+   * - slow_hot
+     - -0.081
+     - CMFB sink -0.038, slicer follower source -0.030, load -0.013
+   * - slow_cold
+     - -0.072
+     - CMFB sink -0.039, slicer follower source -0.037, load -0.024
+   * - fast_cold
+     - -0.031
+     - CMFB sink 0.003, load 0.028
 
-Every other reference and mirror device keeps more than 0.38 V. One CMFB tail (xm11) has
-0.098 V, 2 mV under the rule, because the balance current unbalances the two integrator
-outputs at this operating point. It is left as found in the first cut and listed as open.
+The two duties give the same figures on the mirrored devices. The ramp sinks (10u/20u at
+8.6 uA) sit on the node that the ramp carries down to its valley, below the 0.25 V that they
+need, so the row stays open. A larger drawn capacitance with a smaller ramp, or sinks of lower
+saturation voltage, is the next step.

@@ -122,6 +122,9 @@ unit holds only the slicer and the two class_d drivers so far, so it gets DRC bu
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
 
+doc/phase_unit_layout.png shows the phase unit as drawn so far (the slicer at left, the two
+class_d drivers at right), drawn by `make layout-plot` from build/layout/phase_unit.gds.
+
 ## Use
 
 | Command | What it does |
@@ -134,6 +137,7 @@ cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
 | `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical (records/long.toml), too long for CI |
 | `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/ |
 | `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
+| `make layout-plot` | redraws doc/phase_unit_layout.png from the phase unit's GDS |
 | `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides
