@@ -29,9 +29,10 @@ First review
        Worst in the recorded run: THD -51.3 dBc and 12 dB gain 11.76 dB.
    * - 2. The four phases drift apart at DC and pin at duty limits.
      - critical
-     - phase_balance in every phase unit senses the low-passed voltage across its own rout and
-       feeds a differential current into its integrator outputs, through a proportional and
-       an integrating path.
+     - phase_balance in every phase unit feeds a differential current into its integrator
+       outputs, through a proportional and an integrating path. It first sensed the voltage
+       across its own rout, which wound up under a DC output (finding 11), and now senses its
+       own drive against a star of the four.
      - thd_0db_mismatch (tone0, 5 samples at slow_cold), balance_ringing (enable_step), and
        the duty spread printed by every tone0 run (tone0.duty_spread). Recorded run: worst
        mismatch THD -49.2 dBc, duty spread 0.012 to 0.037, ringing 0 % at every corner.

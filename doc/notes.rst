@@ -185,6 +185,12 @@ PWM gain at slow_hot
    kpwm read 7.08 at slow_hot against the range of 5 to 7 (ramp bench). The ramp source and the
    sink reference were widened 4.5 %, which gives 5.58 to 6.96 over the corners.
 
+THD down by 7 dB after the ramp change
+   tone0 at typical read -50.8 dBc against -57.7 on the first circuit (recorded run of the
+   README), with the third harmonic at -51 dBc, still 10 dB inside the limit. The ramp's cross
+   pair, which its 0.3 uA tail may let saturate near full-scale duty, is the suspect; the cause
+   is not isolated yet.
+
 Balance ringing read the duty's jitter
    After the drawn ramp capacitors, a 2.5 fC kick moved phase 1's duty by only 0.006, while
    its duty jitters by 0.002 to 0.003 from period to period, so balance_ringing read 17 to 84 %

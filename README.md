@@ -35,27 +35,27 @@ the mean of the four integrating nodes, and a reset holds them at their referenc
 ## Results
 
 <!-- results: written by python3 -m newsa.results -->
-Worst figure of each row at each corner, from `signoff run signoff/newsa.toml, 2026-12-19 23:08 UTC, commit abc82a1` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+Worst figure of each row at each corner, from `.ci/run on a clean clone of commit eee1c92 (signoff run signoff/newsa.toml), 2026-12-20 13:16 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| gain_12db | 11.7 to 12.3 | dB | 11.82 | 11.76 | 11.81 | 11.84 | schematic | yes |
-| thd_0db | at most -40 | dBc | -57.97 | -53.75 | -51.26 | -53.11 | schematic | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -49.2 |  | schematic | yes |
-| bandwidth_12db | at least 5 | MHz | 10.86 | 8.113 | 9.392 | 13.82 | schematic | yes |
-| overshoot_0db | at most 15 | % | 9.52 | 6.906 | 7.712 | 12.87 | schematic | yes |
-| offset | -15 to 15 | mV |  |  | 2.788 |  | schematic | yes |
-| offset_total | -15 to 15 | mV |  |  | 4.979 |  | schematic | yes |
-| power | at most 4 | mW | 2.417 |  |  |  | schematic | yes |
-| test_code_rise | at least 3 | counts | 5 | 7 | 7 | 7 | schematic | yes |
-| test_code_fall | at least 3 | counts | 6 | 5 | 5 | 4 | schematic | yes |
-| cm_settling | at most 2 | us | 0.261 | 0.265 | 0.3162 | 0.2548 | schematic | yes |
-| internal_settling | at most 2 | us | 0.4538 | 0.4772 | 0.5014 | 0.4428 | schematic | yes |
-| function | -0.3 to 0.3 | dB | -0.01559 | -0.04536 | -0.03373 | 0.01086 | schematic | yes |
-| function_typical | at most 0.3 | dB | 0.2172 |  |  |  | schematic | yes |
-| cmfb_phase_margin | at least 45 | deg | 71.66 | 76.9 | 72.13 | 68.79 | schematic | yes |
+| gain_12db | 11.7 to 12.3 | dB | 12.03 | 11.92 | 12.02 | 12.06 | schematic | yes |
+| thd_0db | at most -40 | dBc | -50.75 | -50.42 | -48.33 | -50.11 | schematic | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -42.6 |  | schematic | yes |
+| bandwidth_12db | at least 5 | MHz | 7.666 | 6.412 | 6.825 | 9.11 | schematic | yes |
+| overshoot_0db | at most 15 | % | 1.317 | 0.7423 | 0.5819 | 1.997 | schematic | yes |
+| offset | -15 to 15 | mV |  |  | 3.788 |  | schematic | yes |
+| offset_total | -15 to 15 | mV |  |  | 5.725 |  | schematic | yes |
+| power | at most 4 | mW | 2.516 |  |  |  | schematic | yes |
+| test_code_rise | at least 3 | counts | 6 | 6 | 7 | 7 | schematic | yes |
+| test_code_fall | at least 3 | counts | 6 | 6 | 5 | 4 | schematic | yes |
+| cm_settling | at most 2 | us | 0.4042 | 0.452 | 0.3602 | 0.353 | schematic | yes |
+| internal_settling | at most 2 | us | 0.661 | 0.738 | 0.6782 | 0.6132 | schematic | yes |
+| function | -0.3 to 0.3 | dB | 0.04295 | 0.002067 | 0.02934 | 0.0664 | schematic | yes |
+| function_typical | at most 0.3 | dB | 0.1287 |  |  |  | schematic | yes |
+| cmfb_phase_margin | at least 45 | deg |  |  |  |  |  | not run |
 | servo_phase_margin | at least 45 | deg | 67 | 74.66 | 67.25 | 62.02 | schematic | yes |
-| balance_ringing | at most 15 | % | 0 | 0 | 0 | 0 | schematic | yes |
+| balance_ringing | at most 15 | % | 9.701 | 1.484 | 8.877 | 9.137 | schematic | yes |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -63,26 +63,63 @@ Worst figure of each row at each corner, from `signoff run signoff/newsa.toml, 2
 | logic_route | at most 0 | violations |  |  |  |  |  | not run |
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
+| headroom | at least 0.1 | V | -0.06084 | -0.08089 | -0.07205 | -0.03136 | schematic | no |
+| duty_spread | at most 0.05 |  |  |  | 0.2185 |  | schematic | no |
+| balance_hold_range | at least 0.02 | V | 0.1057 | 0.09283 | 0.1023 | 0.1072 | schematic | yes |
+| balance_hold_range_mismatch | at least 0.02 | V | -0.000621 | -0.01476 | -0.01387 | -0.001692 | schematic | no |
+| balance_output_range | at least 0.2 |  | 0.494 | 0.4947 | 0.4935 | 0.491 | schematic | yes |
+| balance_output_range_mismatch | at least 0.2 |  | 0.2305 | 0.2377 | 0.1524 | 0.2337 | schematic | no |
+| balance_mean_move | at most 2 | mV | 4.449 | 3.201 | 3.997 | 5.925 | schematic | no |
+| balance_margin_together | at least 60 | deg | 116.2 | 127.5 | 104.2 | 110.4 | schematic | yes |
+| balance_margin_apart | at least 60 | deg | 124.3 | 135.4 | 111.1 | 116.9 | schematic | yes |
+| balance_margin_common | at least 60 | deg | 93.71 | 94.61 | 93.7 | 93.13 | schematic | yes |
+| balance_start_low | at most 0.5 | us | 0.58 | 0.2399 | 0.2442 | 1.597 | schematic | no |
+| balance_start_high | at most 0.5 | us | 0.402 | 0.2409 | 0.2442 | 1.354 | schematic | no |
+| power_up_error | -10 to 10 | mV | -16.81 | -12.84 | -13.19 | -16.63 | schematic | no |
+| balance_start_history | at most 10 | mV | 0.4579 | 0.3829 | 0.2624 | 0.432 | schematic | yes |
+| loop_overshoot | at most 10 | % | 3.065 | 2.254 | 2.384 | 3.366 | schematic | yes |
+| pwm_gain | 5 to 7 | V/V | 5.99 | 6.962 | 6.007 | 5.577 | schematic | yes |
 <!-- end of results -->
 
-Every figure comes from the schematic: the leaf cells are netlisted from xschem with
-junction areas from the kit but without estimated wire loads, and no drawn block is simulated yet. The open list in signoff/pending holds
-the rows and parts not built yet (the real-number model, the counter's bench, reset test and
-flow, the layout and the planted faults). Worst duty spread of any phase from the mean over
-the five mismatch samples of tone0 at slow_cold is 0.037 (tone0.duty_spread, same run).
-The typical tone0 spectrum of the same run is in doc/tone0_spectrum.png. Offset rows give
-the mean plus three sigma of 40 samples; offset_total adds the servo sinks' term referred
-through rin at 0 dB to the integrator-and-slicer offset.
+Every figure comes from the schematic. The leaf cells are netlisted from xschem with junction
+areas from the kit, and netlist/wire_loads.spice adds estimated wire loads on the long nets
+of the core. No drawn block is simulated yet. The rows below the logic rows are the project's
+own, from signoff/newsa.toml. Offset rows give the mean plus three sigma of 40 samples.
+
+In the run above, the CMFB loop bench still named the balance's old ports, so
+cmfb_phase_margin was not measured. The deck was mended and the row rerun with `signoff sim
+signoff/newsa.toml cmfb_loop` at the four corners on the final commit, where it reads 90.4 deg
+at typical, 93.3 at slow_hot, 91.7 at slow_cold and 88.3 at fast_cold. Every other row that
+misses is on the open list in signoff/pending with its figure: the headroom at the ramp
+extremes, the duty spread under mismatch, the balance's range and mean under mismatch, its
+start at fast_cold and the held output after a supply ramp. The typical tone0 spectrum of the
+run is in doc/tone0_spectrum.png.
 
 ### Simulation time
 
-Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run per
-simulated microsecond. In the run above, with eight single-thread runs on eight cores, it was
-379 to 521 s (6.3 to 8.7 minutes) at slow_cold and 453 to 540 s at typical, against the
-plan's budget of 3 CPU minutes, so the budget is missed by a factor of two to three. The
-whole run took 83 minutes on eight cores, against the plan's aim of 30 and its limit of 60.
-The gains run alone takes about 34 minutes and starts after the rows ahead of it in the
-limits file. On two cores the run would take about four times as long.
+The recorded run (`.ci/run` above, with eight single-thread runs on eight cores) took 27,822
+CPU seconds (7.7 CPU-hours) and 68.5 minutes of wall time, including the build and the
+planted fault. This misses the budget of 4 CPU-hours and 40 minutes on eight cores by about a
+factor of two, and a two-core machine would need about four hours, past CI's limit of two. Every
+whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run per simulated
+microsecond, which equals its CPU time there since each run had a core of its own:
+
+| Bench | Simulated time (us) | Runs | Wall s per us |
+|---|---|---|---|
+| tone0 | 2.3 | 9 | 435 to 495 |
+| tone12 | 1.3 | 4 | 442 to 618 |
+| sweep12 | 1.25 | 4 | 410 to 539 |
+| enable_step | 3.2 | 4 | 359 to 430 |
+| testcode | 1.46 | 4 | 410 to 508 |
+| gains | 3.6 | 1 | 423 |
+| power_up | 1.2 | 4 | 297 to 381 |
+
+The simulator settings (trap with trtol 4) and the shorter benches were checked against the
+first recorded run on the first circuit (doc/notes.rst, Simulator settings and bench lengths).
+That comparison took 16,724 CPU seconds for the same benches on the first circuit. The
+present circuit takes fewer timepoints but more CPU time per microsecond, and the cause is not
+isolated yet (the star balance has twice the devices of the first one, and the ramp carries a
+low-passed cross pair).
 
 ## Layout
 
