@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had only the specificati
 plan, a second time later on the same terms, and the first circuit once it met its rows. Each finding below gives the failing case,
 its severity, the fix as built (or the reason for none) and the test or run that covers it.
 Runs are named by bench and corner as `signoff run signoff/newsa.toml` writes them under
-build/signoff/newsa/spec/. The recorded run is the one of the README's results table.
+build/signoff/newsa/spec/. In the first two tables "the recorded run" is the first one, of
+commit abc82a1 on 2026-12-19, on the first circuit; in the review of the first circuit it is
+the run of the README's results table.
 
 First review
 ------------
@@ -131,38 +133,45 @@ from the recorded run of the README unless a run is named.
        so the four errors sum to zero. A shared loop holds the mean of the four integrating
        nodes.
      - balance_dc rows at plus and minus full scale and zero, every corner and 40 samples
-       (balance_hold_range, balance_output_range, balance_mean_move and their mismatch rows);
-       the 20 us DC hold (make dc_hold), see the README.
+       (balance_hold_range, balance_output_range, balance_mean_move and their mismatch rows).
+       The nominal rows are met; under mismatch the node range, the output-pair share and the
+       mean move miss (signoff/pending). The 20 us DC hold (make dc_hold) is not recorded yet:
+       its run was stopped before it ended.
    * - 12. The balance integrating nodes float to a rail while en is low, so the output after
        a supply ramp depends on history.
      - serious
      - A reset shorts each balance integrating capacitor and precharges its mirror and the
        common-mode diode until about 0.5 us after nbias rises, with en low or with a supply
        ramp.
-     - balance_start (starts from each rail, history figure), power_up_error (supply ramp
-       with en high, 100 mV at 12 dB).
+     - balance_start (starts from each rail, history figure): 0.24 to 0.58 us, but 1.60 us at
+       fast_cold against 0.5; power_up_error (supply ramp with en high, 100 mV at 12 dB):
+       -12.8 to -16.8 mV against 10. Both are on the open list.
    * - 13. The main loop's margin is hidden behind the post filter, which cuts the step's
        overshoot at the pins.
      - serious
      - enable_step reads the step on the 2.5 ns average of the summing nodes too. The ugb_rc
        zero moved to about 26 MHz and the input pair shrank to 12u/0.5u.
-     - loop_overshoot (at most 10 %, every corner); it read 17.9 to 21.9 % before the change.
+     - loop_overshoot (at most 10 %, every corner): 2.3 to 3.4 %; it read 14.5 to 21.9 % before
+       the change.
    * - 14. The PWM gain is set by parasitic capacitance, so it rises once wires and extraction
        are in.
      - serious
      - 90 fF cap_cmim on intp and intn with the ramp current raised to 17.2 uA, and a
        low-passed cross pair in pwm_ramp against the sinks' conductance.
-     - pwm_gain (ramp bench, kpwm 5 to 7, every corner). The extracted unit is not built yet.
+     - pwm_gain (ramp bench, kpwm 5 to 7, every corner): 5.58 to 6.96. The extracted unit is
+       not built yet.
    * - 15. balance_ringing excites one balance mode, and too briefly.
      - serious
      - A 10 fC kick into intp of phase 1 alone at 1.2 us, read for 2 us on means of eight
        periods.
-     - balance_ringing (enable_step); balance_loop rows for both modes and the common mode.
+     - balance_ringing (enable_step): 1.5 to 9.7 %; balance_loop rows for both modes and the
+       common mode: 93 degrees or more.
    * - 16. CI takes 83 to 87 minutes on 8 cores.
      - critical
      - trap with trtol 4, decks without the counter where test is low, shorter testcode, gains,
        tone12 and sweep12, each checked against the recorded run (doc/notes.rst).
-     - Total CPU and wall time of the recorded run in the README.
+     - Total CPU and wall time of the recorded run in the README: 7.7 CPU-hours and 68.5
+       minutes on eight cores, over the budget and on the open list.
    * - 17. THD sits near the simulator's accuracy floor.
      - moderate
      - tone0 at typical with trap, trtol 1 and reltol 1e-4 reads -57.80 dBc against -57.69 with
@@ -172,23 +181,26 @@ from the recorded run of the README unless a run is named.
      - moderate
      - Loop gain raised by the ramp's cross pair, estimated wire loads on the long nets
        (netlist/wire_loads.spice), kept out of phase_unit so that LVS never reads them.
-     - gain_12db, function_typical and overshoot_0db. The extracted unit is not built yet.
+     - gain_12db (11.92 to 12.06 dB), function_typical (0.13 dB) and overshoot_0db (2.0 % or
+       less), on the schematic; the extracted unit is not built yet.
    * - 19. Checks that never run or gate (duty spread, headroom).
      - moderate
      - Rows of the project's own.
-     - duty_spread (5 samples at slow_cold) and headroom (duties 0.05 and 0.95, every corner).
+     - duty_spread (5 samples at slow_cold): 0.079 to 0.218; headroom (duties 0.05 and 0.95,
+       every corner): -0.031 to -0.081 V. Both miss and are on the open list.
    * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
      - serious
      - Each drive is divided locally (150 kohm over 50 kohm), and separate 200 kohm arms form
        the star, which feeds only capacitors and gates.
-     - balance_dc at plus and minus full scale with 40 samples.
+     - balance_dc at plus and minus full scale with 40 samples; balance_mean_move misses under
+       mismatch (up to 5.9 mV against 2).
    * - 21. The slow balance mode first undershoots 3.5 us after a disturbance, past any short
        window.
      - serious
      - AC loop gain of the averaged four-phase netlist broken at the integrating nodes in the
        patterns (+,-,+,-) and (+,0,-,0) and for the common-mode loop.
      - balance_margin_together, balance_margin_apart and balance_margin_common (at least 60
-       degrees, every corner).
+       degrees, every corner): 93 to 135 degrees.
    * - 22. 3 CPU-hours asks about 160 s per simulated microsecond.
      - serious
      - The budget is 4 CPU-hours and 40 minutes on 8 cores.
@@ -197,11 +209,11 @@ from the recorded run of the README unless a run is named.
      - moderate
      - The headroom bench holds the integrator outputs at the ramp's far extreme for duties of
        0.05 and 0.95 with kpwm 5.
-     - headroom; it reads -0.072 V on the ramp sinks at slow_cold, on the open list.
+     - headroom: -0.031 to -0.081 V on the ramp sinks, on the open list.
    * - 24. A 15 % bound on the summing-node overshoot passes a loop with about 50 degrees.
      - moderate
      - The bound is 10 %.
-     - loop_overshoot.
+     - loop_overshoot: 2.3 to 3.4 %.
 
 Headroom
 --------
