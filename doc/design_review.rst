@@ -248,3 +248,62 @@ The two duties give the same figures on the mirrored devices. The ramp sinks (10
 8.6 uA) sit on the node that the ramp carries down to its valley, below the 0.25 V that they
 need, so the row stays open. A larger drawn capacitance with a smaller ramp, or sinks of lower
 saturation voltage, is the next step.
+
+Crossed corners
+---------------
+
+The block benches ran once at crossings that the locked corners leave out (`make crossed`,
+records/crossed.toml, on the cells of the README's recorded run, 2026-12-20): ss at 0 C and
+1.32 V with wcs passives, ff at 85 C and 1.08 V with bcs passives, sf and fs at 1.08 V and both
+temperatures, ff at 0 C and 1.32 V with wcs passives, and ss at 85 C and 1.08 V with bcs
+passives. The typical corner ran beside them. No block stopped working. Worst figure over the
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (crossing)
+     - Met
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 86.5 (ff, wcs passives)
+     - yes
+   * - servo_phase_margin
+     - at least 45 deg
+     - 55.3 (ff, wcs passives)
+     - yes
+   * - pwm_gain
+     - 5 to 7
+     - 5.37 (fs, 0 C) to 6.61 (ss, bcs passives)
+     - yes
+   * - balance_hold_range, balance_output_range
+     - 0.02 V, 0.2
+     - 0.033 V, 0.474 (ff, 85 C, 1.08 V)
+     - yes
+   * - balance margins, together, apart and common
+     - at least 60 deg
+     - 95.9 (ss, 0 C, 1.32 V)
+     - yes
+   * - offset without mismatch
+     - within 15 mV
+     - under 0.001 mV
+     - yes
+   * - headroom
+     - at least 0.1 V
+     - -0.081 V (ss, bcs passives)
+     - no, as at the locked corners
+   * - balance_start_low
+     - at most 0.5 us
+     - 1.49 us (ff, 85 C, 1.08 V); 0.52 to 0.58 us at four more crossings
+     - no
+   * - balance_start_high
+     - at most 0.5 us
+     - 0.76 us (ff, 85 C, 1.08 V)
+     - no
+
+The headroom and balance start misses are the ones of the locked corners, on the open list.
+The balance start is slowest where nbias is strongest and the supply lowest, which points at
+the reset release, so a mended reset will be checked again at ff, 85 C and 1.08 V. No crossing
+has a row of its own in signoff/ yet.
