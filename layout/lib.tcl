@@ -307,27 +307,7 @@ proc lay::block {cell ports rows {wide {}}} {
             if {$right - $left < 160} {set right [expr {$left + 160}]}
             lappend spans_here [list $left $right $net]
         }
-        set ends {}
-        set widths {}
-        set assigned {}
-        foreach span [lsort -integer -index 0 $spans_here] {
-            lassign $span left right net
-            set w [lay::width $net $wide]
-            set slot -1
-            for {set t 0} {$t < [llength $ends]} {incr t} {
-                if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
-            }
-            if {$slot < 0} {
-                set slot [llength $ends]
-                lappend ends $right
-                lappend widths $w
-            } else {
-                lset ends $slot $right
-                lset widths $slot [expr {max($w, [lindex $widths $slot])}]
-            }
-            lappend assigned [list $net $left $right $slot]
-        }
-        dict set tracks $key [list $widths $assigned]
+        dict set tracks $key [lay::pack $spans_here $wide]
     }
 
     # y placement
@@ -521,24 +501,10 @@ proc lay::join {cell ports placement {wide {}}} {
         set right [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $left + 160)}]
         lappend spans [list $left $right $net]
     }
-    set ends {}
-    set widths {}
+    lassign [lay::pack $spans $wide] widths assigned
     set slots [dict create]
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span left right net
-        set w [lay::width $net $wide]
-        set slot -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
-        }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $right
-            lappend widths $w
-        } else {
-            lset ends $slot $right
-            lset widths $slot [expr {max($w, [lindex $widths $slot])}]
-        }
+    foreach span $assigned {
+        lassign $span net left right slot
         dict set slots $net [list $slot $left $right]
     }
     set levels {}
@@ -586,6 +552,32 @@ proc lay::join {cell ports placement {wide {}}} {
         incr index
     }
     return [list $width $height]
+}
+
+# left-edge packing of {left right net} spans into tracks 60 apart; gives the track widths
+# and each span as {net left right track}
+proc lay::pack {spans wide} {
+    set ends {}
+    set widths {}
+    set assigned {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span left right net
+        set w [lay::width $net $wide]
+        set slot -1
+        for {set t 0} {$t < [llength $ends]} {incr t} {
+            if {[lindex $ends $t] + 60 <= $left} {set slot $t; break}
+        }
+        if {$slot < 0} {
+            set slot [llength $ends]
+            lappend ends $right
+            lappend widths $w
+        } else {
+            lset ends $slot $right
+            lset widths $slot [expr {max($w, [lindex $widths $slot])}]
+        }
+        lappend assigned [list $net $left $right $slot]
+    }
+    return [list $widths $assigned]
 }
 
 proc lay::width {net wide} {

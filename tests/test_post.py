@@ -115,20 +115,17 @@ def balance_log(margins, shares, means, skip=None):
     return text
 
 
-def test_balance_dc_worst_margin_share_and_mean(run_folder):
-    log = balance_log([0.08, 0.03, 0.06], [0.4, 0.45, 0.25], [0.004, 0.003, 0.0015])
-    (run_folder / "run.log").write_text(log)
+@pytest.mark.parametrize("margins, shares, means", [
+    ([0.08, 0.03, 0.06], [0.4, 0.45, 0.25], [0.004, 0.003, 0.0015]),
+    ([0.03, 0.08, 0.06], [0.25, 0.45, 0.4], [0.0015, 0.003, 0.004]),
+])
+def test_balance_dc_worst_margin_share_and_mean(run_folder, margins, shares, means):
+    (run_folder / "run.log").write_text(balance_log(margins, shares, means))
     figures = post.balance_dc()
     assert figures["hold_margin_v"] == pytest.approx(0.03, abs=1e-6)
     assert figures["output_share"] == pytest.approx(0.25, abs=1e-6)
     assert figures["mean_move_mv"] == pytest.approx(1.5, abs=1e-6)
     assert figures["output_plus_v"] == pytest.approx(1.0)
-    log = balance_log([0.03, 0.08, 0.06], [0.25, 0.45, 0.4], [0.0015, 0.003, 0.004])
-    (run_folder / "run.log").write_text(log)
-    figures = post.balance_dc()
-    assert figures["hold_margin_v"] == pytest.approx(0.03, abs=1e-6)
-    assert figures["output_share"] == pytest.approx(0.25, abs=1e-6)
-    assert figures["mean_move_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_balance_dc_missing_level_or_log_fails(run_folder):
