@@ -281,7 +281,28 @@ Convergence of THD at typical
    within 0.2 dB of the tighter run. The review's run at slow_cold (gear, reltol 1e-4, -51.44
    dBc) lies 0.03 dB from the new settings' -51.47 dBc.
 
-   limit.
+Where the CPU time goes
+   The recorded run of commit eee1c92 spent 27,518 s of one core in ngspice, 23,183 s of it
+   in the seven whole-circuit benches (tone0 alone 9,427 s over nine runs). A profile of tone12
+   at typical over its first 0.3 us (7,116 timepoints, 27,450 iterations, 115 s) puts 87 % of
+   the analysis in the device load, and perf gives about half of all samples to the PSP
+   evaluation of the 540 transistors and most of the rest to its pow and log calls. The
+   matrix factor takes 8 %, so a faster solver gains little, and the r3_cmc resistors take
+   under 2 %. The cost per microsecond therefore follows the number of transistors times the
+   Newton iterations. A maximum step of 1 ns instead of the 100 ps that the tran step sets
+   cut the timepoints to 5,647 but left the iterations at 26,451 and the time at 119 s, abstol
+   1e-10 gave 27,847 iterations (121 s) and vntol 1e-5 28,333 (126 s), so none of them is
+   taken.
+
+tone0 on one period of its tone
+   tone0 read THD, gain and the duty spread on two periods of the 1.5625 MHz tone (128 held
+   samples from 1 us, 2.3 us in all). One period (64 samples from 1 us, 1.65 us in all) saves
+   0.65 us in each of its nine runs. Read on the recorded run's own waveforms of commit
+   eee1c92, cut at 1.64 us, the figures move by at most 0.06 dB of THD at the four corners
+   and 0.73 dB in the mismatch samples (sample 2, -42.60 to -41.87 dBc), 0.003 dB of gain at
+   the corners and up to 0.027 of duty spread (sample 2, 0.218 to 0.245). The spread and the
+   THD of the mismatch samples still drift during the run, because a mismatched balance
+   settles over several microseconds, so a later window reads them lower.
 
 Budgets not met in the first cut
 --------------------------------

@@ -176,3 +176,51 @@ def test_power_up_short_record_fails(run_folder):
     write(run_folder, "power_up", [t, clock(t), t, t, t, t, t, t])
     with pytest.raises(MeasureError):
         post.power_up()
+
+
+def enable_step_record(folder, slow_phase, sign):
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
+    started = np.clip(t - 0.05e-6, 0, None)
+    output_cm = 0.6 + 0.1 * np.exp(-started / 50e-9)
+    bump = np.exp(-(((t - 1.09e-6) / 10e-9) ** 2) / 2)
+    stepped = t > 1.05e-6
+    output = sign * (0.2 * stepped + 0.01 * bump)
+    summing = sign * (0.05 * stepped + 0.004 * bump)
+    columns = [t, output_cm + output / 2, output_cm - output / 2, 0.35 + summing / 2, 0.35 - summing / 2]
+    columns += [np.full_like(t, 0.35), np.full_like(t, 0.35)]
+
+    # phase 1 is kicked at 1.2 us, then swings back by a quarter of the kick
+    period = 10e-9
+    duty = np.full((4, t.size), 0.5)
+    kick = (t >= 1.2e-6) & (t < 1.28e-6)
+    rebound = (t >= 1.28e-6) & (t < 1.36e-6)
+    duty[1, kick] += 0.1
+    duty[1, rebound] -= 0.025
+    for k in range(4):
+        columns.append(np.where((t % period) < duty[k] * period, 1.2, 0.0))
+    for k in range(4):
+        level = 0.5 + (0.05 * np.exp(-started / 100e-9) if k == slow_phase else 0.0)
+        columns += [np.full_like(t, level), np.full_like(t, level)]
+    write(folder, "enable_step", columns)
+
+
+@pytest.mark.parametrize("slow_phase, sign", [(0, 1), (3, -1)])
+def test_enable_step_figures(run_folder, slow_phase, sign):
+    enable_step_record(run_folder, slow_phase, sign)
+    figures = post.enable_step()
+    # 50 ns to 1 % of 0.1 V, and 100 ns to 10 mV of 50 mV, each behind its moving average
+    assert figures["cm_settle_us"] == pytest.approx(0.115 + 0.005, abs=0.006)
+    assert figures["internal_settle_us"] == pytest.approx(0.161 + 0.005, abs=0.006)
+    assert figures["overshoot_pct"] == pytest.approx(5.0, abs=0.3)
+    assert figures["loop_overshoot_pct"] == pytest.approx(8.0, abs=0.4)
+    assert figures["balance_ringing_pct"] == pytest.approx(25.0, abs=1.0)
+
+
+def test_enable_step_short_record_fails(run_folder):
+    enable_step_record(run_folder, 0, 1)
+    path = run_folder / "enable_step.txt"
+    rows = path.read_text().splitlines()
+    path.write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    with pytest.raises(MeasureError):
+        post.enable_step()
