@@ -19,7 +19,7 @@ vinn inn_source 0 sin(0.35 {-amplitude} {tone})
 .control
 set wr_singlescale
 save ph0 heldp heldn xdut.tap0 xdut.tap1 xdut.tap2 xdut.tap3
-tran 100p 1.65u
+tran 100p 2.3u
 rusage tranpoints
 wrdata tone0.txt v(ph0) v(heldp) v(heldn) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3)
 .endc

@@ -294,15 +294,10 @@ Where the CPU time goes
    1e-10 gave 27,847 iterations (121 s) and vntol 1e-5 28,333 (126 s), so none of them is
    taken.
 
-tone0 on one period of its tone
-   tone0 read THD, gain and the duty spread on two periods of the 1.5625 MHz tone (128 held
-   samples from 1 us, 2.3 us in all). One period (64 samples from 1 us, 1.65 us in all) saves
-   0.65 us in each of its nine runs. Read on the recorded run's own waveforms of commit
-   eee1c92, cut at 1.64 us, the figures move by at most 0.06 dB of THD at the four corners
-   and 0.73 dB in the mismatch samples (sample 2, -42.60 to -41.87 dBc), 0.003 dB of gain at
-   the corners and up to 0.027 of duty spread (sample 2, 0.218 to 0.245). The spread and the
-   THD of the mismatch samples still drift during the run, because a mismatched balance
-   settles over several microseconds, so a later window reads them lower.
+The THD window stays at two tone periods
+   The specification measures THD at 0 dB over two tone periods after 1 us of settling, so
+   tone0 keeps its 128 held samples from 1 us and its 2.3 us, although one period would have
+   saved 0.65 us in each of its nine runs.
 
 Budgets not met in the first cut
 --------------------------------

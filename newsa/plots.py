@@ -14,17 +14,17 @@ def tone0_spectrum(run_folder, output):
 
     os.environ["SIGNOFF_DIR"] = run_folder
     time, waves = post._load("tone0", ["ph0", "heldp", "heldn", "tap0", "tap1", "tap2", "tap3"], post.STOP["tone0"])
-    _, held = post._held(time, waves, post.TONE0_START, post.TONE0_COUNT)
+    _, held = post._held(time, waves, 1e-6, 128)
     bins = np.abs(measure.spectrum(held))
-    level = 20 * np.log10(np.maximum(bins, 1e-12) / bins[1])
-    frequency = np.arange(bins.size) / (post.TONE0_COUNT * post.PERIOD) / 1e6
+    level = 20 * np.log10(np.maximum(bins, 1e-12) / bins[2])
+    frequency = np.arange(bins.size) / (128 * post.PERIOD) / 1e6
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.stem(frequency[1:], level[1:], bottom=-120, basefmt=" ", markerfmt=".")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-120, 5)
-    axis.set_title(f"0 dB setting, {post.TONE0_COUNT} held samples, THD {measure.thd_dbc(held, 1):.1f} dBc")
+    axis.set_title(f"0 dB setting, 128 held samples, THD {measure.thd_dbc(held, 2):.1f} dBc")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -12,7 +12,7 @@ from newsa.measure import MeasureError
 PERIOD = 10e-9
 HOLD_DELAY = 1e-9
 STOP = {
-    "tone0": 1.65e-6,
+    "tone0": 2.3e-6,
     "tone12": 1.3e-6,
     "sweep12": 1.25e-6,
     "enable_step": 3.2e-6,
@@ -65,20 +65,15 @@ def _duty_spread(time, waves, names, start, count):
     return max(abs(duty - np.mean(duties)) for duty in duties)
 
 
-# one period of the 1.5625 MHz tone
-TONE0_START = 1e-6
-TONE0_COUNT = 64
-
-
 def tone0():
     taps = [f"tap{k}" for k in range(4)]
     time, waves = _load("tone0", ["ph0", "heldp", "heldn"] + taps, STOP["tone0"])
-    _, held = _held(time, waves, TONE0_START, TONE0_COUNT)
-    amplitude = abs(measure.tone(held, 1))
+    _, held = _held(time, waves, 1e-6, 128)
+    amplitude = abs(measure.tone(held, 2))
     return {
-        "thd_dbc": measure.thd_dbc(held, 1),
+        "thd_dbc": measure.thd_dbc(held, 2),
         "gain_db": measure.gain_db(amplitude, 0.5),
-        "duty_spread": _duty_spread(time, waves, taps, TONE0_START, TONE0_COUNT),
+        "duty_spread": _duty_spread(time, waves, taps, 1e-6, 128),
     }
 
 
