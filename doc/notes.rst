@@ -285,14 +285,26 @@ Where the CPU time goes
    The recorded run of commit eee1c92 spent 27,518 s of one core in ngspice, 23,183 s of it
    in the seven whole-circuit benches (tone0 alone 9,427 s over nine runs). A profile of tone12
    at typical over its first 0.3 us (7,116 timepoints, 27,450 iterations, 115 s) puts 87 % of
-   the analysis in the device load, and perf gives about half of all samples to the PSP
-   evaluation of the 540 transistors and most of the rest to its pow and log calls. The
+   the analysis in the device load, and perf gives 49 % of all samples to the PSP
+   evaluation of the 540 transistors and another 16 % to its Jacobian load and to pow, log and
+   exp. The
    matrix factor takes 8 %, so a faster solver gains little, and the r3_cmc resistors take
    under 2 %. The cost per microsecond therefore follows the number of transistors times the
    Newton iterations. A maximum step of 1 ns instead of the 100 ps that the tran step sets
    cut the timepoints to 5,647 but left the iterations at 26,451 and the time at 119 s, abstol
-   1e-10 gave 27,847 iterations (121 s) and vntol 1e-5 28,333 (126 s), so none of them is
-   taken.
+   1e-10 gave 27,847 iterations (121 s), vntol 1e-5 28,333 (126 s) and newtrunc changed
+   nothing, so none of them is taken.
+
+Clock sources without breakpoints
+   A pulse source sets a breakpoint at each of its edges, eight in every 10 ns period, and
+   ngspice restarts the step from a tenth of the edge time after each. The same trapezoids
+   from B sources set none, and cut the iterations over the first 0.3 us of tone12 to 20,970
+   against 27,450. On tone0 at typical over 1.65 us (commit 1dfbef6) they gave 32,356 against
+   36,409 timepoints and 602 against 652 s, but THD on the period from 1 us read -49.24 dBc
+   against -50.80, since the step then runs across the clock's corners. That is outside the
+   1 dB tolerance, so the clocks stay pulse sources. The 1.65 us pulse run read exactly the
+   figures of the recorded 2.3 us run cut at the same time, so a shorter bench can be judged
+   on a longer run's waveforms.
 
 The THD window stays at two tone periods
    The specification measures THD at 0 dB over two tone periods after 1 us of settling, so
