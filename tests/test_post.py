@@ -40,9 +40,8 @@ def test_tone12_short_record_fails(run_folder):
         post.tone12()
 
 
-def test_testcode_signs(run_folder):
+def write_frames(folder, codes):
     period = 10e-9
-    codes = [14, 16, 11, 21]
     bits = []
     for code in codes:
         bits += [(0, 0)] * 26 + [(1, (code >> (5 - i)) & 1) for i in range(6)]
@@ -52,7 +51,11 @@ def test_testcode_signs(run_folder):
     frame = np.array([bits[i][0] for i in index]) * 1.2
     data = np.array([bits[i][1] for i in index]) * 1.2
     t = t * 1.46e-6 / t[-1]
-    write(run_folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
+    write(folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
+
+
+def test_testcode_signs(run_folder):
+    write_frames(run_folder, [14, 16, 11, 21])
     figures = post.testcode()
     assert (figures["code_zero"], figures["code_plus"], figures["code_minus"]) == (16, 11, 21)
     assert figures["code_rise"] == 5
@@ -70,17 +73,7 @@ def test_gains_picks_the_worst_setting(run_folder):
 
 
 def test_testcode_needs_four_frames(run_folder):
-    period = 10e-9
-    bits = []
-    for code in [14, 16, 11]:
-        bits += [(0, 0)] * 26 + [(1, (code >> (5 - i)) & 1) for i in range(6)]
-    bits += [(0, 0)] * 10
-    t = np.arange(0, len(bits) * period, 0.1e-9)
-    index = np.minimum((t / period).astype(int), len(bits) - 1)
-    frame = np.array([bits[i][0] for i in index]) * 1.2
-    data = np.array([bits[i][1] for i in index]) * 1.2
-    t = t * 1.46e-6 / t[-1]
-    write(run_folder, "testcode", [t, clock(t, period * 1.46e-6 / (len(bits) * period - 0.1e-9)), frame, data])
+    write_frames(run_folder, [14, 16, 11])
     with pytest.raises(MeasureError):
         post.testcode()
 
