@@ -9,10 +9,13 @@ vsupply vdd 0 {vdd}
 iref 0 ibias dc 10u
 xbias vdd 0 ibias vdd nbias bias
 
-* the bench moves the virtual ground until the integrator outputs stand at the extreme, as the
-* main loop and the ramp do for a moment in each period
-bvgp vgp 0 v = 0.35 + 0.5 * (v(intp) - v(intn) - {extreme})
-bvgn vgn 0 v = 0.35 - 0.5 * (v(intp) - v(intn) - {extreme})
+* the servo holds the virtual ground, so a bench current stands for the ramp's charging current
+* and carries the integrator outputs to the extreme. Moving the virtual ground instead saturated
+* the input pair and left the outputs 0.05 to 0.16 V short of the extreme.
+vvgp vgp 0 0.35
+vvgn vgn 0 0.35
+btarget target 0 v = {extreme}
+bpush intn intp i = 0.1 * (v(target) - v(intp) + v(intn))
 
 * both ramp switches on stand for the ramp current, which flows into one node for half a period
 * and no static state can carry
@@ -50,7 +53,8 @@ rsumn2 sum sumn2 1k
 .control
 op
 let held_diff_v = v(intp) - v(intn)
-print held_diff_v
+let target_diff_v = v(target)
+print held_diff_v target_diff_v
 show all : vds vdss ids
 .endc
 .end

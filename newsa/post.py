@@ -258,14 +258,17 @@ SOURCES = {
                  "xm12": "mirror sink", "xm13": "proportional tail", "xm16": "proportional tail",
                  "xm21": "common-mode tail", "xm25": "common-mode sink", "xm26": "output tail",
                  "xm28": "output tail"},
-    "xslicer": {"xmb1": "reference sink", "xms1": "follower source", "xms2": "follower source",
-                "xmt1": "pair-1 tail", "xmt2": "pair-2 tail", "xmt3": "pair-3 tail",
+    "xslicer": {"xmt1": "pair-1 tail", "xmt2": "pair-2 tail", "xmt3": "pair-3 tail",
                 "xmb4": "bleed sink", "xmb5": "bleed sink"},
     "xservo": {"xmnref": "reference sink", "xmpt1": "sense tail", "xmpt2": "sense tail",
                "xmkp1": "sink", "xmkp2": "sink", "xmkn1": "sink", "xmkn2": "sink",
                "xmnsm": "amplifier output", "xmpmo": "amplifier output"},
     "xbias": {"xmncopy": "bench-current copy", "xmpm": "nbias source"},
 }
+
+
+# a held extreme further off than this would read the margins at another operating point
+HELD_TOLERANCE = 0.005
 
 
 def operating_points(log_text):
@@ -296,7 +299,18 @@ def headroom():
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError("no run.log to read")
-    table = operating_points(log.read_text())
+    text = log.read_text()
+    held = re.findall(r"^held_diff_v = (\S+)$", text, flags=re.M)
+    target = re.findall(r"^target_diff_v = (\S+)$", text, flags=re.M)
+    if len(held) != 1 or len(target) != 1:
+        raise MeasureError("held and target differences not printed once each")
+    try:
+        held, target = float(held[0]), float(target[0])
+    except ValueError:
+        raise MeasureError("unreadable held or target difference") from None
+    if abs(held - target) > HELD_TOLERANCE:
+        raise MeasureError(f"integrator outputs held {held:.4f} V apart, {target:.4f} V asked")
+    table = operating_points(text)
     margins = {}
     for block, devices in SOURCES.items():
         for device, role in devices.items():

@@ -176,3 +176,40 @@ def test_power_up_short_record_fails(run_folder):
     write(run_folder, "power_up", [t, clock(t), t, t, t, t, t, t])
     with pytest.raises(MeasureError):
         post.power_up()
+
+
+
+def headroom_log(margins, held=0.41, target=0.4104):
+    devices = []
+    for block, names in post.SOURCES.items():
+        for name in names:
+            margin = margins.get(f"{block}.{name}", 0.3)
+            devices.append((f"n.{block}.{name}.nsg13_lv_nmos", {"vds": -(0.15 + margin), "vdss": 0.15, "ids": -2e-6}))
+    return f"held_diff_v = {held:.6e}\ntarget_diff_v = {target:.6e}\n" + show_table(devices)
+
+
+@pytest.mark.parametrize("margins", [
+    {"xramp.xm7": -0.04, "xintegrator.xm19": 0.05},
+    {"xramp.xm7": 0.05, "xintegrator.xm19": -0.04},
+])
+def test_headroom_least_margin_in_both_orders(run_folder, margins):
+    (run_folder / "run.log").write_text(headroom_log(margins))
+    assert post.headroom()["min_margin_v"] == pytest.approx(-0.04, abs=1e-9)
+
+
+def test_headroom_extreme_not_reached_fails(run_folder):
+    for held in (0.3157, -0.41):
+        (run_folder / "run.log").write_text(headroom_log({}, held=held))
+        with pytest.raises(MeasureError):
+            post.headroom()
+
+
+def test_headroom_missing_or_garbled_log_fails(run_folder):
+    with pytest.raises(MeasureError):
+        post.headroom()
+    text = headroom_log({})
+    for old, new in [("n.xramp.xm6.", "n.xramp.xm66."), ("target_diff_v = ", "target_diff_v: "),
+                     ("held_diff_v = 4.1", "held_diff_v = x.1")]:
+        (run_folder / "run.log").write_text(text.replace(old, new))
+        with pytest.raises(MeasureError):
+            post.headroom()

@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {input pair, 6 um2 for about 1.4 mV sigma} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3
 l=10u
-w=4u
+w=11.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -51,10 +51,10 @@ C {lab_pin.sym} 20 370 0 0 {name=l9 lab=intp}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=nload}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
-T {fixed load, l=10u w=4u for low gds per uA, 40 um2, 4 uA} 40 380 0 0 0.2 0.2 {}
+T {fixed load 2.4 uA, below the tail share so the cmfb sinks carry the rest} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4
 l=10u
-w=4u
+w=11.2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -64,7 +64,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l13 lab=intn}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=nload}
 C {lab_pin.sym} 20 630 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l16 lab=vss}
-T {fixed load, 4 uA} 40 580 0 0 0.2 0.2 {}
+T {fixed load} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5
 l=1u
 w=24u
@@ -132,7 +132,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l36 lab=vdd}
 T {load reference 2 uA} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10
 l=10u
-w=2.4u
+w=9.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -142,11 +142,11 @@ C {lab_pin.sym} 320 170 0 0 {name=l37 lab=nload}
 C {lab_pin.sym} 280 200 0 0 {name=l38 lab=nload}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vss}
-T {load diode, 0.6 of a load} 340 180 0 0 0.2 0.2 {}
+T {load diode, 2 uA} 340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M11
 l=1u
-w=7.2u
-ng=3
+w=4.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -155,7 +155,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l41 lab=ctailp}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 320 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vdd}
-T {cmfb tail 3 uA, range for the ramp mismatch} 340 380 0 0 0.2 0.2 {}
+T {cmfb tail 1.8 uA, under what the sinks need, so a wide ramp swing lifts the high node instead of pulling the low node into the sinks} 340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12
 l=1u
 w=12u
@@ -168,11 +168,11 @@ C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=intp}
 C {lab_pin.sym} 320 570 0 0 {name=l47 lab=ctailp}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=vdd}
-T {cmfb sense, 3x m13, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
+T {cmfb sense, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M13
 l=1u
-w=4u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,11 +181,11 @@ C {lab_pin.sym} 320 830 0 0 {name=l49 lab=cmfb}
 C {lab_pin.sym} 280 800 0 0 {name=l50 lab=vgp}
 C {lab_pin.sym} 320 770 0 0 {name=l51 lab=ctailp}
 C {lab_pin.sym} 320 800 0 0 {name=l52 lab=vdd}
-T {cmfb reference} 340 780 0 0 0.2 0.2 {}
+T {cmfb reference, same as m12} 340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M14
 l=1u
-w=7.2u
-ng=3
+w=4.8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -194,7 +194,7 @@ C {lab_pin.sym} 320 1030 0 0 {name=l53 lab=ctailn}
 C {lab_pin.sym} 280 1000 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 320 970 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 320 1000 0 0 {name=l56 lab=vdd}
-T {cmfb tail 3 uA} 340 980 0 0 0.2 0.2 {}
+T {cmfb tail} 340 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M15
 l=1u
 w=12u
@@ -210,8 +210,8 @@ C {lab_pin.sym} 320 1200 0 0 {name=l60 lab=vdd}
 T {cmfb sense} 340 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M16
 l=1u
-w=4u
-ng=1
+w=12u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -223,7 +223,7 @@ C {lab_pin.sym} 320 1400 0 0 {name=l64 lab=vdd}
 T {cmfb reference} 340 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M17
 l=8u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,7 +236,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l68 lab=vss}
 T {cmfb diode, same size as the sinks} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M18
 l=8u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,10 +246,10 @@ C {lab_pin.sym} 620 170 0 0 {name=l69 lab=intp}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=cmfb}
 C {lab_pin.sym} 620 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vss}
-T {cmfb sink 0 to 3 uA, l=8u for low gds over the ramp} 640 180 0 0 0.2 0.2 {}
+T {cmfb sink, w=8u for a low vdsat at the ramp valley} 640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M19
 l=8u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos

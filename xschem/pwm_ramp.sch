@@ -79,8 +79,8 @@ C {lab_pin.sym} 20 800 0 0 {name=l20 lab=vdd}
 T {steer to intn while phb high} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M6
 l=20u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,11 +89,11 @@ C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
-T {ipwm/2 sink 8.6 uA, 10u/20u has the least gds per uA at 0.37 V that keeps 0.25 V} 40 980 0 0 0.2 0.2 {}
+T {ipwm/2 sink 8.6 uA, w/l 2 for a low vdsat at the ramp valley, l=20u for low gds} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
 l=20u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -118,8 +118,8 @@ C {lab_pin.sym} 320 0 0 0 {name=l32 lab=vdd}
 T {8.6 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M9
 l=20u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -162,8 +162,8 @@ C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vdd}
 T {cross-pair tail, about 0.3 uA} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M11
 l=1u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -172,11 +172,11 @@ C {lab_pin.sym} 620 230 0 0 {name=l45 lab=intp}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=lowpassn}
 C {lab_pin.sym} 620 170 0 0 {name=l47 lab=xtail}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
-T {negative conductance against most of the sinks' own} 640 180 0 0 0.2 0.2 {}
+T {negative conductance against most of the sinks' own, wide for a low vsg so m10 keeps 0.1 V} 640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M12
 l=1u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -14,45 +14,19 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=qn}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=tap}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=nbias}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB1
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 2 0 {name=l1 lab=pbias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
-C {lab_pin.sym} 20 30 2 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
-T {5 uA sink from nbias} -20 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MB2
-l=0.5u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSW
+l=0.13u
 w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 30 2 0 {name=l5 lab=pbias}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 280 -30 2 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 0 2 0 {name=l8 lab=vdd}
-T {pmos bias diode, 5 uA} 240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MB3
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 30 2 0 {name=l9 lab=pbias}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 540 -30 2 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 540 0 2 0 {name=l12 lab=vdd}
-T {pbias to vdd when off} 500 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 2 0 {name=l1 lab=pull}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=enb}
+C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
+T {follower supply, off when en low} -20 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=ME1
 l=0.13u
 w=0.5u
@@ -79,19 +53,18 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=vss}
 T {enable inverter} 1020 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MS1
-l=0.5u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS1
+w=0.5e-6
+l=48e-6
+model=rppd
+body=vss
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 1320 30 2 0 {name=l21 lab=lsp}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=pbias}
-C {lab_pin.sym} 1320 -30 2 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 1320 0 2 0 {name=l24 lab=vdd}
-T {10 uA, 2x bias diode} 1280 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=pull}
+C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=lsp}
+T {follower pull-up 25 kohm, 10 uA at ss 0 C, no saturation to lose at the ramp peak} 1280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MF1
 l=0.2u
 w=40u
@@ -105,19 +78,18 @@ C {lab_pin.sym} -20 200 0 0 {name=l26 lab=intp}
 C {lab_pin.sym} 20 170 2 0 {name=l27 lab=lsp}
 C {lab_pin.sym} 20 200 2 0 {name=l28 lab=lsp}
 T {weak inversion, shift 0.44 V at ss 0 C} -20 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MS2
-l=0.5u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
+C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=RS2
+w=0.5e-6
+l=48e-6
+model=rppd
+body=vss
 spiceprefix=X
+b=0
+m=1
 }
-C {lab_pin.sym} 280 230 2 0 {name=l29 lab=lsn}
-C {lab_pin.sym} 240 200 0 0 {name=l30 lab=pbias}
-C {lab_pin.sym} 280 170 2 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 200 2 0 {name=l32 lab=vdd}
-T {10 uA, 2x bias diode} 240 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 170 0 0 {name=l29 lab=pull}
+C {lab_pin.sym} 260 230 0 0 {name=l30 lab=lsn}
+T {same as rs1} 240 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MF2
 l=0.2u
 w=40u
