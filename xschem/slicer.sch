@@ -14,45 +14,19 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=qn}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=tap}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=nbias}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSW
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSW
 l=0.13u
 w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 30 2 0 {name=l1 lab=pull}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=enb}
-C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {follower supply, off when en low} -20 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=ME1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 30 2 0 {name=l13 lab=enb}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 800 -30 2 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 800 0 2 0 {name=l16 lab=vdd}
-T {enable inverter} 760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=ME2
-l=0.13u
-w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -30 2 0 {name=l17 lab=enb}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 1060 30 2 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1060 0 2 0 {name=l20 lab=vss}
-T {enable inverter} 1020 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 2 0 {name=l1 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=fdrain}
+C {lab_pin.sym} 20 0 2 0 {name=l4 lab=vss}
+T {follower drains to vss, open when en low} -20 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS1
 w=0.5e-6
 l=48e-6
@@ -62,7 +36,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=pull}
+C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=lsp}
 T {follower pull-up 25 kohm, 10 uA at ss 0 C, no saturation to lose at the ramp peak} 1280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MF1
@@ -73,7 +47,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 230 2 0 {name=l25 lab=vss}
+C {lab_pin.sym} 20 230 2 0 {name=l25 lab=fdrain}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=intp}
 C {lab_pin.sym} 20 170 2 0 {name=l27 lab=lsp}
 C {lab_pin.sym} 20 200 2 0 {name=l28 lab=lsp}
@@ -87,7 +61,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 260 170 0 0 {name=l29 lab=pull}
+C {lab_pin.sym} 260 170 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 260 230 0 0 {name=l30 lab=lsn}
 T {same as rs1} 240 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MF2
@@ -98,7 +72,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 230 2 0 {name=l33 lab=vss}
+C {lab_pin.sym} 540 230 2 0 {name=l33 lab=fdrain}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=intn}
 C {lab_pin.sym} 540 170 2 0 {name=l35 lab=lsn}
 C {lab_pin.sym} 540 200 2 0 {name=l36 lab=lsn}
@@ -424,32 +398,6 @@ C {lab_pin.sym} 760 1000 0 0 {name=l126 lab=mn}
 C {lab_pin.sym} 800 1030 2 0 {name=l127 lab=vss}
 C {lab_pin.sym} 800 1000 2 0 {name=l128 lab=vss}
 T {2x pull-down copy} 760 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MN5
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 970 2 0 {name=l129 lab=mp}
-C {lab_pin.sym} 1020 1000 0 0 {name=l130 lab=enb}
-C {lab_pin.sym} 1060 1030 2 0 {name=l131 lab=vss}
-C {lab_pin.sym} 1060 1000 2 0 {name=l132 lab=vss}
-T {cuts pull-down when off} 1020 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MN6
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 970 2 0 {name=l133 lab=mn}
-C {lab_pin.sym} 1280 1000 0 0 {name=l134 lab=enb}
-C {lab_pin.sym} 1320 1030 2 0 {name=l135 lab=vss}
-C {lab_pin.sym} 1320 1000 2 0 {name=l136 lab=vss}
-T {cuts pull-down when off} 1280 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MP7
 l=0.13u
 w=0.3u
@@ -528,7 +476,7 @@ C {lab_pin.sym} 1280 1200 0 0 {name=l158 lab=op}
 C {lab_pin.sym} 1320 1230 2 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1320 1200 2 0 {name=l160 lab=vss}
 T {drives class_d input} 1280 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MT4
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MT6
 l=0.13u
 w=0.3u
 ng=1
@@ -536,12 +484,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1430 2 0 {name=l161 lab=tapb}
-C {lab_pin.sym} -20 1400 0 0 {name=l162 lab=qp}
-C {lab_pin.sym} 20 1370 2 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 20 1400 2 0 {name=l164 lab=vdd}
-T {minimum, light load on qp} -20 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1400 0 0 {name=MT5
+C {lab_pin.sym} 540 1430 2 0 {name=l169 lab=tap}
+C {lab_pin.sym} 500 1400 0 0 {name=l170 lab=on}
+C {lab_pin.sym} 540 1370 2 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 540 1400 2 0 {name=l172 lab=vdd}
+T {tap inverter on on, minimum so that it barely loads the qp path} 500 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MT7
 l=0.13u
 w=0.15u
 ng=1
@@ -549,34 +497,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1370 2 0 {name=l165 lab=tapb}
-C {lab_pin.sym} 240 1400 0 0 {name=l166 lab=qp}
-C {lab_pin.sym} 280 1430 2 0 {name=l167 lab=vss}
-C {lab_pin.sym} 280 1400 2 0 {name=l168 lab=vss}
-T {minimum, light load on qp} 240 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1400 0 0 {name=MT6
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 1430 2 0 {name=l169 lab=tap}
-C {lab_pin.sym} 500 1400 0 0 {name=l170 lab=tapb}
-C {lab_pin.sym} 540 1370 2 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 540 1400 2 0 {name=l172 lab=vdd}
-T {tap buffer} 500 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MT7
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {lab_pin.sym} 800 1370 2 0 {name=l173 lab=tap}
-C {lab_pin.sym} 760 1400 0 0 {name=l174 lab=tapb}
+C {lab_pin.sym} 760 1400 0 0 {name=l174 lab=on}
 C {lab_pin.sym} 800 1430 2 0 {name=l175 lab=vss}
 C {lab_pin.sym} 800 1400 2 0 {name=l176 lab=vss}
-T {tap buffer} 760 1445 0 0 0.2 0.2 {}
+T {tap inverter} 760 1445 0 0 0.2 0.2 {}
