@@ -3,6 +3,7 @@ headroom: operating point of one phase unit at a ramp extreme for a held duty, w
 .param kpwm=5
 * differential ramp of 2 vdd / kpwm peak-to-peak; at duty d the integrator outputs sit (2d-1) vdd/kpwm
 * apart on average and reach (2d-1 +- 1) vdd/kpwm at the ramp's extremes, so the far extreme is held
+.param average={(2*duty - 1) * vdd / kpwm}
 .param extreme={(2*duty - 1 + sgn(2*duty - 1)) * vdd / kpwm}
 
 vsupply vdd 0 {vdd}
@@ -14,8 +15,15 @@ xbias vdd 0 ibias vdd nbias bias
 * the input pair and left the outputs 0.05 to 0.16 V short of the extreme.
 vvgp vgp 0 0.35
 vvgn vgn 0 0.35
-btarget target 0 v = {extreme}
+vreach reach 0 0
+btarget target 0 v = {average} + v(reach) * ({extreme} - {average})
 bpush intn intp i = 0.1 * (v(target) - v(intp) + v(intn))
+
+* the cmfb crosses near 2 mhz, so it keeps the state of the duty's average through each ramp; the
+* first operating point finds that state and the second holds it while the outputs reach the extreme
+vfreeze freeze 0 0
+vgrip grip 0 0
+bfreeze xintegrator.cmfb 0 i = v(grip) * (v(xintegrator.cmfb) - v(freeze))
 
 * both ramp switches on stand for the ramp current, which flows into one node for half a period
 * and no static state can carry
@@ -51,6 +59,11 @@ rsump2 sum sump2 1k
 rsumn2 sum sumn2 1k
 
 .control
+op
+let average_cmfb = v(xintegrator.cmfb)
+alter vfreeze dc = average_cmfb
+alter vgrip dc = 1
+alter vreach dc = 1
 op
 let held_diff_v = v(intp) - v(intn)
 let target_diff_v = v(target)
