@@ -19,7 +19,7 @@ vreach reach 0 0
 btarget target 0 v = {average} + v(reach) * ({extreme} - {average})
 bpush intn intp i = 0.1 * (v(target) - v(intp) + v(intn))
 
-* the cmfb crosses near 2 mhz, so it keeps the state of the duty's average through each ramp; the
+* the cmfb crosses at 1 to 3 mhz, so it keeps the state of the duty's average through each ramp; the
 * first operating point finds that state and the second holds it while the outputs reach the extreme
 vfreeze freeze 0 0
 vgrip grip 0 0
