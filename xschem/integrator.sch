@@ -155,7 +155,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l41 lab=ctailp}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 320 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vdd}
-T {cmfb tail 1.8 uA, under what the sinks need, so a wide ramp swing lifts the high node instead of pulling the low node into the sinks} 340 380 0 0 0.2 0.2 {}
+T {cmfb tail 1.8 uA, under the sinks' need, so a wide swing lifts the high node and spares the low node's sinks} 340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12
 l=1u
 w=12u

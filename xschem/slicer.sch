@@ -488,7 +488,7 @@ C {lab_pin.sym} 540 1430 2 0 {name=l169 lab=tap}
 C {lab_pin.sym} 500 1400 0 0 {name=l170 lab=on}
 C {lab_pin.sym} 540 1370 2 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 540 1400 2 0 {name=l172 lab=vdd}
-T {tap inverter on on, minimum so that it barely loads the qp path} 500 1445 0 0 0.2 0.2 {}
+T {tap inverter driven from on, minimum so that it barely loads the qp path} 500 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1400 0 0 {name=MT7
 l=0.13u
 w=0.15u
