@@ -3,16 +3,27 @@ headroom: operating point of one phase unit at a ramp extreme for a held duty, w
 .param kpwm=5
 * differential ramp of 2 vdd / kpwm peak-to-peak; at duty d the integrator outputs sit (2d-1) vdd/kpwm
 * apart on average and reach (2d-1 +- 1) vdd/kpwm at the ramp's extremes, so the far extreme is held
+.param average={(2*duty - 1) * vdd / kpwm}
 .param extreme={(2*duty - 1 + sgn(2*duty - 1)) * vdd / kpwm}
 
 vsupply vdd 0 {vdd}
 iref 0 ibias dc 10u
 xbias vdd 0 ibias vdd nbias bias
 
-* the bench moves the virtual ground until the integrator outputs stand at the extreme, as the
-* main loop and the ramp do for a moment in each period
-bvgp vgp 0 v = 0.35 + 0.5 * (v(intp) - v(intn) - {extreme})
-bvgn vgn 0 v = 0.35 - 0.5 * (v(intp) - v(intn) - {extreme})
+* the servo holds the virtual ground, so a bench current stands for the ramp's charging current
+* and carries the integrator outputs to the extreme. Moving the virtual ground instead saturated
+* the input pair and left the outputs 0.05 to 0.16 V short of the extreme.
+vvgp vgp 0 0.35
+vvgn vgn 0 0.35
+vreach reach 0 0
+btarget target 0 v = {average} + v(reach) * ({extreme} - {average})
+bpush intn intp i = 0.1 * (v(target) - v(intp) + v(intn))
+
+* the cmfb crosses at 1 to 3 mhz, so it keeps the state of the duty's average through each ramp; the
+* first operating point finds that state and the second holds it while the outputs reach the extreme
+vfreeze freeze 0 0
+vgrip grip 0 0
+bfreeze xintegrator.cmfb 0 i = v(grip) * (v(xintegrator.cmfb) - v(freeze))
 
 * both ramp switches on stand for the ramp current, which flows into one node for half a period
 * and no static state can carry
@@ -49,8 +60,14 @@ rsumn2 sum sumn2 1k
 
 .control
 op
+let average_cmfb = v(xintegrator.cmfb)
+alter vfreeze dc = average_cmfb
+alter vgrip dc = 1
+alter vreach dc = 1
+op
 let held_diff_v = v(intp) - v(intn)
-print held_diff_v
+let target_diff_v = v(target)
+print held_diff_v target_diff_v
 show all : vds vdss ids
 .endc
 .end
