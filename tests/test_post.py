@@ -219,7 +219,6 @@ def test_enable_step_short_record_fails(run_folder):
         post.enable_step()
 
 
-
 def headroom_log(margins, held=0.41, target=0.4104):
     devices = []
     for block, names in post.SOURCES.items():
