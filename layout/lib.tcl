@@ -18,15 +18,19 @@ proc lay::read_mag {cell} {
     set shapes [dict create]
     set labels {}
     set layer ""
+    # Magic writes a cell in lambda when every coordinate allows it
+    set scale 2
     set file [open $cell.mag]
     foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {2 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
         } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> l x y text]} {
-            lappend labels [list $text $x $y]
+            lappend labels [list $text [expr {$x * $scale}] [expr {$y * $scale}]]
         }
     }
     close $file
@@ -155,6 +159,52 @@ proc lay::res_chain {name w l segments a b} {
     return $parts
 }
 
+# cap_cmim with both plates brought down to metal2: the bottom plate through a
+# metal5 tab below it, the top plate through TopMetal1, TopVia1 and a metal5
+# pad above it. The vias step apart, since Magic merges stacked contacts.
+proc lay::cap_cell {w l top bottom} {
+    variable made
+    set key [list cap_tabs $w $l]
+    if {![info exists made($key)]} {
+        set cap [lay::make_cell cap_cmim w $w l $l doports 0]
+        lassign [lay::read_mag $cap] shapes labels
+        lassign [lay::bbox $shapes metal5] x1 y1 x2 y2
+        lassign [lay::bbox $shapes mimcapcontact] c1 c2 c3 c4
+        set cell ${cap}_tabs
+        cellname create $cell
+        load $cell
+        units internal
+        box values 0 0 0 0
+        getcell $cap child 0 0
+
+        # bottom plate
+        lay::rect metal5 -29 [expr {$y1 - 79}] 29 $y1
+        lay::via via4 0 [expr {$y1 - 50}]
+        lay::rect metal4 -29 [expr {$y1 - 179}] 29 [expr {$y1 - 21}]
+        lay::via via3 0 [expr {$y1 - 150}]
+        lay::rect metal3 -29 [expr {$y1 - 279}] 29 [expr {$y1 - 121}]
+        lay::via via2 0 [expr {$y1 - 250}]
+        lay::rect metal2 -29 [expr {$y1 - 279}] 29 [expr {$y1 - 221}]
+
+        # top plate
+        set pad [expr {$y2 + 122}]
+        lay::rect metal6 -164 $c4 164 [expr {$pad + 126}]
+        lay::rect metal5 -62 [expr {$pad - 62}] 62 [expr {$pad + 150}]
+        lay::rect via5 -62 [expr {$pad - 62}] 62 [expr {$pad + 62}]
+        lay::via via4 0 [expr {$pad + 121}]
+        lay::rect metal4 -29 [expr {$pad + 92}] 29 [expr {$pad + 249}]
+        lay::via via3 0 [expr {$pad + 220}]
+        lay::rect metal3 -29 [expr {$pad + 191}] 29 [expr {$pad + 349}]
+        lay::via via2 0 [expr {$pad + 320}]
+        lay::rect metal2 -29 [expr {$pad + 291}] 29 [expr {$pad + 349}]
+        save $cell
+        set made($key) [list $cell [list $x1 [expr {$y1 - 279}] $x2 [expr {$pad + 349}]] \
+                            [expr {$y1 - 250}] [expr {$pad + 320}]]
+    }
+    lassign $made($key) cell core ybottom ytop
+    return [list $cell $core [list [list down $bottom 0 $ybottom metal2] [list up $top 0 $ytop metal2]]]
+}
+
 # segments of matched resistors taken in turn: a1 b1 a2 b2 ...
 proc lay::interleave {chains} {
     set parts {}
@@ -171,8 +221,9 @@ proc lay::interleave {chains} {
 #
 # rows is a list of rows from the bottom up, each a list of groups
 # {kind bulk items}: kind n or p holds MOS devices over a tap strip tied to
-# bulk (p in its own nwell), kind r holds resistors {name w l segments a b}
-# and kind rr the same with the segments of its resistors interleaved.
+# bulk (p in its own nwell), kind r holds resistors {name w l segments a b},
+# kind rr the same with the segments of its resistors interleaved, kind c
+# holds capacitors {name w l top bottom} and kind t is a bare substrate tap.
 
 proc lay::block {cell ports rows {wide {}}} {
     set tapgap 150
@@ -183,6 +234,7 @@ proc lay::block {cell ports rows {wide {}}} {
     # cells and x placement
     set placed {}
     set groups {}
+    set blocked {}
     set nrows [llength $rows]
     set width 0
     for {set r 0} {$r < $nrows} {incr r} {
@@ -197,13 +249,19 @@ proc lay::block {cell ports rows {wide {}}} {
                 }
             } elseif {$kind eq "rr"} {
                 set parts [lay::interleave [lmap item $items {lay::res_chain {*}$item}]]
+            } elseif {$kind eq "c"} {
+                foreach item $items {
+                    lappend parts [lay::cap_cell {*}[lrange $item 1 end]]
+                }
+            } elseif {$kind eq "t"} {
+                set parts {}
             } else {
                 foreach item $items {
                     lappend parts [lay::mos_cell $item]
                 }
             }
             set gx0 $x
-            if {$kind in {n p}} {
+            if {$kind in {n p t}} {
                 set x [expr {$x + $tapgap}]
             }
             set dx1 $x
@@ -214,7 +272,11 @@ proc lay::block {cell ports rows {wide {}}} {
                 set ox [expr {$x - $c1}]
                 lappend rowitems [list $child $ox $c2 $c4 $terms [llength $groups]]
                 set x [expr {$x + $c3 - $c1 + $gap}]
+                if {$kind eq "c"} {
+                    foreach term $terms {lappend blocked [expr {$ox + [lindex $term 2]}]}
+                }
             }
+            if {$kind eq "t"} {set x [expr {$x + 400 + $gap}]}
             set dx2 [expr {$x - $gap}]
             lappend groups [list $r $kind $bulk $gx0 $dx1 $dx2]
             set x [expr {$dx2 + $groupgap}]
@@ -237,7 +299,7 @@ proc lay::block {cell ports rows {wide {}}} {
     }
     foreach group $groups {
         lassign $group r kind bulk gx0
-        if {$kind in {n p}} {
+        if {$kind in {n p t}} {
             lay::add_stub segments [expr {2 * $r + 1}] $bulk [expr {$gx0 + 50}]
         }
     }
@@ -284,6 +346,10 @@ proc lay::block {cell ports rows {wide {}}} {
             # a wide trunk may land on a stub's via2, where Magic stacks the vias
             foreach sx $xs {
                 if {$w <= 40 && abs($sx - $tx) < 60} {set clear 0; break}
+            }
+            # metal4 of the capacitor tabs
+            foreach bx $blocked {
+                if {abs($bx - $tx) < $w / 2 + 29 + 60} {set clear 0; break}
             }
             if {$clear} {set found $tx}
         }
@@ -395,7 +461,7 @@ proc lay::block {cell ports rows {wide {}}} {
     foreach group $groups {
         incr gi
         lassign $group r kind bulk gx0 dx1 dx2
-        if {$kind ni {n p}} continue
+        if {$kind ni {n p t}} continue
         set yb [lindex $rowbase $r]
         set t1 [expr {$yb - 219}]
         set t2 [expr {$yb - 159}]
