@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
-LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks ugb_rc
+LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator ugb_rc
 # the phase unit gets no LVS of its own until every block in it is drawn
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
@@ -80,7 +80,8 @@ layout-drc: $(LAYOUT_GDS)
 layout-lvs: $(LAYOUT_GDS) netlists
 	@status=0; for cell in $(LAYOUT_BLOCKS); do \
 	  out=build/layout/lvs/$$cell.out; mkdir -p build/layout/lvs; rm -f $$out; \
-	  schematic=build/xschem/$$cell.spice; test -f layout/$$cell.spice && schematic=layout/$$cell.spice; \
+	  schematic=build/layout/lvs/$$cell.schematic.spice; \
+	  $(PYTHON_EXE) layout/lvs_schematic.py $$cell build/layout/$$cell/$$cell.dummies $$schematic && \
 	  LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null \
 	    > build/layout/lvs/$$cell.magic.log 2>&1 \
 	  && netgen -batch lvs "build/layout/lvs/$$cell/$$cell.spice $$cell" "$$schematic $$cell" \

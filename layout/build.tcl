@@ -17,6 +17,13 @@ if {[catch {
     writeall force
     gds readonly false
     gds write $cell.magic.gds
+    set file [open $cell.dummies w]
+    set written {}
+    foreach {subckt line} $lay::dummies {
+        if {"$subckt $line" ni $written} {lappend written "$subckt $line"}
+    }
+    puts -nonewline $file [join [lmap line $written {string cat $line \n}] ""]
+    close $file
     units microns
     lassign [box values] x1 y1 x2 y2
     puts [format "%s: %.2f x %.2f um, %.0f um2" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}] \

@@ -1,4 +1,25 @@
-namespace eval integrator {}
+namespace eval integrator {
+    # xschem/integrator.sch: total w, l and fingers of each device
+    variable size {
+        pair {12.0 0.5 4}
+        load {4.0 10.0 1}
+        tail {24.0 1.0 12}
+        bias_sink {1.0 1.0 1}
+        bias_diode {6.0 1.0 3}
+        bias_off {0.5 0.13 1}
+        load_source {4.8 1.0 2}
+        load_diode {2.4 10.0 1}
+        cm_tail {7.2 1.0 3}
+        cm_sense {12.0 1.0 2}
+        cm_ref {4.0 1.0 1}
+        cm_diode {2.0 8.0 1}
+        cm_sink {2.0 8.0 1}
+        lp_tail {0.9 6.0 1}
+        lp_pair {2.0 1.0 1}
+        lp_res {0.5 192.0}
+        lp_cap {7.0 7.0 1}
+    }
+}
 
 # Input pair as one row of fingers around shared tail strips. Fingers come in
 # drain-sharing twins, and the twins run A B B A, so that both sides share the
@@ -21,5 +42,78 @@ proc integrator::input_pair {wtotal l ng} {
     }
     lappend strips tail
     lappend gates tail
+    foreach k {1 2} {
+        lappend lay::dummies integrator \
+            "XD$k tail tail tail vdd sg13_lv_pmos w=${wf}u l=${l}u ng=1 m=1"
+    }
     return [list xm1_xm2 sg13_lv_pmos $wf $l [llength $gates] $strips $gates]
+}
+
+# {name model size strips gates}, with the finger width taken from the size
+proc integrator::device {name model key strips gates} {
+    variable size
+    lassign [dict get $size $key] w l ng
+    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
+    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
+}
+
+# strips of ng fingers alternating between two nets, outer ones on the first
+proc integrator::alternate {ng outer inner} {
+    set strips [list $outer]
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend strips [expr {$k % 2 ? $outer : $inner}]
+    }
+    return $strips
+}
+
+proc integrator::draw {} {
+    variable size
+    set d integrator::device
+    lay::block integrator {vdd vss vgp vgn intp intn nbias en} [list \
+        [list \
+            [list n vss [list \
+                [$d xm3 n load {intp vss} {nload}] \
+                [$d xm4 n load {intn vss} {nload}] \
+                [$d xm10 n load_diode {nload vss} {nload}] \
+                [$d xm6 n bias_sink {pbias vss} {nbias}] \
+            ]] \
+            [list n vss [list \
+                [$d xm17 n cm_diode {cmfb vss} {cmfb}] \
+                [$d xm18 n cm_sink {intp vss} {cmfb}] \
+                [$d xm19 n cm_sink {intn vss} {cmfb}] \
+            ]] \
+        ] \
+        [list \
+            [list p vdd [list \
+                [integrator::input_pair {*}[dict get $size pair]] \
+            ]] \
+            [list p vdd [list \
+                [$d xm5 p tail [integrator::alternate 12 vdd tail] {pbias}] \
+                [$d xm7 p bias_diode {vdd pbias vdd pbias} {pbias}] \
+                [$d xm8 p bias_off {pbias vdd} {en}] \
+                [$d xm9 p load_source {vdd nload vdd} {pbias}] \
+                [$d xm20 p lp_tail {xtail vdd} {pbias}] \
+            ]] \
+        ] \
+        [list \
+            [list p vdd [list \
+                [$d xm11 p cm_tail {vdd ctailp vdd ctailp} {pbias}] \
+                [$d xm12 p cm_sense {vss ctailp vss} {intp}] \
+                [$d xm13 p cm_ref {cmfb ctailp} {vgp}] \
+                [$d xm14 p cm_tail {vdd ctailn vdd ctailn} {pbias}] \
+                [$d xm15 p cm_sense {vss ctailn vss} {intn}] \
+                [$d xm16 p cm_ref {cmfb ctailn} {vgn}] \
+                [$d xm21 p lp_pair {intp xtail} {lowpassn}] \
+                [$d xm22 p lp_pair {intn xtail} {lowpassp}] \
+            ]] \
+            [list p vdd [list \
+                [$d xm23 p lp_cap {vdd vdd} {lowpassn}] \
+                [$d xm24 p lp_cap {vdd vdd} {lowpassp}] \
+            ]] \
+            [list rr vss [list \
+                [list xr1 {*}[dict get $size lp_res] 8 intn lowpassn] \
+                [list xr2 {*}[dict get $size lp_res] 8 intp lowpassp] \
+            ]] \
+        ] \
+    ] {vdd vss}
 }

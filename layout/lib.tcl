@@ -2,6 +2,8 @@
 
 namespace eval lay {
     variable wide_width 160
+    # {subcircuit device ...}: shorted dummies, which netgen keeps
+    variable dummies {}
 }
 
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -83,7 +85,11 @@ proc lay::make_cell {gencell args} {
     variable made
     set key [list $gencell {*}$args]
     if {[info exists made($key)]} {return $made($key)}
-    set cell [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    # The generators name a cell by a short hash of its parameters and draw a
+    # colliding device into the cell already there, so every cell is renamed.
+    set generated [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    set cell ${generated}_[array size made]
+    cellname rename $generated $cell
     load $cell
     save $cell
     set made($key) $cell
