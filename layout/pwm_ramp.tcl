@@ -1,7 +1,75 @@
-namespace eval pwm_ramp {}
+namespace eval pwm_ramp {
+    # xschem/pwm_ramp.sch: total w, l and fingers of each device, w and l of each capacitor
+    variable size {
+        ref_sink {1.0 1.0 1}
+        ref_diode {2.0 1.0 1}
+        source {13.8 1.0 6}
+        steer {3.0 0.2 1}
+        sink {10.0 20.0 1}
+        sink_source {6.9 1.0 3}
+        sink_diode {10.0 20.0 1}
+        ramp_cap {7.75 7.75}
+        lp_tail {0.5 2.0 1}
+        lp_pair {2.0 1.0 1}
+        lp_res {0.5 192.0}
+        lp_cap {10.3 10.3}
+    }
+}
+
+# {name model size strips gates}, with the finger width taken from the size
+proc pwm_ramp::device {name model key strips gates} {
+    variable size
+    lassign [dict get $size $key] w l ng
+    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
+    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
+}
 
 # ramp sinks of pwm_ramp, ABBA on shared vss strips, each side split in two fingers
 proc pwm_ramp::ramp_sinks {wtotal l} {
     set wf [expr {$wtotal / 2.0}]
     return [list xm6_xm7 sg13_lv_nmos $wf $l 4 {intp vss intn vss intp} {nsink nsink nsink nsink}]
+}
+
+proc pwm_ramp::draw {} {
+    variable size
+    set d pwm_ramp::device
+    lassign [dict get $size sink] sink_w sink_l
+    lassign [dict get $size sink_diode] diode_w diode_l
+    lay::block pwm_ramp {vdd vss ph phb intp intn nbias} [list \
+        [list \
+            [list n vss [list \
+                [pwm_ramp::ramp_sinks $sink_w $sink_l] \
+            ]] \
+        ] \
+        [list \
+            [list n vss [list \
+                [list xm9 sg13_lv_nmos [expr {$diode_w / 2.0}] $diode_l 2 {vss nsink vss} {nsink}] \
+                [$d xm1 n ref_sink {pref vss} {nbias}] \
+            ]] \
+            [list p vdd [list \
+                [$d xm2 p ref_diode {pref vdd} {pref}] \
+                [$d xm3 p source {vdd steer vdd steer vdd steer vdd} {pref}] \
+                [$d xm8 p sink_source {vdd nsink vdd nsink} {pref}] \
+                [$d xm10 p lp_tail {xtail vdd} {pref}] \
+                [$d xm11 p lp_pair {intp xtail} {lowpassn}] \
+                [$d xm12 p lp_pair {intn xtail} {lowpassp}] \
+            ]] \
+            [list p vdd [list \
+                [$d xm4 p steer {intp steer} {phb}] \
+                [$d xm5 p steer {intn steer} {ph}] \
+            ]] \
+        ] \
+        [list \
+            [list rr vss [list \
+                [list xr1 {*}[dict get $size lp_res] 8 intn lowpassn] \
+                [list xr2 {*}[dict get $size lp_res] 8 intp lowpassp] \
+            ]] \
+            [list c vss [list \
+                [list xc1 {*}[dict get $size ramp_cap] intp vss] \
+                [list xc2 {*}[dict get $size ramp_cap] intn vss] \
+                [list xc3 {*}[dict get $size lp_cap] lowpassn vss] \
+                [list xc4 {*}[dict get $size lp_cap] lowpassp vss] \
+            ]] \
+        ] \
+    ] {vdd vss}
 }
