@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
-LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp ugb_rc
+LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp ugb_rc phase_balance
 # the phase unit gets no LVS of its own until every block in it is drawn
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))

@@ -325,6 +325,13 @@ proc lay::block {cell ports rows {wide {}}} {
             dict lappend centre $net {*}$xs
         }
     }
+    # a port that nothing inside uses still gets its pin
+    foreach net $ports {
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list [expr {$top_key - 1}] $top_key]
+            dict set centre $net [list [expr {$width / 2}]]
+        }
+    }
     set trunks [dict create]
     foreach net [lsort [dict keys $spans]] {
         lassign [dict get $spans $net] lo hi
@@ -520,6 +527,7 @@ proc lay::block {cell ports rows {wide {}}} {
             lay::rect via3 [expr {$tx - $inset}] [expr {$ty - $inset}] [expr {$tx + $inset}] [expr {$ty + $inset}]
         }
         set reach [expr {max(29, $half)}]
+        if {$ys eq ""} {lappend ys [expr {$height - 200}]}
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
         if {[lsearch -exact $ports $net] >= 0} {set y2 $height}
