@@ -80,6 +80,12 @@ proc phase_balance::draw {} {
                 [$d xm30 n reset {mir qc} {reset}] \
                 [$d xm31 n reset {bcm qc} {reset}] \
             ]] \
+            [list c vss [list \
+                [$c xc2 filter_cap dpf vss] \
+                [$c xc5 filter_cap dnf vss] \
+                [$c xc3 filter_cap starp vss] \
+                [$c xc6 filter_cap starn vss] \
+            ]] \
         ] \
         [list \
             [list p vdd [list \
@@ -136,17 +142,11 @@ proc phase_balance::draw {} {
             [list r vss [list \
                 [$r xr11 out_res outa outb] \
             ]] \
-        ] \
-        [list \
             [list c vss [list \
                 [$c xc7 int_cap hold q1] \
                 [$c xc8 wait_cap vdd waiting] \
                 [$c xc1 divider_cap dpd vss] \
                 [$c xc4 divider_cap dnd vss] \
-                [$c xc2 filter_cap dpf vss] \
-                [$c xc5 filter_cap dnf vss] \
-                [$c xc3 filter_cap starp vss] \
-                [$c xc6 filter_cap starn vss] \
             ]] \
         ] \
     ] {vdd vss}
