@@ -8,7 +8,6 @@ NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp ugb_rc phase_balance
-# the phase unit gets no LVS of its own until every block in it is drawn
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
@@ -78,7 +77,7 @@ layout-drc: $(LAYOUT_GDS)
 	done; exit $$status
 
 layout-lvs: $(LAYOUT_GDS) netlists
-	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	@status=0; for cell in $(LAYOUT_CELLS); do \
 	  out=build/layout/lvs/$$cell.out; mkdir -p build/layout/lvs; rm -f $$out; \
 	  schematic=build/layout/lvs/$$cell.schematic.spice; \
 	  $(PYTHON_EXE) layout/lvs_schematic.py $$cell build/layout/$$cell/$$cell.dummies $$schematic && \
