@@ -1,5 +1,9 @@
+# LVS netlist by default, or with LAYOUT_EXTRACT=pex a flat netlist with the
+# capacitance of the wiring, in the schematic's port order
 set cell $env(LAYOUT_CELL)
-set work [file normalize build/layout/lvs/$cell]
+set mode lvs
+if {[info exists env(LAYOUT_EXTRACT)]} {set mode $env(LAYOUT_EXTRACT)}
+set work [file normalize build/layout/$mode/$cell]
 file delete -force $work
 file mkdir $work
 cd $work
@@ -9,9 +13,20 @@ if {[catch {
     load $cell
     select top cell
     extract path .
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice $cell
+    if {$mode eq "pex"} {
+        extract do capacitance
+        extract do coupling
+        extract all
+        ext2spice hierarchy off
+        ext2spice format ngspice
+        ext2spice cthresh 0
+        ext2spice subcircuit top on
+        ext2spice -o ../$cell.spice $cell
+    } else {
+        extract all
+        ext2spice lvs
+        ext2spice -o $cell.spice $cell
+    }
 } message]} {
     puts stderr "$cell: $message"
     exit 1

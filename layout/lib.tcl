@@ -4,6 +4,10 @@ namespace eval lay {
     variable wide_width 160
     # {subcircuit device ...}: shorted dummies, which netgen keeps
     variable dummies {}
+    # ramp nodes, whose tracks stand apart from their neighbours to keep the
+    # capacitance that sets the ramp amplitude close to the drawn capacitors
+    variable quiet {intp intn}
+    variable quiet_gap 200
 }
 
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -232,6 +236,8 @@ proc lay::interleave {chains} {
 # holds capacitors {name w l top bottom} and kind t is a bare substrate tap.
 
 proc lay::block {cell ports rows {wide {}}} {
+    variable quiet
+    variable quiet_gap
     set tapgap 150
     set devgap 100
     set resgap 60
@@ -395,7 +401,14 @@ proc lay::block {cell ports rows {wide {}}} {
     set tracky [dict create]
     for {set key 1} {$key <= $top_key} {incr key} {
         set widths {}
-        if {[dict exists $tracks $key]} {set widths [lindex [dict get $tracks $key] 0]}
+        set quiet_slots {}
+        if {[dict exists $tracks $key]} {
+            set widths [lindex [dict get $tracks $key] 0]
+            foreach span [lindex [dict get $tracks $key] 1] {
+                lassign $span net left right slot
+                if {$net in $quiet} {lappend quiet_slots $slot}
+            }
+        }
         set previous ""
         for {set t 0} {$t < [llength $widths]} {incr t} {
             set w [lindex $widths $t]
@@ -403,6 +416,7 @@ proc lay::block {cell ports rows {wide {}}} {
                 set ty [expr {$y + 120 + ($w - 40) / 2}]
             } else {
                 set gap [expr {max($w, $previous) > 78 ? 60 : 44}]
+                if {$t in $quiet_slots || $t - 1 in $quiet_slots} {set gap $quiet_gap}
                 set ty [expr {$ty + $previous / 2 + $gap + $w / 2}]
             }
             dict set tracky $key $t $ty
@@ -553,6 +567,8 @@ proc lay::block {cell ports rows {wide {}}} {
 # {instance cell {port net ...}}.
 proc lay::join {cell ports placement {wide {}}} {
     variable blocks
+    # the tracks run the whole width of the join, so they stand 1 um apart to keep their coupling low
+    set spacing 200
     set gap 400
     set x 0
     set stubs [dict create]
@@ -593,7 +609,7 @@ proc lay::join {cell ports placement {wide {}}} {
         if {$previous eq ""} {
             set ty [expr {$top + 200 + $w / 2}]
         } else {
-            set ty [expr {$ty + $previous / 2 + (max($w, $previous) > 78 ? 60 : 44) + $w / 2}]
+            set ty [expr {$ty + $previous / 2 + $spacing + $w / 2}]
         }
         lappend levels $ty
         set previous $w
