@@ -40,7 +40,7 @@ test: netlists cosim
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -57,7 +57,12 @@ dc_hold: netlists cosim
 clean:
 	rm -rf build
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/phase_unit.schematic.spice
+
+# the schematic that signoff/phase_unit.toml compares, without the estimated wire loads
+build/layout/phase_unit.schematic.spice: netlist/phase_unit.spice $(NETLISTS) layout/lvs_schematic.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/lvs_schematic.py phase_unit - $@
 
 # magic goes on reading stdin after a script error, hence /dev/null
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py

@@ -357,6 +357,7 @@ proc lay::block {cell ports rows {wide {}}} {
                 lassign $span ox olo ohi
                 set ow [lay::width $other $wide]
                 set gap [expr {max($w, $ow) > 78 ? 60 : 44}]
+                if {$net in $quiet || $other in $quiet} {set gap $quiet_gap}
                 if {abs($ox - $tx) < ($ow + $w) / 2 + $gap && $olo <= $hi && $lo <= $ohi} {
                     set clear 0
                     break

@@ -1,5 +1,8 @@
-"""Schematic that netgen reads for a drawn cell: the cell's netlist and the leaf
-netlists below it, with the layout's shorted dummies added to their subcircuits."""
+"""Schematic of a drawn cell: its netlist and the leaf netlists below it, with
+the layout's shorted dummies added to their subcircuits for netgen (or none,
+given "-", for signoff, which drops them itself).
+
+python3 layout/lvs_schematic.py CELL DUMMIES|- TARGET"""
 import re
 import sys
 from pathlib import Path
@@ -56,5 +59,7 @@ def build(top, dummies):
 
 if __name__ == "__main__":
     top, dummies, target = sys.argv[1:4]
-    lines = [line for line in Path(dummies).read_text().splitlines() if line.strip()]
+    lines = []
+    if dummies != "-":
+        lines = [line for line in Path(dummies).read_text().splitlines() if line.strip()]
     Path(target).write_text(build(top, lines))
