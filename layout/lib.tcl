@@ -247,6 +247,7 @@ proc lay::block {cell ports rows {wide {}}} {
     set placed {}
     set groups {}
     set blocked {}
+    set bodies {}
     set nrows [llength $rows]
     set width 0
     for {set r 0} {$r < $nrows} {incr r} {
@@ -286,6 +287,9 @@ proc lay::block {cell ports rows {wide {}}} {
                 set x [expr {$x + $c3 - $c1 + $gap}]
                 if {$kind eq "c"} {
                     foreach term $terms {lappend blocked [expr {$ox + [lindex $term 2]}]}
+                }
+                if {$kind in {r rr}} {
+                    lappend bodies [list [expr {$ox + $c1}] [expr {$ox + $c3}] $r]
                 }
             }
             if {$kind eq "t"} {set x [expr {$x + 400 + $gap}]}
@@ -349,8 +353,9 @@ proc lay::block {cell ports rows {wide {}}} {
         set step 42
         set target [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / $step) * $step}]
         set found ""
-        for {set k 0} {$k < 1000 && $found eq ""} {incr k} {
-            set tx [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $step}]
+        for {set k 0} {$k < 2000 && $found eq ""} {incr k} {
+            set avoid_bodies [expr {$k < 1000}]
+            set tx [expr {$target + ($k % 2 ? 1 : -1) * ((($k % 1000) + 1) / 2) * $step}]
             if {$tx < $w / 2 + 30 || $tx > $width - $w / 2 - 30} continue
             set clear 1
             dict for {other span} $trunks {
@@ -370,6 +375,12 @@ proc lay::block {cell ports rows {wide {}}} {
             # metal4 of the capacitor tabs
             foreach bx $blocked {
                 if {abs($bx - $tx) < $w / 2 + 29 + 60} {set clear 0; break}
+            }
+            # trunks pass beside resistor bodies where they can, to keep their coupling off the resistors
+            foreach body [expr {$avoid_bodies ? $bodies : {}}] {
+                lassign $body bx1 bx2 br
+                if {$lo <= 2 * $br + 1 && $hi >= 2 * $br + 2 &&
+                    $tx + $w / 2 + 40 > $bx1 && $tx - $w / 2 - 40 < $bx2} {set clear 0; break}
             }
             if {$clear} {set found $tx}
         }
