@@ -171,7 +171,7 @@ proc lay::res_chain {name w l segments a b} {
 
 # cap_cmim with both plates brought down to metal2: the bottom plate through a
 # metal5 tab below it, the top plate through TopMetal1, TopVia1 and a metal5
-# pad above it. The vias step apart, since Magic merges stacked contacts.
+# pad above it. The vias step apart rather than stack.
 proc lay::cap_cell {w l top bottom} {
     variable made
     set key [list cap_tabs $w $l]
