@@ -7,8 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETGEN_SETUP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 KLAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
-LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks
-# the phase unit gets no LVS of its own until every block in it is drawn
+LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp ugb_rc phase_balance
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
@@ -41,7 +40,7 @@ test: netlists cosim
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -58,7 +57,12 @@ dc_hold: netlists cosim
 clean:
 	rm -rf build
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) build/layout/phase_unit.schematic.spice
+
+# the schematic that signoff/phase_unit.toml compares, without the estimated wire loads
+build/layout/phase_unit.schematic.spice: netlist/phase_unit.spice $(NETLISTS) layout/lvs_schematic.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/lvs_schematic.py phase_unit - $@
 
 # magic goes on reading stdin after a script error, hence /dev/null
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py
@@ -78,9 +82,10 @@ layout-drc: $(LAYOUT_GDS)
 	done; exit $$status
 
 layout-lvs: $(LAYOUT_GDS) netlists
-	@status=0; for cell in $(LAYOUT_BLOCKS); do \
+	@status=0; for cell in $(LAYOUT_CELLS); do \
 	  out=build/layout/lvs/$$cell.out; mkdir -p build/layout/lvs; rm -f $$out; \
-	  schematic=build/xschem/$$cell.spice; test -f layout/$$cell.spice && schematic=layout/$$cell.spice; \
+	  schematic=build/layout/lvs/$$cell.schematic.spice; \
+	  $(PYTHON_EXE) layout/lvs_schematic.py $$cell build/layout/$$cell/$$cell.dummies $$schematic && \
 	  LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null \
 	    > build/layout/lvs/$$cell.magic.log 2>&1 \
 	  && netgen -batch lvs "build/layout/lvs/$$cell/$$cell.spice $$cell" "$$schematic $$cell" \

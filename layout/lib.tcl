@@ -2,6 +2,12 @@
 
 namespace eval lay {
     variable wide_width 160
+    # {subcircuit device ...}: shorted dummies, which netgen keeps
+    variable dummies {}
+    # ramp nodes, whose tracks stand apart from their neighbours to keep the
+    # capacitance that sets the ramp amplitude close to the drawn capacitors
+    variable quiet {intp intn}
+    variable quiet_gap 200
 }
 
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -18,15 +24,19 @@ proc lay::read_mag {cell} {
     set shapes [dict create]
     set labels {}
     set layer ""
+    # Magic writes a cell in lambda when every coordinate allows it
+    set scale 2
     set file [open $cell.mag]
     foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {2 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+            dict lappend shapes $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
         } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> l x y text]} {
-            lappend labels [list $text $x $y]
+            lappend labels [list $text [expr {$x * $scale}] [expr {$y * $scale}]]
         }
     }
     close $file
@@ -79,7 +89,11 @@ proc lay::make_cell {gencell args} {
     variable made
     set key [list $gencell {*}$args]
     if {[info exists made($key)]} {return $made($key)}
-    set cell [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    # The generators name a cell by a short hash of its parameters and draw a
+    # colliding device into the cell already there, so every cell is renamed.
+    set generated [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    set cell ${generated}_[array size made]
+    cellname rename $generated $cell
     load $cell
     save $cell
     set made($key) $cell
@@ -155,6 +169,52 @@ proc lay::res_chain {name w l segments a b} {
     return $parts
 }
 
+# cap_cmim with both plates brought down to metal2: the bottom plate through a
+# metal5 tab below it, the top plate through TopMetal1, TopVia1 and a metal5
+# pad above it. The vias step apart rather than stack.
+proc lay::cap_cell {w l top bottom} {
+    variable made
+    set key [list cap_tabs $w $l]
+    if {![info exists made($key)]} {
+        set cap [lay::make_cell cap_cmim w $w l $l doports 0]
+        lassign [lay::read_mag $cap] shapes labels
+        lassign [lay::bbox $shapes metal5] x1 y1 x2 y2
+        lassign [lay::bbox $shapes mimcapcontact] c1 c2 c3 c4
+        set cell ${cap}_tabs
+        cellname create $cell
+        load $cell
+        units internal
+        box values 0 0 0 0
+        getcell $cap child 0 0
+
+        # bottom plate
+        lay::rect metal5 -29 [expr {$y1 - 79}] 29 $y1
+        lay::via via4 0 [expr {$y1 - 50}]
+        lay::rect metal4 -29 [expr {$y1 - 179}] 29 [expr {$y1 - 21}]
+        lay::via via3 0 [expr {$y1 - 150}]
+        lay::rect metal3 -29 [expr {$y1 - 279}] 29 [expr {$y1 - 121}]
+        lay::via via2 0 [expr {$y1 - 250}]
+        lay::rect metal2 -29 [expr {$y1 - 279}] 29 [expr {$y1 - 221}]
+
+        # top plate
+        set pad [expr {$y2 + 122}]
+        lay::rect metal6 -164 $c4 164 [expr {$pad + 126}]
+        lay::rect metal5 -62 [expr {$pad - 62}] 62 [expr {$pad + 150}]
+        lay::rect via5 -62 [expr {$pad - 62}] 62 [expr {$pad + 62}]
+        lay::via via4 0 [expr {$pad + 121}]
+        lay::rect metal4 -29 [expr {$pad + 92}] 29 [expr {$pad + 249}]
+        lay::via via3 0 [expr {$pad + 220}]
+        lay::rect metal3 -29 [expr {$pad + 191}] 29 [expr {$pad + 349}]
+        lay::via via2 0 [expr {$pad + 320}]
+        lay::rect metal2 -29 [expr {$pad + 291}] 29 [expr {$pad + 349}]
+        save $cell
+        set made($key) [list $cell [list $x1 [expr {$y1 - 279}] $x2 [expr {$pad + 349}]] \
+                            [expr {$y1 - 250}] [expr {$pad + 320}]]
+    }
+    lassign $made($key) cell core ybottom ytop
+    return [list $cell $core [list [list down $bottom 0 $ybottom metal2] [list up $top 0 $ytop metal2]]]
+}
+
 # segments of matched resistors taken in turn: a1 b1 a2 b2 ...
 proc lay::interleave {chains} {
     set parts {}
@@ -171,10 +231,13 @@ proc lay::interleave {chains} {
 #
 # rows is a list of rows from the bottom up, each a list of groups
 # {kind bulk items}: kind n or p holds MOS devices over a tap strip tied to
-# bulk (p in its own nwell), kind r holds resistors {name w l segments a b}
-# and kind rr the same with the segments of its resistors interleaved.
+# bulk (p in its own nwell), kind r holds resistors {name w l segments a b},
+# kind rr the same with the segments of its resistors interleaved, kind c
+# holds capacitors {name w l top bottom} and kind t is a bare substrate tap.
 
 proc lay::block {cell ports rows {wide {}}} {
+    variable quiet
+    variable quiet_gap
     set tapgap 150
     set devgap 100
     set resgap 60
@@ -183,6 +246,8 @@ proc lay::block {cell ports rows {wide {}}} {
     # cells and x placement
     set placed {}
     set groups {}
+    set blocked {}
+    set bodies {}
     set nrows [llength $rows]
     set width 0
     for {set r 0} {$r < $nrows} {incr r} {
@@ -197,13 +262,19 @@ proc lay::block {cell ports rows {wide {}}} {
                 }
             } elseif {$kind eq "rr"} {
                 set parts [lay::interleave [lmap item $items {lay::res_chain {*}$item}]]
+            } elseif {$kind eq "c"} {
+                foreach item $items {
+                    lappend parts [lay::cap_cell {*}[lrange $item 1 end]]
+                }
+            } elseif {$kind eq "t"} {
+                set parts {}
             } else {
                 foreach item $items {
                     lappend parts [lay::mos_cell $item]
                 }
             }
             set gx0 $x
-            if {$kind in {n p}} {
+            if {$kind in {n p t}} {
                 set x [expr {$x + $tapgap}]
             }
             set dx1 $x
@@ -214,7 +285,14 @@ proc lay::block {cell ports rows {wide {}}} {
                 set ox [expr {$x - $c1}]
                 lappend rowitems [list $child $ox $c2 $c4 $terms [llength $groups]]
                 set x [expr {$x + $c3 - $c1 + $gap}]
+                if {$kind eq "c"} {
+                    foreach term $terms {lappend blocked [expr {$ox + [lindex $term 2]}]}
+                }
+                if {$kind in {r rr}} {
+                    lappend bodies [list [expr {$ox + $c1}] [expr {$ox + $c3}] $r]
+                }
             }
+            if {$kind eq "t"} {set x [expr {$x + 400 + $gap}]}
             set dx2 [expr {$x - $gap}]
             lappend groups [list $r $kind $bulk $gx0 $dx1 $dx2]
             set x [expr {$dx2 + $groupgap}]
@@ -237,7 +315,7 @@ proc lay::block {cell ports rows {wide {}}} {
     }
     foreach group $groups {
         lassign $group r kind bulk gx0
-        if {$kind in {n p}} {
+        if {$kind in {n p t}} {
             lay::add_stub segments [expr {2 * $r + 1}] $bulk [expr {$gx0 + 50}]
         }
     }
@@ -257,6 +335,13 @@ proc lay::block {cell ports rows {wide {}}} {
             dict lappend centre $net {*}$xs
         }
     }
+    # a port that nothing inside uses still gets its pin
+    foreach net $ports {
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list [expr {$top_key - 1}] $top_key]
+            dict set centre $net [list [expr {$width / 2}]]
+        }
+    }
     set trunks [dict create]
     foreach net [lsort [dict keys $spans]] {
         lassign [dict get $spans $net] lo hi
@@ -268,14 +353,16 @@ proc lay::block {cell ports rows {wide {}}} {
         set step 42
         set target [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / $step) * $step}]
         set found ""
-        for {set k 0} {$k < 1000 && $found eq ""} {incr k} {
-            set tx [expr {$target + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $step}]
+        for {set k 0} {$k < 2000 && $found eq ""} {incr k} {
+            set avoid_bodies [expr {$k < 1000}]
+            set tx [expr {$target + ($k % 2 ? 1 : -1) * ((($k % 1000) + 1) / 2) * $step}]
             if {$tx < $w / 2 + 30 || $tx > $width - $w / 2 - 30} continue
             set clear 1
             dict for {other span} $trunks {
                 lassign $span ox olo ohi
                 set ow [lay::width $other $wide]
                 set gap [expr {max($w, $ow) > 78 ? 60 : 44}]
+                if {$net in $quiet || $other in $quiet} {set gap $quiet_gap}
                 if {abs($ox - $tx) < ($ow + $w) / 2 + $gap && $olo <= $hi && $lo <= $ohi} {
                     set clear 0
                     break
@@ -284,6 +371,16 @@ proc lay::block {cell ports rows {wide {}}} {
             # a wide trunk may land on a stub's via2, where Magic stacks the vias
             foreach sx $xs {
                 if {$w <= 40 && abs($sx - $tx) < 60} {set clear 0; break}
+            }
+            # metal4 of the capacitor tabs
+            foreach bx $blocked {
+                if {abs($bx - $tx) < $w / 2 + 29 + 60} {set clear 0; break}
+            }
+            # trunks pass beside resistor bodies where they can, to keep their coupling off the resistors
+            foreach body [expr {$avoid_bodies ? $bodies : {}}] {
+                lassign $body bx1 bx2 br
+                if {$lo <= 2 * $br + 1 && $hi >= 2 * $br + 2 &&
+                    $tx + $w / 2 + 40 > $bx1 && $tx - $w / 2 - 40 < $bx2} {set clear 0; break}
             }
             if {$clear} {set found $tx}
         }
@@ -316,7 +413,14 @@ proc lay::block {cell ports rows {wide {}}} {
     set tracky [dict create]
     for {set key 1} {$key <= $top_key} {incr key} {
         set widths {}
-        if {[dict exists $tracks $key]} {set widths [lindex [dict get $tracks $key] 0]}
+        set quiet_slots {}
+        if {[dict exists $tracks $key]} {
+            set widths [lindex [dict get $tracks $key] 0]
+            foreach span [lindex [dict get $tracks $key] 1] {
+                lassign $span net left right slot
+                if {$net in $quiet} {lappend quiet_slots $slot}
+            }
+        }
         set previous ""
         for {set t 0} {$t < [llength $widths]} {incr t} {
             set w [lindex $widths $t]
@@ -324,6 +428,7 @@ proc lay::block {cell ports rows {wide {}}} {
                 set ty [expr {$y + 120 + ($w - 40) / 2}]
             } else {
                 set gap [expr {max($w, $previous) > 78 ? 60 : 44}]
+                if {$t in $quiet_slots || $t - 1 in $quiet_slots} {set gap $quiet_gap}
                 set ty [expr {$ty + $previous / 2 + $gap + $w / 2}]
             }
             dict set tracky $key $t $ty
@@ -395,7 +500,7 @@ proc lay::block {cell ports rows {wide {}}} {
     foreach group $groups {
         incr gi
         lassign $group r kind bulk gx0 dx1 dx2
-        if {$kind ni {n p}} continue
+        if {$kind ni {n p t}} continue
         set yb [lindex $rowbase $r]
         set t1 [expr {$yb - 219}]
         set t2 [expr {$yb - 159}]
@@ -448,6 +553,7 @@ proc lay::block {cell ports rows {wide {}}} {
             lay::rect via3 [expr {$tx - $inset}] [expr {$ty - $inset}] [expr {$tx + $inset}] [expr {$ty + $inset}]
         }
         set reach [expr {max(29, $half)}]
+        if {$ys eq ""} {lappend ys [expr {$height - 200}]}
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $reach}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $reach}]
         if {[lsearch -exact $ports $net] >= 0} {set y2 $height}
@@ -473,6 +579,8 @@ proc lay::block {cell ports rows {wide {}}} {
 # {instance cell {port net ...}}.
 proc lay::join {cell ports placement {wide {}}} {
     variable blocks
+    # the tracks run the whole width of the join, so they stand 1 um apart to keep their coupling low
+    set spacing 200
     set gap 400
     set x 0
     set stubs [dict create]
@@ -513,7 +621,7 @@ proc lay::join {cell ports placement {wide {}}} {
         if {$previous eq ""} {
             set ty [expr {$top + 200 + $w / 2}]
         } else {
-            set ty [expr {$ty + $previous / 2 + (max($w, $previous) > 78 ? 60 : 44) + $w / 2}]
+            set ty [expr {$ty + $previous / 2 + $spacing + $w / 2}]
         }
         lappend levels $ty
         set previous $w
