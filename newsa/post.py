@@ -255,7 +255,7 @@ SOURCES = {
     "xramp": {"xm3": "ramp source", "xm6": "ramp sink", "xm7": "ramp sink", "xm8": "sink reference",
               "xm1": "reference sink", "xm10": "cross-pair tail"},
     "xbalance": {"xm2": "reference sink", "xm5": "integrating tail", "xm8": "integrating tail",
-                 "xm12": "mirror sink", "xm13": "proportional tail", "xm16": "proportional tail",
+                 "xm13": "proportional tail", "xm16": "proportional tail",
                  "xm21": "common-mode tail", "xm25": "common-mode sink", "xm26": "output tail",
                  "xm28": "output tail"},
     "xslicer": {"xmb1": "reference sink", "xms1": "follower source", "xms2": "follower source",
@@ -316,7 +316,7 @@ def headroom():
 
 
 # devices whose drain is the balance's integrating node, and its output pair
-HOLD_DEVICES = ("xm6", "xm9", "xm12", "xm25")
+HOLD_DEVICES = ("xm6", "xm9", "xm25")
 OUTPUT_PAIR = ("xm27", "xm29")
 LEVELS = ("-1", "0", "1")
 

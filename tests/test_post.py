@@ -105,7 +105,7 @@ def balance_log(margins, shares, means, skip=None):
         for phase in range(4):
             prefix = f"n.xbalance{phase}"
             for name in post.HOLD_DEVICES:
-                low = margin if (phase, name) == (2, "xm12") else margin + 0.1
+                low = margin if (phase, name) == (2, "xm25") else margin + 0.1
                 devices.append((f"{prefix}.{name}.nsg13_lv_nmos", {"vds": 0.1 + low, "vdss": 0.1, "ids": 1e-8}))
             pair = share if phase == 1 else 0.5
             devices.append((f"{prefix}.xm27.nsg13_lv_pmos", {"vds": -0.3, "vdss": 0.1, "ids": -pair * 2e-6}))

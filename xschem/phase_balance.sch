@@ -168,7 +168,7 @@ C {lab_pin.sym} 550 480 0 0 {name=l28 lab=vss}
 T {0.1 pF} 590 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -500 0 0 {name=M1
 l=2u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1130 -500 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 1170 -500 0 0 {name=l32 lab=vdd}
 T {pmos reference, 1 uA} 1190 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=M2
-l=1u
-w=0.4u
+l=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -280,8 +280,8 @@ C {lab_pin.sym} 2030 700 0 1 {name=l61 lab=waitingb}
 C {lab_pin.sym} 2070 700 0 0 {name=l62 lab=vss}
 T {inverter} 2090 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -500 0 0 {name=M5
-l=20u
-w=0.4u
+l=10u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -314,13 +314,13 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1970 -230 0 0 {name=l71 lab=taila}
-C {lab_pin.sym} 1970 -170 0 0 {name=l72 lab=mir}
+C {lab_pin.sym} 1970 -170 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1930 -200 0 1 {name=l73 lab=starp}
 C {lab_pin.sym} 1970 -200 0 0 {name=l74 lab=vdd}
 T {star p} 1990 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
-l=20u
-w=0.4u
+l=10u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -353,36 +353,10 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2430 -230 0 1 {name=l83 lab=tailb}
-C {lab_pin.sym} 2430 -170 0 1 {name=l84 lab=mir}
+C {lab_pin.sym} 2430 -170 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2470 -200 0 0 {name=l85 lab=dnf}
 C {lab_pin.sym} 2430 -200 0 1 {name=l86 lab=vdd}
 T {own n drive} 2410 -160 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 400 0 0 {name=M11
-l=12u
-w=1u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1870 370 0 0 {name=l87 lab=mir}
-C {lab_pin.sym} 1870 430 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 1830 400 0 1 {name=l89 lab=mir}
-C {lab_pin.sym} 1870 400 0 0 {name=l90 lab=vss}
-T {mirror diode, two units} 1890 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 400 0 1 {name=M12
-l=12u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2330 370 0 1 {name=l91 lab=hold}
-C {lab_pin.sym} 2330 430 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 2370 400 0 0 {name=l93 lab=mir}
-C {lab_pin.sym} 2330 400 0 1 {name=l94 lab=vss}
-T {half mirror, the common-mode sink takes the rest} 2310 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -500 0 0 {name=M13
 l=2u
 w=1u
@@ -487,7 +461,7 @@ C {lab_pin.sym} 3350 130 0 0 {name=l122 lab=qc}
 T {100k} 3390 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M19
 l=1u
-w=10u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -500,8 +474,8 @@ C {lab_pin.sym} 3220 400 0 0 {name=l126 lab=vss}
 T {wide, sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
 model=cap_cmim
-w=25.8u
-l=25.8u
+w=18.2u
+l=18.2u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3850 -30 0 0 {name=l127 lab=hold}
@@ -520,35 +494,9 @@ C {lab_pin.sym} 4070 430 0 0 {name=l130 lab=q1}
 C {lab_pin.sym} 4030 400 0 1 {name=l131 lab=reset}
 C {lab_pin.sym} 4070 400 0 0 {name=l132 lab=vss}
 T {shorts the capacitor until the bias is up} 4090 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4050 100 0 0 {name=M30
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4070 70 0 0 {name=l133 lab=mir}
-C {lab_pin.sym} 4070 130 0 0 {name=l134 lab=qc}
-C {lab_pin.sym} 4030 100 0 1 {name=l135 lab=reset}
-C {lab_pin.sym} 4070 100 0 0 {name=l136 lab=vss}
-T {precharges the mirror} 4090 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4250 100 0 0 {name=M31
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4270 70 0 0 {name=l137 lab=bcm}
-C {lab_pin.sym} 4270 130 0 0 {name=l138 lab=qc}
-C {lab_pin.sym} 4230 100 0 1 {name=l139 lab=reset}
-C {lab_pin.sym} 4270 100 0 0 {name=l140 lab=vss}
-T {precharges the shared diode} 4290 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
-l=20u
-w=0.4u
+l=10u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -561,7 +509,7 @@ C {lab_pin.sym} 4570 -500 0 0 {name=l144 lab=vdd}
 T {25 nA tail, as the integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
 l=4u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -574,7 +522,7 @@ C {lab_pin.sym} 4470 -200 0 0 {name=l148 lab=vdd}
 T {senses the integrating node} 4490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
 l=4u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -600,7 +548,7 @@ C {lab_pin.sym} 4630 400 0 1 {name=l156 lab=vss}
 T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
 l=12u
-w=0.93u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -613,7 +561,7 @@ C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
 T {mean correction, a quarter of the shared current} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -639,7 +587,7 @@ C {lab_pin.sym} 5070 -200 0 0 {name=l168 lab=vdd}
 T {output pair} 5090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -500 0 1 {name=M28
 l=2u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -665,7 +613,7 @@ C {lab_pin.sym} 5530 -200 0 1 {name=l176 lab=vdd}
 T {output pair} 5510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
 w=0.5u
-l=48u
+l=12u
 model=rppd
 body=vss
 spiceprefix=X
