@@ -178,7 +178,7 @@ C {lab_pin.sym} 1170 -530 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1170 -470 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 1130 -500 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 1170 -500 0 0 {name=l32 lab=vdd}
-T {pmos reference, 1 uA} 1190 -460 0 0 0.2 0.2 {}
+T {pmos reference, 3.6 uA} 1190 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=M2
 l=6u
 w=4u
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1170 370 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 1170 430 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1130 400 0 1 {name=l35 lab=nbias}
 C {lab_pin.sym} 1170 400 0 0 {name=l36 lab=vss}
-T {1 uA from nbias} 1190 440 0 0 0.2 0.2 {}
+T {3.6 uA from nbias, long for matching, so pbias settles before the release} 1190 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -500 0 0 {name=M3
 l=40u
 w=0.4u
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1870 -530 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1870 -470 0 0 {name=l64 lab=taila}
 C {lab_pin.sym} 1830 -500 0 1 {name=l65 lab=pbias}
 C {lab_pin.sym} 1870 -500 0 0 {name=l66 lab=vdd}
-T {25 nA tail, long l for the ratio} 1890 -460 0 0 0.2 0.2 {}
+T {90 nA tail, one geometry with the common-mode tail} 1890 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -200 0 0 {name=M6
 l=8u
 w=2u
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1970 -230 0 0 {name=l71 lab=taila}
 C {lab_pin.sym} 1970 -170 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 1930 -200 0 1 {name=l73 lab=starp}
 C {lab_pin.sym} 1970 -200 0 0 {name=l74 lab=vdd}
-T {star p} 1990 -160 0 0 0.2 0.2 {}
+T {star p, drain to vss} 1990 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
 l=10u
 w=0.8u
@@ -330,7 +330,7 @@ C {lab_pin.sym} 2330 -530 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 2330 -470 0 1 {name=l76 lab=tailb}
 C {lab_pin.sym} 2370 -500 0 0 {name=l77 lab=pbias}
 C {lab_pin.sym} 2330 -500 0 1 {name=l78 lab=vdd}
-T {25 nA tail} 2310 -460 0 1 0.2 0.2 {}
+T {90 nA tail} 2310 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -200 0 1 {name=M9
 l=8u
 w=2u
@@ -356,7 +356,7 @@ C {lab_pin.sym} 2430 -230 0 1 {name=l83 lab=tailb}
 C {lab_pin.sym} 2430 -170 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2470 -200 0 0 {name=l85 lab=dnf}
 C {lab_pin.sym} 2430 -200 0 1 {name=l86 lab=vdd}
-T {own n drive} 2410 -160 0 1 0.2 0.2 {}
+T {own n drive, drain to vss} 2410 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -500 0 0 {name=M13
 l=2u
 w=1u
@@ -471,7 +471,7 @@ C {lab_pin.sym} 3220 370 0 0 {name=l123 lab=qc}
 C {lab_pin.sym} 3220 430 0 0 {name=l124 lab=vss}
 C {lab_pin.sym} 3180 400 0 1 {name=l125 lab=qc}
 C {lab_pin.sym} 3220 400 0 0 {name=l126 lab=vss}
-T {wide, sets q1 and q2 near the mirror level} 3240 440 0 0 0.2 0.2 {}
+T {sets q1 and q2, and with them the integrating node, above the sink's saturation} 3240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
 model=cap_cmim
 w=18.2u
@@ -480,7 +480,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 3850 -30 0 0 {name=l127 lab=hold}
 C {lab_pin.sym} 3850 30 0 0 {name=l128 lab=q1}
-T {1 pF, floating so that its state is zero at reset} 3890 40 0 0 0.2 0.2 {}
+T {0.5 pF, floating so that its state is zero at reset; the common-mode loop crosses at 0.2 to 0.33 MHz} 3890 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4050 400 0 0 {name=M20
 l=0.13u
 w=0.5u
@@ -506,7 +506,7 @@ C {lab_pin.sym} 4570 -530 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 4570 -470 0 0 {name=l142 lab=tailc}
 C {lab_pin.sym} 4530 -500 0 1 {name=l143 lab=pbias}
 C {lab_pin.sym} 4570 -500 0 0 {name=l144 lab=vdd}
-T {25 nA tail, as the integrating tails} 4590 -460 0 0 0.2 0.2 {}
+T {190 nA tail, two integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
 l=4u
 w=2u
@@ -558,7 +558,7 @@ C {lab_pin.sym} 4470 370 0 0 {name=l157 lab=hold}
 C {lab_pin.sym} 4470 430 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 4430 400 0 1 {name=l159 lab=bcm}
 C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
-T {mean correction, a quarter of the shared current} 4490 440 0 0 0.2 0.2 {}
+T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
 w=4u
@@ -571,7 +571,7 @@ C {lab_pin.sym} 5070 -530 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 5070 -470 0 0 {name=l162 lab=outa}
 C {lab_pin.sym} 5030 -500 0 1 {name=l163 lab=pbias}
 C {lab_pin.sym} 5070 -500 0 0 {name=l164 lab=vdd}
-T {output tail 1 uA, for 3 sigma of integrator offset} 5090 -460 0 0 0.2 0.2 {}
+T {output tail 2 uA, for the integrator offset of 40 samples} 5090 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -200 0 0 {name=M27
 l=1u
 w=2u
@@ -597,7 +597,7 @@ C {lab_pin.sym} 5530 -530 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 5530 -470 0 1 {name=l170 lab=outb}
 C {lab_pin.sym} 5570 -500 0 0 {name=l171 lab=pbias}
 C {lab_pin.sym} 5530 -500 0 1 {name=l172 lab=vdd}
-T {output tail 1 uA, for 3 sigma of integrator offset} 5510 -460 0 1 0.2 0.2 {}
+T {output tail 2 uA} 5510 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -200 0 1 {name=M29
 l=1u
 w=2u
@@ -622,7 +622,7 @@ m=1
 }
 C {lab_pin.sym} 5300 -380 0 0 {name=l177 lab=outa}
 C {lab_pin.sym} 5300 -320 0 0 {name=l178 lab=outb}
-T {25k degeneration} 5340 -310 0 0 0.2 0.2 {}
+T {6k degeneration, low so that the integrating node swings little} 5340 -310 0 0 0.2 0.2 {}
 T {local dividers, own low-pass and star arms} -50 -750 0 0 0.4 0.4 {}
 T {bias and reset} 1100 -750 0 0 0.4 0.4 {}
 T {integrating transconductor} 1700 -750 0 0 0.4 0.4 {}
