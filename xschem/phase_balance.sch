@@ -474,13 +474,13 @@ C {lab_pin.sym} 3220 400 0 0 {name=l126 lab=vss}
 T {sets q1 and q2, and with them the integrating node, above the sink's saturation} 3240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3850 0 0 0 {name=C7
 model=cap_cmim
-w=18.2u
-l=18.2u
+w=25.8u
+l=25.8u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3850 -30 0 0 {name=l127 lab=hold}
 C {lab_pin.sym} 3850 30 0 0 {name=l128 lab=q1}
-T {0.5 pF, floating so that its state is zero at reset; the common-mode loop crosses at 0.2 to 0.33 MHz} 3890 40 0 0 0.2 0.2 {}
+T {1 pF, floating so that its state is zero at reset; the common-mode loop crosses at 0.1 to 0.17 MHz} 3890 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4050 400 0 0 {name=M20
 l=0.13u
 w=0.5u
