@@ -11,7 +11,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp u
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed dc_hold plots clean layout layout-drc layout-lvs layout-plot
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain plots clean layout layout-drc layout-lvs layout-plot
 
 all: netlists cosim tone0
 
@@ -53,6 +53,12 @@ crossed: netlists
 # 20 us of the whole amplifier, too long for CI
 dc_hold: netlists cosim
 	signoff sim records/long.toml dc_hold --corner typical --out build/records/dc_hold
+
+# the in-circuit integrator gain takes 1.9 us of three phase units, so it is a record
+integrator_gain: netlists
+	for corner in typical slow_hot slow_cold fast_cold; do \
+	  signoff sim records/long.toml integrator_gain --corner $$corner --out build/records/integrator_gain_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
-ramp: ramp amplitude of two opposite phase units clocked at 100 mhz, and the in-circuit integrator gain
-.param period=10n edge=100p step=0.5m
+ramp: ramp amplitude of two opposite phase units clocked at 100 mhz
+.param period=10n edge=100p
 xbias vdd 0 ibias vdd nbias bias
 iref 0 ibias dc 10u
 vsupply vdd 0 {vdd}
@@ -26,34 +26,17 @@ xdrivep2 vdd 0 qp2 dp2 sum class_d
 xdriven2 vdd 0 qn2 dn2 sum class_d
 xrc2 intp2 intn0 0 ugb_rc
 
-* one more phase, stepped by plus and minus step, without its rc so that it settles in the run;
-* with the rc in place the earlier cells read about 4 db more after 3 us, so take the gain as a
-* lower bound
-vdiff diff 0 pwl(0 0 0.1u 0 {0.1u+edge} {step} 1u {step} {1u+edge} {-step})
-bvgp vgp 0 v = 0.35 + v(diff)/2
-bvgn vgn 0 v = 0.35 - v(diff)/2
-xintegrator1 vdd 0 vgp vgn intp1 intn1 nbias vdd integrator
-xramp1 vdd 0 ph phb intp1 intn1 nbias pwm_ramp
-xslicer1 vdd 0 intp1 intn1 qp1 qn1 tap1 nbias vdd slicer
-xdrivep1 vdd 0 qp1 dp1 sum class_d
-xdriven1 vdd 0 qn1 dn1 sum class_d
-
 .control
-save intp0 intn0 intp1 intn1 vdd
-tran 100p 1.9u
+save intp0 intn0 vdd
+tran 100p 0.5u
 rusage trantime
 let ramp = v(intp0) - v(intn0)
 meas tran ramp_high max ramp from=0.4u to=0.5u
 meas tran ramp_low min ramp from=0.4u to=0.5u
-let output = v(intp1) - v(intn1)
-meas tran plus avg output from=0.8u to=1u
-meas tran minus avg output from=1.7u to=1.9u
 meas tran supply avg v(vdd) from=0.4u to=0.5u
 let ramp_mv = 1000 * (ramp_high - ramp_low)
 let k_pwm = 2 * supply / (ramp_high - ramp_low)
-let integrator_gain_db = 20 * log10(abs(plus - minus) / (2 * 0.5m))
 echo "ramp_mv = $&ramp_mv"
 echo "k_pwm = $&k_pwm"
-echo "integrator_gain_db = $&integrator_gain_db"
 .endc
 .end
