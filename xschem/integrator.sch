@@ -145,8 +145,8 @@ C {lab_pin.sym} 320 200 0 0 {name=l40 lab=vss}
 T {load diode, 2 uA} 340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M11
 l=1u
-w=4.8u
-ng=2
+w=7.2u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -155,7 +155,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l41 lab=ctailp}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 320 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vdd}
-T {cmfb tail 1.8 uA, under the sinks' need, so a wide swing lifts the high node and spares the low node's sinks} 340 380 0 0 0.2 0.2 {}
+T {cmfb tail 2.7 uA; at 1.8 uA the common mode settled too slowly for the balance start} 340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12
 l=1u
 w=12u
@@ -168,11 +168,11 @@ C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=intp}
 C {lab_pin.sym} 320 570 0 0 {name=l47 lab=ctailp}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=vdd}
-T {cmfb sense, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
+T {cmfb sense, 3x m13, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M13
 l=1u
-w=12u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,11 +181,11 @@ C {lab_pin.sym} 320 830 0 0 {name=l49 lab=cmfb}
 C {lab_pin.sym} 280 800 0 0 {name=l50 lab=vgp}
 C {lab_pin.sym} 320 770 0 0 {name=l51 lab=ctailp}
 C {lab_pin.sym} 320 800 0 0 {name=l52 lab=vdd}
-T {cmfb reference, same as m12} 340 780 0 0 0.2 0.2 {}
+T {cmfb reference} 340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M14
 l=1u
-w=4.8u
-ng=2
+w=7.2u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -210,8 +210,8 @@ C {lab_pin.sym} 320 1200 0 0 {name=l60 lab=vdd}
 T {cmfb sense} 340 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M16
 l=1u
-w=12u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
