@@ -130,7 +130,8 @@ Whole-circuit runs
 Gains bench timed out
    The 3.9 us gains run took more than the 30 minutes that a run gets by default (signoff sim
    of gains at typical, beside five other runs), at about 9 CPU minutes per simulated
-   microsecond. The whole-circuit benches now set their own time
+   microsecond. The whole-circuit benches now set their own time-outs.
+
 Phase balance against a star
 ----------------------------
 
@@ -164,6 +165,47 @@ Supply ramp left the balance 22 mV off
    an nbias copy about 0.5 us after nbias rises, and precharges the mirror and the common-mode
    diode. power_up then read -5.9 mV at typical on the cells before the ramp changes below.
 
+Common-mode loop at 16 to 45 kHz
+   The mirror passed only a quarter of the tail current to the common-mode sink, which set the
+   common-mode gain at a third of the integrating gain, and the loop crossed at 16 to 45 kHz
+   (balance_loop). The mean of the four nodes then moved 3.2 to 5.9 mV between zero and full
+   scale under mismatch (balance_dc, 40 samples). The mirror and its precharge switch were
+   removed, so the integrating pairs drain to vss and the common-mode sink carries their whole
+   standing current, and the tails were raised to about 90 nA. The loop now crosses at 0.10 to
+   0.17 MHz and the mean moves 1.23 mV at most over 40 samples at every corner.
+
+Release kick at fast_cold
+   The mirror and bcm nodes were precharged to qc, which is not their natural level, and
+   settled for about 0.3 us after the release while the integrating node took up a -14 mV
+   error (balance_start from vss, 1.60 us at fast_cold). Both precharge switches went with the
+   mirror, and the start now takes 0 us from vss and at most 0.37 us from vdd at the locked
+   corners and 0.33 us at the crossed ones.
+
+Local reference and reverse conduction at release
+   A 0.4u/1u reference sink put one phase's tails 19 % high in a mismatch sample, and the reset
+   released before pbias had settled, so the node drained into vss through the tails' devices.
+   The reference is now 4u/6u under an 8u/2u diode at 3.6 uA, which also settles pbias by about
+   0.38 us.
+
+Common-mode sense pair compressed
+   A phase that needs a large correction drove its integrating node beyond the weak-inversion
+   range of the output pair, about 70 mV, and the mean moved with it. The output pairs run
+   2 uA with 6 kohm of degeneration, which keeps the node swings small. Wider output devices
+   (8u/1u) coupled -40 to -100 mV into the integrating node through their gates during
+   start-up, so they stay 2u/1u, and a sink that left saturation at slow_hot under mismatch
+   gets a higher qc from a 5u/1u device.
+
+Ringing with a smaller integrating capacitor
+   A 0.5 pF integrating capacitor read balance_ringing at 15.1 % at typical and 19.4 % at
+   fast_cold (enable_step), so it stays 1 pF, where it reads 11.9 to 14.5 % against 15.
+
+Starved integrator common-mode feedback held the balance off
+   With the integrator's cmfb tails cut to 1.8 uA, below what the sinks need, the integrator
+   common mode settled slowly after enable and held the four balance integrating nodes 10 to
+   15 mV under their reference for microseconds, so balance_start read 1.33 us at typical and
+   2.26 us at fast_cold. The tails are back at 2.7 uA with the 3:1 sense pair, and the start
+   reads 0 us at typical, fast_cold and the crossed fast-hot corner.
+
 PWM ramp and main loop
 ----------------------
 
@@ -186,10 +228,32 @@ PWM gain at slow_hot
    sink reference were widened 4.5 %, which gives 5.58 to 6.96 over the corners.
 
 THD down by 7 dB after the ramp change
-   tone0 at typical read -50.8 dBc against -57.7 on the first circuit (recorded run of the
-   README), with the third harmonic at -51 dBc, still 10 dB inside the limit. The ramp's cross
-   pair, which its 0.3 uA tail may let saturate near full-scale duty, is the suspect; the cause
-   is not isolated yet.
+   tone0 at typical read -50.8 dBc against -57.7 on the first circuit, with the third
+   harmonic at -51 dBc. A hand-run deck of two clocked phase units, sweeping the duty against
+   an integrator offset at typical, showed the cause: the 10u/20u ramp sinks entered triode near
+   the ramp's valley, so the incremental PWM gain rose from 2.40 to 2.67 per volt towards full
+   duty, a residual of 0.02 in duty from a straight line. With 40u/20u sinks (ng=4) the
+   transfer is straight within 0.004 and tone0 at typical reads -53.5 dBc (third harmonic
+   -54.2). About 4 dB to the first circuit is still unexplained; removing the cross pair left
+   the transfer straight, so the cross pair is not the cause. Sinks of 40u/10u cost 4 dB of
+   integrator gain and were not kept, and the cross pair went to 8u/1u so that its tail keeps
+   0.1 V.
+
+Headroom bench short of its extreme
+   The headroom bench moved the virtual ground to carry the integrator outputs to the ramp's
+   far extreme, but the input pair saturated first and the outputs stood 0.05 to 0.16 V short
+   of it. The bench now holds the virtual ground at 0.35 V, pushes a bench current into the
+   integrator outputs until their difference reaches the extreme, holds the cmfb at its state
+   for the duty's average (it crosses at only 1 to 3 MHz and cannot follow the ramp), prints
+   the target beside the held difference, and its post fails when they differ by more than
+   5 mV. The old cells read -0.034 to -0.067 V on it.
+
+Slicer followers in triode
+   The slicer's PMOS follower sources kept -0.098 V at the extreme. The followers now pull up
+   through 25 kohm rppd, with one NMOS switch on en at their drains and the tap inverter driven
+   from the on node, which removes ten transistors (32 in the slicer, 500 before the balance
+   change in the amplifier) at a slicer and class-D delay of 0.810 ns against 0.821 at
+   slow_cold (hand-run delay deck).
 
 Balance ringing read the duty's jitter
    After the drawn ramp capacitors, a 2.5 fC kick moved phase 1's duty by only 0.006, while
@@ -306,10 +370,52 @@ Clock sources without breakpoints
    figures of the recorded 2.3 us run cut at the same time, so a shorter bench can be judged
    on a longer run's waveforms.
 
+Ramp bench without the stepped unit
+   The ramp bench ran a third, stepped phase unit for 1.9 us to print the in-circuit
+   integrator gain, which no row reads, and took 170 s a run. It now runs the two opposite
+   units for 0.5 us (18 s at typical) and reads kpwm 5.833 at typical against 5.840 with the
+   third unit beside them. The integrator gain moved to a record (make integrator_gain).
+
 The THD window stays at two tone periods
    The specification measures THD at 0 dB over two tone periods after 1 us of settling, so
    tone0 keeps its 128 held samples from 1 us and its 2.3 us, although one period would have
    saved 0.65 us in each of its nine runs.
+
+Layout of the phase unit
+------------------------
+
+Two generator cells under one name
+   The kit's generators name a cell by a hash of its parameters, and two different devices
+   hashed alike, so the second was drawn into the first (xm21 showed five strips). Every
+   generated cell is renamed after the device it draws.
+
+Capacitor tabs inside the capacitor
+   Magic wrote the cap_cmim cell in lambda without a magscale line, so it was read back at
+   half size. The library now reads the magscale line.
+
+Dummies and multipliers in LVS
+   netgen keeps the shorted dummies of the input pair, so the drawn dummies are written to a
+   file and added to the schematic that netgen reads (a first version dropped one of each pair
+   through a sort that removed duplicates), and are left out of the schematic that signoff
+   reads. A device with m=2 was drawn at half width until the size tables held total widths.
+
+Resistor segments and a short last segment
+   A 385 um resistor in nine segments had a shorter last segment beside a full one, which broke
+   a spacing rule of the salicide block. Segment counts now divide the length exactly on the
+   5 nm grid.
+
+Ramp-node wiring
+   At minimum track spacing intp and intn carried 231 and 195 fF of wiring, 86 fF of it between
+   them. Wider spacing on those tracks and a 1 um pitch for the join tracks bring them to about
+   100 and 85 fF, still far over the 12 and 35 fF estimated in netlist/wire_loads.spice, because
+   the seven blocks stand in one row 350 um wide. kpwm on the extracted unit reads 7.6 to 9.1
+   against 5 to 7 (phase_ramp, signoff/phase_unit.toml), and this is open.
+
+Extracted unit too slow to simulate
+   Magic's extraction in signoff turns each resistor body that couples to anything into a node
+   with only capacitors on it, 105 in one unit. A 0.05 us hand run took 86 s with them against
+   15 s with those nodes tied to vss, and tone12 at typical on the extracted unit did not end
+   within 61 minutes. The whole-circuit rows therefore still run on the schematic unit.
 
 Budgets not met in the first cut
 --------------------------------
