@@ -2,30 +2,28 @@ namespace eval phase_balance {
     # xschem/phase_balance.sch: total w, l and fingers (or copies) of each device,
     # w and l of each resistor and capacitor
     variable size {
-        bias_diode {2.0 2.0 1}
-        bias_sink {0.4 1.0 1}
+        bias_diode {8.0 2.0 1}
+        bias_sink {4.0 6.0 1}
         wait_source {0.4 40.0 1}
         wait_sink {1.0 2.0 1}
         wait_cap {14.0 14.0}
         inverter_p {0.5 0.13 1}
         inverter_n {0.5 0.13 1}
-        int_tail {0.4 20.0 1}
+        int_tail {0.8 10.0 1}
         int_pair {2.0 8.0 1}
-        mirror {2.0 12.0 2}
-        mirror_out {1.0 12.0 1}
         prop_tail {1.0 2.0 1}
         prop_pair {2.0 2.0 1}
         prop_res {0.5 192.0}
-        prop_diode {10.0 1.0 1}
+        prop_diode {5.0 1.0 1}
         int_cap {25.8 25.8}
         reset {0.5 0.13 1}
-        cm_tail {0.4 20.0 1}
-        cm_pair {1.0 4.0 1}
+        cm_tail {1.8 10.0 1}
+        cm_pair {2.0 4.0 1}
         cm_diode {1.0 12.0 1}
-        cm_sink {0.93 12.0 1}
-        out_tail {2.0 2.0 1}
+        cm_sink {1.0 12.0 1}
+        out_tail {4.0 2.0 1}
         out_pair {2.0 1.0 1}
-        out_res {0.5 48.0}
+        out_res {0.5 12.0}
         upper_res {0.5 288.0}
         lower_res {0.5 96.0}
         divider_cap {10.0 10.0}
@@ -67,8 +65,6 @@ proc phase_balance::draw {} {
     lay::block phase_balance {vdd vss dp dn starp starn intp intn bcm nbias en} [list \
         [list \
             [list n vss [list \
-                [$d xm11 n mirror {vss mir vss} {mir}] \
-                [$d xm12 n mirror_out {hold vss} {mir}] \
                 [$d xm24 n cm_diode {bcm vss} {bcm}] \
                 [$d xm25 n cm_sink {hold vss} {bcm}] \
                 [$d xm19 n prop_diode {qc vss} {qc}] \
@@ -77,8 +73,6 @@ proc phase_balance::draw {} {
                 [$d xm33 n inverter_n {waitingb vss} {waiting}] \
                 [$d xm35 n inverter_n {reset vss} {waitingb}] \
                 [$d xm20 n reset {hold q1} {reset}] \
-                [$d xm30 n reset {mir qc} {reset}] \
-                [$d xm31 n reset {bcm qc} {reset}] \
             ]] \
             [list c vss [list \
                 [$c xc2 filter_cap dpf vss] \
@@ -98,9 +92,9 @@ proc phase_balance::draw {} {
         [list \
             [list p vdd [list \
                 [$d xm6 p int_pair {hold taila} {dpf}] \
-                [$d xm7 p int_pair {mir taila} {starp}] \
+                [$d xm7 p int_pair {vss taila} {starp}] \
                 [$d xm9 p int_pair {hold tailb} {starn}] \
-                [$d xm10 p int_pair {mir tailb} {dnf}] \
+                [$d xm10 p int_pair {vss tailb} {dnf}] \
                 [$d xm22 p cm_pair {vss tailc} {hold}] \
                 [$d xm23 p cm_pair {bcm tailc} {q2}] \
                 [$d xm1 p bias_diode {pbias vdd} {pbias}] \

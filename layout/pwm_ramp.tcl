@@ -5,12 +5,12 @@ namespace eval pwm_ramp {
         ref_diode {2.0 1.0 1}
         source {13.8 1.0 6}
         steer {3.0 0.2 1}
-        sink {10.0 20.0 1}
+        sink {40.0 20.0 4}
         sink_source {6.9 1.0 3}
-        sink_diode {10.0 20.0 1}
+        sink_diode {40.0 20.0 4}
         ramp_cap {7.75 7.75}
         lp_tail {0.5 2.0 1}
-        lp_pair {2.0 1.0 1}
+        lp_pair {8.0 1.0 2}
         lp_res {0.5 192.0}
         lp_cap {10.3 10.3}
     }
@@ -24,26 +24,41 @@ proc pwm_ramp::device {name model key strips gates} {
     return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
 }
 
-# ramp sinks of pwm_ramp, ABBA on shared vss strips, each side split in two fingers
-proc pwm_ramp::ramp_sinks {wtotal l} {
-    set wf [expr {$wtotal / 2.0}]
-    return [list xm6_xm7 sg13_lv_nmos $wf $l 4 {intp vss intn vss intp} {nsink nsink nsink nsink}]
+# ramp sinks of pwm_ramp, ABBA on shared vss strips, ng fingers a side
+proc pwm_ramp::ramp_sinks {wtotal l ng} {
+    if {$ng % 2} {error "ramp sinks: ng must be even, got $ng"}
+    set wf [expr {$wtotal / double($ng)}]
+    set strips {intp}
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend strips vss [expr {$k % 2 ? "intp" : "intn"}]
+    }
+    set gates [lrepeat [expr {2 * $ng}] nsink]
+    return [list xm6_xm7 sg13_lv_nmos $wf $l [llength $gates] $strips $gates]
+}
+
+# strips of ng fingers alternating between two nets, outer ones on the first
+proc pwm_ramp::alternate {ng outer inner} {
+    set strips [list $outer]
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend strips [expr {$k % 2 ? $outer : $inner}]
+    }
+    return $strips
 }
 
 proc pwm_ramp::draw {} {
     variable size
     set d pwm_ramp::device
-    lassign [dict get $size sink] sink_w sink_l
-    lassign [dict get $size sink_diode] diode_w diode_l
+    lassign [dict get $size sink] sink_w sink_l sink_ng
+    lassign [dict get $size sink_diode] diode_w diode_l diode_ng
     lay::block pwm_ramp {vdd vss ph phb intp intn nbias} [list \
         [list \
             [list n vss [list \
-                [pwm_ramp::ramp_sinks $sink_w $sink_l] \
+                [pwm_ramp::ramp_sinks $sink_w $sink_l $sink_ng] \
             ]] \
         ] \
         [list \
             [list n vss [list \
-                [list xm9 sg13_lv_nmos [expr {$diode_w / 2.0}] $diode_l 2 {vss nsink vss} {nsink}] \
+                [$d xm9 n sink_diode [pwm_ramp::alternate $diode_ng vss nsink] {nsink}] \
                 [$d xm1 n ref_sink {pref vss} {nbias}] \
             ]] \
             [list p vdd [list \
@@ -51,8 +66,8 @@ proc pwm_ramp::draw {} {
                 [$d xm3 p source {vdd steer vdd steer vdd steer vdd} {pref}] \
                 [$d xm8 p sink_source {vdd nsink vdd nsink} {pref}] \
                 [$d xm10 p lp_tail {xtail vdd} {pref}] \
-                [$d xm11 p lp_pair {intp xtail} {lowpassn}] \
-                [$d xm12 p lp_pair {intn xtail} {lowpassp}] \
+                [$d xm11 p lp_pair {intp xtail intp} {lowpassn}] \
+                [$d xm12 p lp_pair {intn xtail intn} {lowpassp}] \
             ]] \
             [list p vdd [list \
                 [$d xm4 p steer {intp steer} {phb}] \

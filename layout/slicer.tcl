@@ -24,8 +24,6 @@ proc slicer::draw {} {
                 [list xmn2 $n 2.0 0.13 1 {op vss} {mp}] \
                 [list xmn3 $n 1.0 0.13 1 {mn vss} {mn}] \
                 [list xmn4 $n 2.0 0.13 1 {on vss} {mn}] \
-                [list xmn5 $n 0.5 0.13 1 {mp vss} {enb}] \
-                [list xmn6 $n 0.5 0.13 1 {mn vss} {enb}] \
             ]] \
         ] \
         [list \
@@ -37,8 +35,12 @@ proc slicer::draw {} {
                 {xr21 0.5 12.8 2 vdd a2n} \
                 {xr22 0.5 12.8 2 vdd a2p} \
             }] \
+            [list rr vss { \
+                {xrs1 0.5 48.0 8 vdd lsp} \
+                {xrs2 0.5 48.0 8 vdd lsn} \
+            }] \
             [list n vss [list \
-                [list xmb1 $n 2.0 1.0 1 {pbias vss} {nbias}] \
+                [list xmsw $n 4.0 0.13 1 {fdrain vss} {en}] \
                 [list xmb4 $n 2.0 1.0 1 {dn vss} {nbias}] \
                 [list xmb5 $n 2.0 1.0 1 {dp vss} {nbias}] \
                 [list xmi2 $n 1.0 0.13 1 {qp vss} {on}] \
@@ -47,17 +49,10 @@ proc slicer::draw {} {
         ] \
         [list \
             [list p lsp [list \
-                [list xmf1 $p 5.0 0.2 8 {lsp vss lsp vss lsp vss lsp vss lsp} {intp}] \
+                [list xmf1 $p 5.0 0.2 8 {lsp fdrain lsp fdrain lsp fdrain lsp fdrain lsp} {intp}] \
             ]] \
             [list p lsn [list \
-                [list xmf2 $p 5.0 0.2 8 {lsn vss lsn vss lsn vss lsn vss lsn} {intn}] \
-            ]] \
-            [list p vdd [list \
-                [list xms1 $p 4.0 0.5 2 {vdd lsp vdd} {pbias}] \
-                [list xms2 $p 4.0 0.5 2 {vdd lsn vdd} {pbias}] \
-                [list xmb2 $p 4.0 0.5 1 {pbias vdd} {pbias}] \
-                [list xmb3 $p 0.5 0.13 1 {pbias vdd} {en}] \
-                [list xme1 $p 0.5 0.13 1 {enb vdd} {en}] \
+                [list xmf2 $p 5.0 0.2 8 {lsn fdrain lsn fdrain lsn fdrain lsn fdrain lsn} {intn}] \
             ]] \
         ] \
         [list \
@@ -72,13 +67,10 @@ proc slicer::draw {} {
                 [list xmp8 $p 0.3 0.13 1 {on vdd} {en}] \
                 [list xmi1 $p 2.0 0.13 1 {qp vdd} {on}] \
                 [list xmi3 $p 2.0 0.13 1 {qn vdd} {op}] \
-                [list xmt4 $p 0.3 0.13 1 {tapb vdd} {qp}] \
-                [list xmt6 $p 0.6 0.13 1 {tap vdd} {tapb}] \
+                [list xmt6 $p 0.3 0.13 1 {tap vdd} {on}] \
             ]] \
             [list n vss [list \
-                [list xmt5 $n 0.15 0.13 1 {tapb vss} {qp}] \
-                [list xmt7 $n 0.3 0.13 1 {tap vss} {tapb}] \
-                [list xme2 $n 0.3 0.13 1 {enb vss} {en}] \
+                [list xmt7 $n 0.15 0.13 1 {tap vss} {on}] \
             ]] \
         ] \
     ] {vdd vss}
