@@ -9,9 +9,9 @@ namespace eval integrator {
         bias_off {0.5 0.13 1}
         load_source {4.8 1.0 2}
         load_diode {9.6 10.0 1}
-        cm_tail {4.8 1.0 2}
+        cm_tail {7.2 1.0 3}
         cm_sense {12.0 1.0 2}
-        cm_ref {12.0 1.0 2}
+        cm_ref {4.0 1.0 1}
         cm_diode {8.0 8.0 1}
         cm_sink {8.0 8.0 1}
         lp_tail {0.9 6.0 1}
@@ -97,12 +97,12 @@ proc integrator::draw {} {
         ] \
         [list \
             [list p vdd [list \
-                [$d xm11 p cm_tail {vdd ctailp vdd} {pbias}] \
+                [$d xm11 p cm_tail {vdd ctailp vdd ctailp} {pbias}] \
                 [$d xm12 p cm_sense {vss ctailp vss} {intp}] \
-                [$d xm13 p cm_ref {cmfb ctailp cmfb} {vgp}] \
-                [$d xm14 p cm_tail {vdd ctailn vdd} {pbias}] \
+                [$d xm13 p cm_ref {cmfb ctailp} {vgp}] \
+                [$d xm14 p cm_tail {vdd ctailn vdd ctailn} {pbias}] \
                 [$d xm15 p cm_sense {vss ctailn vss} {intn}] \
-                [$d xm16 p cm_ref {cmfb ctailn cmfb} {vgn}] \
+                [$d xm16 p cm_ref {cmfb ctailn} {vgn}] \
                 [$d xm21 p lp_pair {intp xtail} {lowpassn}] \
                 [$d xm22 p lp_pair {intn xtail} {lowpassp}] \
             ]] \
