@@ -252,12 +252,15 @@ saturation voltage, is the next step.
 Crossed corners
 ---------------
 
-The block benches ran once at crossings that the locked corners leave out (`make crossed`,
-records/crossed.toml, on the cells of the README's recorded run, 2026-12-20): ss at 0 C and
-1.32 V with wcs passives, ff at 85 C and 1.08 V with bcs passives, sf and fs at 1.08 V and both
-temperatures, ff at 0 C and 1.32 V with wcs passives, and ss at 85 C and 1.08 V with bcs
-passives. The typical corner ran beside them. No block stopped working. Worst figure over the
-crossings:
+The block benches ran at crossings that the locked corners leave out (`make crossed`,
+records/crossed.toml): ss at 0 C and 1.32 V with wcs passives, ff at 85 C and 1.08 V with bcs
+passives, sf and fs at 1.08 V and both temperatures, ff at 0 C and 1.32 V with wcs passives,
+and ss at 85 C and 1.08 V with bcs passives, with the typical corner beside them. The first
+run, on the cells of the recorded run of commit eee1c92, found the balance start at 1.49 us
+from vss and 0.76 us from vdd at ff, 85 C and 1.08 V, and 0.52 to 0.58 us at four more
+crossings, against 0.5 us. The balance without the mirror mends it. The table gives the
+second run, on the final cells (`signoff run records/crossed.toml -j 1`, 2026-12-20). No block
+stopped working.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +271,7 @@ crossings:
      - Met
    * - cmfb_phase_margin
      - at least 45 deg
-     - 86.5 (ff, wcs passives)
+     - 82.8 (ff, 85 C, 1.08 V)
      - yes
    * - servo_phase_margin
      - at least 45 deg
@@ -276,15 +279,23 @@ crossings:
      - yes
    * - pwm_gain
      - 5 to 7
-     - 5.37 (fs, 0 C) to 6.61 (ss, bcs passives)
-     - yes
-   * - balance_hold_range, balance_output_range
-     - 0.02 V, 0.2
-     - 0.033 V, 0.474 (ff, 85 C, 1.08 V)
+     - 4.975 (ff, 85 C, 1.08 V) to 6.86 (ss, 0 C, 1.32 V)
+     - no
+   * - balance_hold_range
+     - at least 0.02 V
+     - 0.018 (ff, 85 C, 1.08 V)
+     - no
+   * - balance_output_range
+     - at least 0.2
+     - 0.481 (ss, bcs passives)
      - yes
    * - balance margins, together, apart and common
      - at least 60 deg
-     - 95.9 (ss, 0 C, 1.32 V)
+     - 78.5 (ss, 0 C, 1.32 V)
+     - yes
+   * - balance_start_low, balance_start_high
+     - at most 0.5 us
+     - 0.36 and 0.40 us (sf, 0 C, 1.08 V)
      - yes
    * - offset without mismatch
      - within 15 mV
@@ -292,18 +303,12 @@ crossings:
      - yes
    * - headroom
      - at least 0.1 V
-     - -0.081 V (ss, bcs passives)
+     - 0.018 V (ff, 85 C, 1.08 V)
      - no, as at the locked corners
-   * - balance_start_low
-     - at most 0.5 us
-     - 1.49 us (ff, 85 C, 1.08 V); 0.52 to 0.58 us at four more crossings
-     - no
-   * - balance_start_high
-     - at most 0.5 us
-     - 0.76 us (ff, 85 C, 1.08 V)
-     - no
 
-The headroom and balance start misses are the ones of the locked corners, on the open list.
-The balance start is slowest where nbias is strongest and the supply lowest, which points at
-the reset release, so a mended reset will be checked again at ff, 85 C and 1.08 V. No crossing
-has a row of its own in signoff/ yet.
+signoff/crossed_fast_hot.toml holds the crossing at ff, 85 C and 1.08 V with bcs passives in
+CI, with the balance start, the PWM gain and the balance hold range. The start is met there,
+and the other two rows miss and are on the open list. The PWM gain follows the supply,
+because the ramp current comes from nbias while kpwm is 2 vdd over the ramp, so this crossing
+sits at the bottom of its window. The headroom misses at every corner and stays on the open list
+of the locked rows.

@@ -137,30 +137,50 @@ above them.
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
-| slicer | 24.40 x 52.32 | 1277 | clean | match |
+| slicer | 32.94 x 52.56 | 1731 | clean | match |
 | class_d | 6.56 x 21.97 | 144 | clean | match |
-| integrator_pair | 12.09 x 9.07 | 110 | clean | match |
-| ramp_sinks | 42.47 x 5.74 | 244 | clean | match |
-| phase_unit, slicer and two class_d only | 41.39 x 57.02 | 2360 | clean | not run |
+| integrator | 65.16 x 64.82 | 4223 | clean | match |
+| integrator_pair | 10.09 x 9.63 | 97 | clean | match |
+| pwm_ramp | 164.09 x 67.04 | 11001 | clean | match |
+| ramp_sinks | 163.99 x 15.79 | 2590 | clean | match |
+| ugb_rc | 31.94 x 31.15 | 995 | clean | match |
+| phase_balance | 118.90 x 109.12 | 12974 | clean | match |
+| phase_unit | 438.47 x 121.17 | 53128 | clean | match |
 
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
-`make layout-drc` and `make layout-lvs`.
+`make layout-drc` and `make layout-lvs`, on the final commit. signoff/phase_unit.toml checks
+the phase unit again in signoff (DRC in the kit's KLayout deck, LVS, C extraction and the PWM
+gain of two extracted units on the phase_ramp bench), with a planted layout fault
+(tests/faults/phase_unit_swapped_finger.patch, one finger of the input pair on the other gate)
+that LVS must catch.
 
 The slicer's first pair is one row of four fingers in the order xm11, xm12, xm12, xm11 around
 two shared tail strips. integrator::input_pair draws the integrator pair as twins of fingers
 that share a drain strip, in the order A B B A between tail strips, so that intp and intn get the
 same number of drain strips, with a dummy finger at each end whose drain, gate and source are on
 tail. The centroid is exact when ng is a multiple of 4. pwm_ramp::ramp_sinks splits each sink
-into two fingers in the order A B B A. Both procedures take their sizes as arguments and are
-checked in cells of their own against layout/integrator_pair.spice and layout/ramp_sinks.spice.
-The first lists the dummies, because netgen keeps shorted devices (signoff drops them). The phase
-unit holds only the slicer and the two class_d drivers so far, so it gets DRC but no LVS.
+into four fingers a side in the order A B B A A B B A. Both procedures take their sizes as
+arguments and are checked in cells of their own against layout/integrator_pair.spice and
+layout/ramp_sinks.spice. Each block keeps its device sizes in one table at the top of its file.
+netgen keeps shorted devices and signoff drops them, so layout/lvs_schematic.py writes the
+schematic that each of them reads, with and without the drawn dummies.
+
+The phase unit is a first cut, and two of its figures miss. The seven blocks stand in one row
+438 um wide, so the unit covers 53,128 um2 against the 6000 um2 of the plan, and intp and intn
+carry about 137 and 109 fF of wiring (layout/net_caps.py on the extracted netlist) against the
+12 and 35 fF estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on
+the extracted units reads 9.1 to 10.2 against 5 to 7. A two-dimensional floorplan with the
+ramp nodes short is the next step. Magic's extraction in signoff also turns each resistor body
+into a node with only capacitors on it, and tone12 on the extracted unit did not finish within
+an hour, so every row of signoff/newsa.toml still runs on the schematic unit. All three are on
+the open list.
 
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
 
-doc/phase_unit_layout.png shows the phase unit as drawn so far (the slicer at left, the two
-class_d drivers at right), drawn by `make layout-plot` from build/layout/phase_unit.gds.
+doc/phase_unit_layout.png shows the phase unit as drawn, built by `make layout-plot` from
+build/layout/phase_unit.gds: from the left, ugb_rc, pwm_ramp, the integrator, the slicer, the two
+class_d drivers and phase_balance.
 
 ## Use
 
@@ -172,6 +192,7 @@ class_d drivers at right), drawn by `make layout-plot` from build/layout/phase_u
 | `signoff sim signoff/newsa.toml headroom --corner slow_cold --at duty=0.95` | prints the saturation margin of every current source and tail at the ramp's far extreme for that duty |
 | `make crossed` | runs the block benches at crossed corners (records/crossed.toml) and prints their table; not part of CI |
 | `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical (records/long.toml), too long for CI |
+| `make integrator_gain` | prints the in-circuit integrator gain of a clocked phase unit at the four corners (records/long.toml), a record outside CI |
 | `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/ |
 | `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
 | `make layout-plot` | redraws doc/phase_unit_layout.png from the phase unit's GDS |
@@ -187,12 +208,12 @@ every failure is on the open list in signoff/pending.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| layout/ | Magic Tcl that draws the blocks, and the EXTBlock fix-up of its GDS |
+| layout/ | Magic Tcl that draws the blocks, the EXTBlock fix-up of its GDS, the LVS schematic writer and a net capacitance summary |
 | netlist/ | phase_unit, newsa_core and newsa, hand-written SPICE above the leaf cells |
 | rtl/ | the test counter in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
 | newsa/ | measurement module, bench post-processing and plots |
-| signoff/ | the configuration, the locked limits and the open list |
+| signoff/ | the configurations (the amplifier, the drawn phase unit, one crossed corner), the locked limits and the open list |
 | records/ | configurations of the runs recorded outside CI: crossed corners and the 20 us DC hold |
 | tests/ | tests of the measurement code, and in tests/faults/ the planted faults |
 | doc/ | design review table, design notes, plots |
