@@ -133,45 +133,49 @@ from the recorded run of the README unless a run is named.
        so the four errors sum to zero. A shared loop holds the mean of the four integrating
        nodes.
      - balance_dc rows at plus and minus full scale and zero, every corner and 40 samples
-       (balance_hold_range, balance_output_range, balance_mean_move and their mismatch rows).
-       The nominal rows are met; under mismatch the node range, the output-pair share and the
-       mean move miss (signoff/pending). The 20 us DC hold (make dc_hold) is not recorded yet:
-       its run was stopped before it ended.
+       (balance_hold_range, balance_output_range, balance_mean_move and their mismatch rows):
+       all met, the node range 0.034 V or more, the output-pair share 0.29 or more and the mean
+       move 1.99 mV at most against 2. A 20 us DC hold at typical (make dc_hold, commit 1dfbef6,
+       with the mirror balance) kept every integrating node within 0.82 mV of its reference
+       and the output within 0.001 mV over its last 10 us.
    * - 12. The balance integrating nodes float to a rail while en is low, so the output after
        a supply ramp depends on history.
      - serious
-     - A reset shorts each balance integrating capacitor and precharges its mirror and the
-       common-mode diode until about 0.5 us after nbias rises, with en low or with a supply
-       ramp.
-     - balance_start (starts from each rail, history figure): 0.24 to 0.58 us, but 1.60 us at
-       fast_cold against 0.5; power_up_error (supply ramp with en high, 100 mV at 12 dB):
-       -12.8 to -16.8 mV against 10. Both are on the open list.
+     - A reset shorts each balance integrating capacitor until about 0.5 us after nbias
+       rises, with en low or with a supply ramp. The mirror and its precharge are gone, so
+       nothing is left at a level that is not its own when the reset lets go.
+     - balance_start (starts from each rail, history figure): 0 to 0.41 us against 0.5, and
+       0.36 to 0.40 us at the worst crossing. power_up_error (supply ramp with en high,
+       100 mV at 12 dB): -9.7 to 5.5 mV at three corners but 50.9 mV at slow_hot, where the
+       integrator's own start after the supply ramp is too slow; on the open list.
    * - 13. The main loop's margin is hidden behind the post filter, which cuts the step's
        overshoot at the pins.
      - serious
      - enable_step reads the step on the 2.5 ns average of the summing nodes too. The ugb_rc
        zero moved to about 26 MHz and the input pair shrank to 12u/0.5u.
-     - loop_overshoot (at most 10 %, every corner): 2.3 to 3.4 %; it read 14.5 to 21.9 % before
+     - loop_overshoot (at most 10 %, every corner): 1.7 to 4.7 %; it read 14.5 to 21.9 % before
        the change.
    * - 14. The PWM gain is set by parasitic capacitance, so it rises once wires and extraction
        are in.
      - serious
      - 90 fF cap_cmim on intp and intn with the ramp current raised to 17.2 uA, and a
        low-passed cross pair in pwm_ramp against the sinks' conductance.
-     - pwm_gain (ramp bench, kpwm 5 to 7, every corner): 5.58 to 6.96. The extracted unit is
-       not built yet.
+     - pwm_gain (ramp bench, kpwm 5 to 7, every corner): 5.38 to 6.59 on the schematic. On
+       the drawn and extracted unit (signoff/phase_unit.toml) kpwm reads 9.22 to 10.37, since
+       the ramp nodes carry about 137 and 109 fF of wiring; on the open list.
    * - 15. balance_ringing excites one balance mode, and too briefly.
      - serious
      - A 10 fC kick into intp of phase 1 alone at 1.2 us, read for 2 us on means of eight
        periods.
-     - balance_ringing (enable_step): 1.5 to 9.7 %; balance_loop rows for both modes and the
-       common mode: 93 degrees or more.
+     - balance_ringing (enable_step): 5.8 to 10.1 % against 15; balance_loop rows for both
+       modes and the common mode: 90.6 degrees or more.
    * - 16. CI takes 83 to 87 minutes on 8 cores.
      - critical
      - trap with trtol 4, decks without the counter where test is low, shorter testcode, gains,
        tone12 and sweep12, each checked against the recorded run (doc/notes.rst).
-     - Total CPU and wall time of the recorded run in the README: 7.7 CPU-hours and 68.5
-       minutes on eight cores, over the budget and on the open list.
+     - Total CPU and wall time of the recorded run in the README: 4.9 CPU-hours and 58.8
+       minutes on eight cores (7.7 and 68.5 before the slicer and balance lost 56
+       transistors), over the budget and on the open list.
    * - 17. THD sits near the simulator's accuracy floor.
      - moderate
      - tone0 at typical with trap, trtol 1 and reltol 1e-4 reads -57.80 dBc against -57.69 with
@@ -181,26 +185,27 @@ from the recorded run of the README unless a run is named.
      - moderate
      - Loop gain raised by the ramp's cross pair, estimated wire loads on the long nets
        (netlist/wire_loads.spice), kept out of phase_unit so that LVS never reads them.
-     - gain_12db (11.92 to 12.06 dB), function_typical (0.13 dB) and overshoot_0db (2.0 % or
-       less), on the schematic; the extracted unit is not built yet.
+     - gain_12db (11.91 to 12.07 dB), function_typical (0.11 dB) and overshoot_0db (2.0 % or
+       less), on the schematic; the extracted unit does not run in the whole circuit yet.
    * - 19. Checks that never run or gate (duty spread, headroom).
      - moderate
      - Rows of the project's own.
-     - duty_spread (5 samples at slow_cold): 0.079 to 0.218; headroom (duties 0.05 and 0.95,
-       every corner): -0.031 to -0.081 V. Both miss and are on the open list.
+     - duty_spread (5 samples at slow_cold): 0.039 at most against 0.05 (0.079 to 0.218 with
+       the mirror balance); headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
+       against 0.1, on the open list.
    * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
      - serious
      - Each drive is divided locally (150 kohm over 50 kohm), and separate 200 kohm arms form
        the star, which feeds only capacitors and gates.
-     - balance_dc at plus and minus full scale with 40 samples; balance_mean_move misses under
-       mismatch (up to 5.9 mV against 2).
+     - balance_dc at plus and minus full scale with 40 samples; balance_mean_move 1.99 mV at
+       most against 2 (5.9 mV with the mirror balance).
    * - 21. The slow balance mode first undershoots 3.5 us after a disturbance, past any short
        window.
      - serious
      - AC loop gain of the averaged four-phase netlist broken at the integrating nodes in the
        patterns (+,-,+,-) and (+,0,-,0) and for the common-mode loop.
      - balance_margin_together, balance_margin_apart and balance_margin_common (at least 60
-       degrees, every corner): 93 to 135 degrees.
+       degrees, every corner): 90.6 to 129.7 degrees.
    * - 22. 3 CPU-hours asks about 160 s per simulated microsecond.
      - serious
      - The budget is 4 CPU-hours and 40 minutes on 8 cores.
@@ -209,45 +214,49 @@ from the recorded run of the README unless a run is named.
      - moderate
      - The headroom bench holds the integrator outputs at the ramp's far extreme for duties of
        0.05 and 0.95 with kpwm 5.
-     - headroom: -0.031 to -0.081 V on the ramp sinks, on the open list.
+     - headroom: -0.001 V (balance output tail, slow_cold) to 0.066 V, on the open list. The
+       bench now reaches the extreme it names (it stood 0.05 to 0.16 V short when it moved the
+       virtual ground), and its post fails when the held difference misses the target.
    * - 24. A 15 % bound on the summing-node overshoot passes a loop with about 50 degrees.
      - moderate
      - The bound is 10 %.
-     - loop_overshoot: 2.3 to 3.4 %.
+     - loop_overshoot: 1.7 to 4.7 %.
 
 Headroom
 --------
 
 Findings 5, 19 and 23 ask for the saturation margin of every current source and tail. The
 headroom bench (benches/headroom.sp) takes the operating point of one phase unit, the servo in
-its network and the bias with the integrator outputs held, by a bench loop on the virtual
-ground, at the ramp's far extreme for a duty of 0.05 or 0.95 with kpwm 5, both ramp switches on,
-and the balance's drives and star at that duty. The headroom row holds it to 0.1 V at every
-corner and both duties. In the recorded run every corner misses:
+its network and the bias with the virtual ground held at 0.35 V and a bench current pushing the
+integrator outputs to the ramp's far extreme for a duty of 0.05 or 0.95 with kpwm 5, both ramp
+switches on, the cmfb held at its state for the duty's average, and the balance's drives and
+star at that duty. Its post fails when the held difference misses the target by more than
+5 mV. The headroom row holds the margin to 0.1 V at every corner and both duties. In the
+recorded run every corner misses:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Least margin (V), ramp sink at the valley
+     - Least margin (V)
      - Next devices under 0.1 V
    * - typical
-     - -0.061
-     - integrator CMFB sink -0.024, integrator load -0.001
+     - 0.066, ramp sink at the valley
+     - cmfb sink 0.073, integrator load 0.094, servo sink 0.095
    * - slow_hot
-     - -0.081
-     - CMFB sink -0.038, slicer follower source -0.030, load -0.013
+     - 0.044, integrator cmfb tail
+     - ramp sink 0.061, cmfb sink 0.069, balance output tail 0.074
    * - slow_cold
-     - -0.072
-     - CMFB sink -0.039, slicer follower source -0.037, load -0.024
+     - -0.001, balance output tail
+     - integrator cmfb tail 0.053, balance common-mode tail 0.089
    * - fast_cold
-     - -0.031
-     - CMFB sink 0.003, load 0.028
+     - 0.052, ramp sink at the valley
+     - cmfb sink 0.061, integrator load 0.080, servo sink 0.086
 
-The two duties give the same figures on the mirrored devices. The ramp sinks (10u/20u at
-8.6 uA) sit on the node that the ramp carries down to its valley, below the 0.25 V that they
-need, so the row stays open. A larger drawn capacitance with a smaller ramp, or sinks of lower
-saturation voltage, is the next step.
+The two duties give the same figures on the mirrored devices. The 40u/20u ramp sinks lifted
+the ramp sinks from -0.031 to -0.081 V on the earlier cells to 0.052 V or more. The balance's
+output tails run 2 uA from a 1.08 V supply at slow_cold, and the integrator's cmfb tails at
+2.7 uA keep 0.044 V at slow_hot, so the row stays open with these three groups to mend.
 
 Crossed corners
 ---------------

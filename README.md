@@ -35,27 +35,27 @@ the mean of the four integrating nodes, and a reset holds them at their referenc
 ## Results
 
 <!-- results: written by python3 -m newsa.results -->
-Worst figure of each row at each corner, from `.ci/run on a clean clone of commit eee1c92 (signoff run signoff/newsa.toml), 2026-12-20 13:16 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+Worst figure of each row at each corner, from `.ci/run on a clean clone of commit ab049ba (signoff run signoff/newsa.toml), 2026-12-20 18:21 to 19:20 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| gain_12db | 11.7 to 12.3 | dB | 12.03 | 11.92 | 12.02 | 12.06 | schematic | yes |
-| thd_0db | at most -40 | dBc | -50.75 | -50.42 | -48.33 | -50.11 | schematic | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -42.6 |  | schematic | yes |
-| bandwidth_12db | at least 5 | MHz | 7.666 | 6.412 | 6.825 | 9.11 | schematic | yes |
-| overshoot_0db | at most 15 | % | 1.317 | 0.7423 | 0.5819 | 1.997 | schematic | yes |
-| offset | -15 to 15 | mV |  |  | 3.788 |  | schematic | yes |
-| offset_total | -15 to 15 | mV |  |  | 5.725 |  | schematic | yes |
-| power | at most 4 | mW | 2.516 |  |  |  | schematic | yes |
-| test_code_rise | at least 3 | counts | 6 | 6 | 7 | 7 | schematic | yes |
-| test_code_fall | at least 3 | counts | 6 | 6 | 5 | 4 | schematic | yes |
-| cm_settling | at most 2 | us | 0.4042 | 0.452 | 0.3602 | 0.353 | schematic | yes |
-| internal_settling | at most 2 | us | 0.661 | 0.738 | 0.6782 | 0.6132 | schematic | yes |
-| function | -0.3 to 0.3 | dB | 0.04295 | 0.002067 | 0.02934 | 0.0664 | schematic | yes |
-| function_typical | at most 0.3 | dB | 0.1287 |  |  |  | schematic | yes |
-| cmfb_phase_margin | at least 45 | deg |  |  |  |  |  | not run |
+| gain_12db | 11.7 to 12.3 | dB | 12.01 | 11.91 | 11.99 | 12.07 | schematic | yes |
+| thd_0db | at most -40 | dBc | -54.07 | -54.54 | -49.08 | -53.18 | schematic | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -48.94 |  | schematic | yes |
+| bandwidth_12db | at least 5 | MHz | 8.212 | 6.533 | 7.538 | 9.768 | schematic | yes |
+| overshoot_0db | at most 15 | % | 1.284 | 0.7539 | 0.6727 | 2.042 | schematic | yes |
+| offset | -15 to 15 | mV |  |  | 3.766 |  | schematic | yes |
+| offset_total | -15 to 15 | mV |  |  | 6.631 |  | schematic | yes |
+| power | at most 4 | mW | 2.552 |  |  |  | schematic | yes |
+| test_code_rise | at least 3 | counts | 7 | 7 | 7 | 7 | schematic | yes |
+| test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | schematic | yes |
+| cm_settling | at most 2 | us | 0.5818 | 0.4682 | 0.2862 | 0.5132 | schematic | yes |
+| internal_settling | at most 2 | us | 0.8948 | 0.9414 | 0.9264 | 0.8342 | schematic | yes |
+| function | -0.3 to 0.3 | dB | 0.03423 | -0.005795 | 0.01782 | 0.06163 | schematic | yes |
+| function_typical | at most 0.3 | dB | 0.1134 |  |  |  | schematic | yes |
+| cmfb_phase_margin | at least 45 | deg | 86.05 | 87.08 | 91.13 | 83.56 | schematic | yes |
 | servo_phase_margin | at least 45 | deg | 67 | 74.66 | 67.25 | 62.02 | schematic | yes |
-| balance_ringing | at most 15 | % | 9.701 | 1.484 | 8.877 | 9.137 | schematic | yes |
+| balance_ringing | at most 15 | % | 5.825 | 9.855 | 9.448 | 10.13 | schematic | yes |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -63,63 +63,73 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | logic_route | at most 0 | violations |  |  |  |  |  | not run |
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
-| headroom | at least 0.1 | V | -0.06084 | -0.08089 | -0.07205 | -0.03136 | schematic | no |
-| duty_spread | at most 0.05 |  |  |  | 0.2185 |  | schematic | no |
-| balance_hold_range | at least 0.02 | V | 0.1057 | 0.09283 | 0.1023 | 0.1072 | schematic | yes |
-| balance_hold_range_mismatch | at least 0.02 | V | -0.000621 | -0.01476 | -0.01387 | -0.001692 | schematic | no |
-| balance_output_range | at least 0.2 |  | 0.494 | 0.4947 | 0.4935 | 0.491 | schematic | yes |
-| balance_output_range_mismatch | at least 0.2 |  | 0.2305 | 0.2377 | 0.1524 | 0.2337 | schematic | no |
-| balance_mean_move | at most 2 | mV | 4.449 | 3.201 | 3.997 | 5.925 | schematic | no |
-| balance_margin_together | at least 60 | deg | 116.2 | 127.5 | 104.2 | 110.4 | schematic | yes |
-| balance_margin_apart | at least 60 | deg | 124.3 | 135.4 | 111.1 | 116.9 | schematic | yes |
-| balance_margin_common | at least 60 | deg | 93.71 | 94.61 | 93.7 | 93.13 | schematic | yes |
-| balance_start_low | at most 0.5 | us | 0.58 | 0.2399 | 0.2442 | 1.597 | schematic | no |
-| balance_start_high | at most 0.5 | us | 0.402 | 0.2409 | 0.2442 | 1.354 | schematic | no |
-| power_up_error | -10 to 10 | mV | -16.81 | -12.84 | -13.19 | -16.63 | schematic | no |
-| balance_start_history | at most 10 | mV | 0.4579 | 0.3829 | 0.2624 | 0.432 | schematic | yes |
-| loop_overshoot | at most 10 | % | 3.065 | 2.254 | 2.384 | 3.366 | schematic | yes |
-| pwm_gain | 5 to 7 | V/V | 5.99 | 6.962 | 6.007 | 5.577 | schematic | yes |
+| headroom | at least 0.1 | V | 0.06594 | 0.04388 | -0.000646 | 0.05196 | schematic | no |
+| duty_spread | at most 0.05 |  |  |  | 0.03883 |  | schematic | yes |
+| balance_hold_range | at least 0.02 | V | 0.121 | 0.1082 | 0.09282 | 0.1307 | schematic | yes |
+| balance_hold_range_mismatch | at least 0.02 | V | 0.05183 | 0.03426 | 0.03998 | 0.05594 | schematic | yes |
+| balance_output_range | at least 0.2 |  | 0.4867 | 0.4805 | 0.4821 | 0.4922 | schematic | yes |
+| balance_output_range_mismatch | at least 0.2 |  | 0.3151 | 0.3177 | 0.3338 | 0.2907 | schematic | yes |
+| balance_mean_move | at most 2 | mV | 1.489 | 1.613 | 1.218 | 1.988 | schematic | yes |
+| balance_margin_together | at least 60 | deg | 115.1 | 123.6 | 90.62 | 112.3 | schematic | yes |
+| balance_margin_apart | at least 60 | deg | 124.4 | 129.7 | 91.73 | 121.2 | schematic | yes |
+| balance_margin_common | at least 60 | deg | 92.05 | 92.23 | 93.31 | 91.48 | schematic | yes |
+| balance_start_low | at most 0.5 | us | 0 | 0 | 0.3772 | 0 | schematic | yes |
+| balance_start_high | at most 0.5 | us | 0 | 0 | 0.4082 | 0 | schematic | yes |
+| power_up_error | -10 to 10 | mV | -4.722 | 50.86 | 5.461 | -9.651 | schematic | no |
+| balance_start_history | at most 10 | mV | 0.1212 | 0.1797 | 0.1024 | 0.0837 | schematic | yes |
+| loop_overshoot | at most 10 | % | 3.069 | 1.742 | 2.745 | 4.726 | schematic | yes |
+| pwm_gain | 5 to 7 | V/V | 5.819 | 6.22 | 6.587 | 5.377 | schematic | yes |
 <!-- end of results -->
 
 Every figure comes from the schematic. The leaf cells are netlisted from xschem with junction
 areas from the kit, and netlist/wire_loads.spice adds estimated wire loads on the long nets
-of the core. No drawn block is simulated yet. The rows below the logic rows are the project's
-own, from signoff/newsa.toml. Offset rows give the mean plus three sigma of 40 samples.
+of the core. The phase unit is drawn and extracted, but its extracted netlist does not run in
+the whole-circuit benches yet (Layout). The rows below the logic rows are the project's own,
+from signoff/newsa.toml. Offset rows give the mean plus three sigma of 40 samples.
 
-In the run above, the CMFB loop bench still named the balance's old ports, so
-cmfb_phase_margin was not measured. The deck was mended and the row rerun with `signoff sim
-signoff/newsa.toml cmfb_loop` at the four corners on the final commit, where it reads 90.4 deg
-at typical, 93.3 at slow_hot, 91.7 at slow_cold and 88.3 at fast_cold. Every other row that
-misses is on the open list in signoff/pending with its figure: the headroom at the ramp
-extremes, the duty spread under mismatch, the balance's range and mean under mismatch, its
-start at fast_cold and the held output after a supply ramp. The typical tone0 spectrum of the
-run is in doc/tone0_spectrum.png.
+Three rows miss and are on the open list in signoff/pending with their figures: the headroom
+at the ramp extremes, and power_up_error at slow_hot, where the integrator outputs sit near
+vdd for about 0.4 us after the supply ramp because the widened integrator loads put a large
+gate on their slowly charged reference. The logic and model rows are not built yet. The same
+run gave SIGNOFF PASS for signoff/crossed_fast_hot.toml on its first two rows. The PWM gain and
+balance hold range that this crossing now also holds were added after the run and miss
+(kpwm 4.975 and 0.018 V, `signoff run signoff/crossed_fast_hot.toml` on the final commit,
+which ends SIGNOFF OPEN). signoff/phase_unit.toml ran there on the drawing of the earlier cells
+and failed LVS; on the final commit `signoff run signoff/phase_unit.toml` gives DRC clean, LVS
+match, the planted fault caught, and kpwm 9.22 to 10.37 on the extracted units against 5 to 7
+(SIGNOFF OPEN). The typical tone0 spectrum of the run is in doc/tone0_spectrum.png.
+
+A 100 mV input held for 20 us at 12 dB at typical (`make dc_hold`, run on commit 1dfbef6 with
+the balance before its last change) held the four balance integrating nodes within 0.82 mV of
+their reference over the last 10 us and the output at -406.7 mV, 10.6 mV off the network
+gain, with -0.001 mV of drift between the first and last quarters of that window. It has not
+been repeated on the final circuit.
 
 ### Simulation time
 
-The recorded run (`.ci/run` above, with eight single-thread runs on eight cores) took 27,822
-CPU seconds (7.7 CPU-hours) and 68.5 minutes of wall time, including the build and the
-planted fault. This misses the budget of 4 CPU-hours and 40 minutes on eight cores by about a
-factor of two, and a two-core machine would need about four hours, past CI's limit of two. Every
-whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run per simulated
-microsecond, which equals its CPU time there since each run had a core of its own:
+The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with one
+or two other jobs on the machine) took 17,663 CPU seconds (4.9 CPU-hours) and 58.8 minutes of
+wall time, including the build, the three configurations and the planted faults. This still
+misses the budget of 4 CPU-hours and 40 minutes, and a two-core machine would need about two
+and a half hours. The run before it, on the circuit with 540 transistors, took 7.7 CPU-hours
+and 68.5 minutes. Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice
+run per simulated microsecond:
 
 | Bench | Simulated time (us) | Runs | Wall s per us |
 |---|---|---|---|
-| tone0 | 2.3 | 9 | 435 to 495 |
-| tone12 | 1.3 | 4 | 442 to 618 |
-| sweep12 | 1.25 | 4 | 410 to 539 |
-| enable_step | 3.2 | 4 | 359 to 430 |
-| testcode | 1.46 | 4 | 410 to 508 |
-| gains | 3.6 | 1 | 423 |
-| power_up | 1.2 | 4 | 297 to 381 |
+| tone0 | 2.3 | 9 | 308 to 378 |
+| tone12 | 1.3 | 4 | 293 to 433 |
+| sweep12 | 1.25 | 4 | 272 to 368 |
+| enable_step | 3.2 | 4 | 276 to 333 |
+| testcode | 1.46 | 4 | 249 to 395 |
+| gains | 3.6 | 1 | 301 |
+| power_up | 1.2 | 4 | 171 to 245 |
 
-The simulator settings (trap with trtol 4) and the shorter benches were checked against the
-first recorded run on the first circuit (doc/notes.rst, Simulator settings and bench lengths).
-That comparison took 16,724 CPU seconds for the same benches on the first circuit. The
-present circuit takes fewer timepoints but more CPU time per microsecond, and the cause is not
-isolated yet (the star balance has twice the devices of the first one, and the ramp carries a
-low-passed cross pair).
+Half of ngspice's time goes to the PSP evaluation of the transistors, so the cost follows
+their number (484 in the amplifier) times the Newton iterations. The simulator settings (trap
+with trtol 4) and the shorter benches were checked against the first recorded run on the
+first circuit, and the options and clock sources tried since gave no gain within tolerance
+(doc/notes.rst, Simulator settings and bench lengths).
 
 ## Layout
 
