@@ -195,6 +195,15 @@ Common-mode sense pair compressed
    start-up, so they stay 2u/1u, and a sink that left saturation at slow_hot under mismatch
    gets a higher qc from a 5u/1u device.
 
+Slow integrator start after a supply ramp at slow_hot
+   power_up read 50.9 mV of error at slow_hot (recorded run of commit ab049ba), with the held
+   output still moving by -145 mV over its window, while the other corners read -9.7 to
+   5.5 mV. A run with more nodes saved showed the integrator outputs near vdd until about
+   0.8 us, 0.4 us after the supply ramp ends. The loads were widened to 11.2u/10u with a
+   9.6u/10u reference for headroom, which puts about 340 um2 of gate on nload, charged from the
+   2 uA load reference. Loads back at 4u and 2.4u read 11.2 mV in a hand run of power_up at
+   slow_hot, still settling, and narrower cmfb sinks (2u) made it worse (73 mV). This is open.
+
 Ringing with a smaller integrating capacitor
    A 0.5 pF integrating capacitor read balance_ringing at 15.1 % at typical and 19.4 % at
    fast_cold (enable_step), so it stays 1 pF, where it reads 11.9 to 14.5 % against 15.
