@@ -50,20 +50,9 @@ proc integrator::input_pair {wtotal l ng} {
 }
 
 # {name model size strips gates}, with the finger width taken from the size
-proc integrator::device {name model key strips gates} {
+proc integrator::device {args} {
     variable size
-    lassign [dict get $size $key] w l ng
-    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
-    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
-}
-
-# strips of ng fingers alternating between two nets, outer ones on the first
-proc integrator::alternate {ng outer inner} {
-    set strips [list $outer]
-    for {set k 0} {$k < $ng} {incr k} {
-        lappend strips [expr {$k % 2 ? $outer : $inner}]
-    }
-    return $strips
+    return [lay::device $size {*}$args]
 }
 
 proc integrator::draw {} {
@@ -88,7 +77,7 @@ proc integrator::draw {} {
                 [integrator::input_pair {*}[dict get $size pair]] \
             ]] \
             [list p vdd [list \
-                [$d xm5 p tail [integrator::alternate 12 vdd tail] {pbias}] \
+                [$d xm5 p tail [lay::alternate 12 vdd tail] {pbias}] \
                 [$d xm7 p bias_diode {vdd pbias vdd pbias} {pbias}] \
                 [$d xm8 p bias_off {pbias vdd} {en}] \
                 [$d xm9 p load_source {vdd nload vdd} {pbias}] \

@@ -216,6 +216,22 @@ proc lay::cap_cell {w l top bottom} {
 }
 
 # segments of matched resistors taken in turn: a1 b1 a2 b2 ...
+# transistor entry of a block's rows, sized from the block's table of total w, l and fingers
+proc lay::device {size name model key strips gates} {
+    lassign [dict get $size $key] w l ng
+    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
+    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
+}
+
+# strips of ng fingers alternating between two nets, outer ones on the first
+proc lay::alternate {ng outer inner} {
+    set strips [list $outer]
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend strips [expr {$k % 2 ? $outer : $inner}]
+    }
+    return $strips
+}
+
 proc lay::interleave {chains} {
     set parts {}
     set longest [tcl::mathfunc::max {*}[lmap chain $chains {llength $chain}]]

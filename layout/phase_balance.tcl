@@ -35,11 +35,9 @@ namespace eval phase_balance {
 }
 
 # {name model size strips gates}, with the finger width taken from the size
-proc phase_balance::device {name model key strips gates} {
+proc phase_balance::device {args} {
     variable size
-    lassign [dict get $size $key] w l ng
-    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
-    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
+    return [lay::device $size {*}$args]
 }
 
 proc phase_balance::resistor {name key a b} {

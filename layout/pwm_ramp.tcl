@@ -17,11 +17,9 @@ namespace eval pwm_ramp {
 }
 
 # {name model size strips gates}, with the finger width taken from the size
-proc pwm_ramp::device {name model key strips gates} {
+proc pwm_ramp::device {args} {
     variable size
-    lassign [dict get $size $key] w l ng
-    set model [dict get {n sg13_lv_nmos p sg13_lv_pmos} $model]
-    return [list $name $model [expr {$w / $ng}] $l $ng $strips $gates]
+    return [lay::device $size {*}$args]
 }
 
 # ramp sinks of pwm_ramp, ABBA on shared vss strips, ng fingers a side
@@ -34,15 +32,6 @@ proc pwm_ramp::ramp_sinks {wtotal l ng} {
     }
     set gates [lrepeat [expr {2 * $ng}] nsink]
     return [list xm6_xm7 sg13_lv_nmos $wf $l [llength $gates] $strips $gates]
-}
-
-# strips of ng fingers alternating between two nets, outer ones on the first
-proc pwm_ramp::alternate {ng outer inner} {
-    set strips [list $outer]
-    for {set k 0} {$k < $ng} {incr k} {
-        lappend strips [expr {$k % 2 ? $outer : $inner}]
-    }
-    return $strips
 }
 
 proc pwm_ramp::draw {} {
@@ -58,7 +47,7 @@ proc pwm_ramp::draw {} {
         ] \
         [list \
             [list n vss [list \
-                [$d xm9 n sink_diode [pwm_ramp::alternate $diode_ng vss nsink] {nsink}] \
+                [$d xm9 n sink_diode [lay::alternate $diode_ng vss nsink] {nsink}] \
                 [$d xm1 n ref_sink {pref vss} {nbias}] \
             ]] \
             [list p vdd [list \
