@@ -19,7 +19,7 @@ vinn inn_source 0 sin(0.35 {-amplitude} {tone})
 .control
 set wr_singlescale
 save ph0 heldp heldn vdd vsupply#branch
-tran 100p 1.3u
+tran 100p 1.2u
 rusage tranpoints
 wrdata tone12.txt v(ph0) v(heldp) v(heldn) v(vdd) i(vsupply)
 .endc

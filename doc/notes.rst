@@ -395,6 +395,12 @@ Shorter enable_step
    1.05 us, so a start-up slower than 0.96 us fails the bench rather than reading a figure,
    although the rows allow 2 us.
 
+Earlier tone12 window
+   tone12 read its 1 MHz period from 0.3 us. Read from 0.2 us on the same recorded waveforms
+   (run of commit bb5387f), gain_12db moves by at most 0.0023 dB (11.9132 against 11.9109 dB
+   at slow_hot), THD by at most 0.13 dB and power not at all, and from 0.15 us THD falls by up
+   to 2.3 dB. The window starts at 0.2 us and the bench stops at 1.2 us.
+
 The THD window stays at two tone periods
    The specification measures THD at 0 dB over two tone periods after 1 us of settling, so
    tone0 keeps its 128 held samples from 1 us and its 2.3 us, although one period would have

@@ -13,7 +13,7 @@ PERIOD = 10e-9
 HOLD_DELAY = 1e-9
 STOP = {
     "tone0": 2.3e-6,
-    "tone12": 1.3e-6,
+    "tone12": 1.2e-6,
     "sweep12": 1.25e-6,
     "enable_step": 2.4e-6,
     "testcode": 1.46e-6,
@@ -79,8 +79,8 @@ def tone0():
 
 def tone12():
     time, waves = _load("tone12", ["ph0", "heldp", "heldn", "vdd", "isupply"], STOP["tone12"])
-    _, held = _held(time, waves, 0.3e-6, 100)
-    power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.3e-6, 1.3e-6)
+    _, held = _held(time, waves, 0.2e-6, 100)
+    power = -measure.average(time, waves["vdd"] * waves["isupply"], 0.2e-6, 1.2e-6)
     return {
         "gain_db": measure.gain_db(abs(measure.tone(held, 1)), 0.1),
         "thd_dbc": measure.thd_dbc(held, 1),
