@@ -401,6 +401,14 @@ Earlier tone12 window
    at slow_hot), THD by at most 0.13 dB and power not at all, and from 0.15 us THD falls by up
    to 2.3 dB. The window starts at 0.2 us and the bench stops at 1.2 us.
 
+Shorter gain settings in gains
+   gains held each setting for 1.2 us and read its 1 MHz period from 0.2 us after the switch.
+   On the recorded run (commit bb5387f) a window from 0.1 us after each switch moves each
+   gain by at most 0.002 dB. A run at typical with 1.1 us settings (3.3 us in all) read
+   0.1153, 6.0999 and 12.0241 dB against 0.1134, 6.1007 and 12.0241 dB, so gain_error_db moves
+   by 0.002 dB, and the bench now runs 3.3 us. It is the last long run that CI starts, so its
+   length adds straight to the wall time.
+
 The THD window stays at two tone periods
    The specification measures THD at 0 dB over two tone periods after 1 us of settling, so
    tone0 keeps its 128 held samples from 1 us and its 2.3 us, although one period would have

@@ -17,7 +17,7 @@ STOP = {
     "sweep12": 1.25e-6,
     "enable_step": 2.4e-6,
     "testcode": 1.46e-6,
-    "gains": 3.6e-6,
+    "gains": 3.3e-6,
     "power_up": 1.2e-6,
     "dc_hold": 20e-6,
 }
@@ -238,7 +238,7 @@ def gains():
     time, waves = _load("gains", ["ph0", "heldp", "heldn"], STOP["gains"])
     errors = []
     result = {}
-    for setting, (start, nominal, amplitude) in enumerate([(0.2e-6, 1, 0.4), (1.4e-6, 2, 0.2), (2.6e-6, 4, 0.1)]):
+    for setting, (start, nominal, amplitude) in enumerate([(0.1e-6, 1, 0.4), (1.2e-6, 2, 0.2), (2.3e-6, 4, 0.1)]):
         _, held = _held(time, waves, start, 100)
         gain = measure.gain_db(abs(measure.tone(held, 1)), amplitude)
         result[f"gain_{6 * setting}db"] = gain

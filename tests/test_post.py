@@ -63,8 +63,8 @@ def test_testcode_signs(run_folder):
 
 
 def test_gains_picks_the_worst_setting(run_folder):
-    t = np.arange(0, 3.6e-6 + 1e-12, 50e-12)
-    amplitude = np.where(t < 1.2e-6, 0.4, np.where(t < 2.4e-6, 0.4 * 0.98, 0.4 * 1.01))
+    t = np.arange(0, 3.3e-6 + 1e-12, 50e-12)
+    amplitude = np.where(t < 1.1e-6, 0.4, np.where(t < 2.2e-6, 0.4 * 0.98, 0.4 * 1.01))
     out = amplitude * np.sin(2 * np.pi * 1e6 * t)
     write(run_folder, "gains", [t, clock(t), 0.6 + out / 2, 0.6 - out / 2])
     figures = post.gains()
