@@ -25,7 +25,7 @@ save outp outn xdut.xcore.sump xdut.xcore.sumn xdut.xcore.vgp xdut.xcore.vgn
 + xdut.tap0 xdut.tap1 xdut.tap2 xdut.tap3
 + xdut.xcore.intp0 xdut.xcore.intn0 xdut.xcore.intp1 xdut.xcore.intn1
 + xdut.xcore.intp2 xdut.xcore.intn2 xdut.xcore.intp3 xdut.xcore.intn3
-tran 100p 2.4u
+tran 100p 3.2u
 rusage tranpoints
 wrdata enable_step.txt v(outp) v(outn) v(xdut.xcore.sump) v(xdut.xcore.sumn)
 + v(xdut.xcore.vgp) v(xdut.xcore.vgn)

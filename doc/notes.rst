@@ -385,15 +385,15 @@ Ramp bench without the stepped unit
    units for 0.5 us (18 s at typical) and reads kpwm 5.833 at typical against 5.840 with the
    third unit beside them. The integrator gain moved to a record (make integrator_gain).
 
-Shorter enable_step
-   enable_step ran 2 us past the phase-1 kick at 1.2 us. Cut at 2.4 us, the recorded
-   waveforms of the run of commit bb5387f give exactly the same five figures at every corner
-   (balance_ringing 5.82, 9.45, 9.86 and 10.13 % at typical, slow_cold, slow_hot and
-   fast_cold), while a cut at 2.3 us already moves typical from 5.82 to 4.89 %, since a late
-   swing of the duty falls out of the window. The bench now stops at 2.4 us, which saves a
-   quarter of its four runs. The settling figures are judged before the input step at
-   1.05 us, so a start-up slower than 0.96 us fails the bench rather than reading a figure,
-   although the rows allow 2 us.
+enable_step keeps 2 us after the kick
+   Cut at 2.4 us, the recorded waveforms of the run of commit bb5387f give exactly the same
+   five figures at every corner (balance_ringing 5.82, 9.45, 9.86 and 10.13 % at typical,
+   slow_cold, slow_hot and fast_cold), and a cut at 2.3 us moves typical from 5.82 to 4.89 %,
+   since a late swing of the duty falls out of the window. The bench still runs 3.2 us,
+   because the balance ringing is read for 2 us after the kick, so that a slower balance
+   loop than the present one is still seen. The settling figures are judged before the
+   input step at 1.05 us, so a start-up slower than 0.96 us fails the bench rather than
+   reading a figure, although the rows allow 2 us.
 
 Earlier tone12 window
    tone12 read its 1 MHz period from 0.3 us. Read from 0.2 us on the same recorded waveforms

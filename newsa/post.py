@@ -15,7 +15,7 @@ STOP = {
     "tone0": 2.3e-6,
     "tone12": 1.2e-6,
     "sweep12": 1.25e-6,
-    "enable_step": 2.4e-6,
+    "enable_step": 3.2e-6,
     "testcode": 1.46e-6,
     "gains": 3.3e-6,
     "power_up": 1.2e-6,

@@ -172,8 +172,8 @@ def test_power_up_short_record_fails(run_folder):
 
 
 def enable_step_record(folder, slow_phase, sign):
-    t = np.arange(0, 2.4e-6 + 1e-12, 0.25e-9) + 0.125e-9
-    t[-1] = 2.4e-6
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
     started = np.clip(t - 0.05e-6, 0, None)
     output_cm = 0.6 + 0.1 * np.exp(-started / 50e-9)
     bump = np.exp(-(((t - 1.09e-6) / 10e-9) ** 2) / 2)
