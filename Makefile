@@ -63,12 +63,20 @@ integrator_gain: netlists
 clean:
 	rm -rf build
 
-layout: $(LAYOUT_GDS) build/layout/phase_unit.schematic.spice
+layout: $(LAYOUT_GDS) build/layout/phase_unit.schematic.spice build/layout/phase_unit.pex.spice
 
 # the schematic that signoff/phase_unit.toml compares, without the estimated wire loads
 build/layout/phase_unit.schematic.spice: netlist/phase_unit.spice $(NETLISTS) layout/lvs_schematic.py
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/lvs_schematic.py phase_unit - $@
+
+# the phase unit that signoff simulates; magic's own netlist leaves each rppd body a node with
+# only capacitors, which made the phase_ramp bench ten times slower
+build/layout/phase_unit.pex.spice: build/layout/phase_unit.gds layout/extract.tcl layout/reduce_pex.py
+	LAYOUT_CELL=phase_unit LAYOUT_EXTRACT=pex magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	  < /dev/null > build/layout/phase_unit.pex.log 2>&1 || { cat build/layout/phase_unit.pex.log; exit 1; }
+	$(PYTHON_EXE) layout/reduce_pex.py build/layout/pex/phase_unit.spice \
+	  build/layout/pex/phase_unit/phase_unit_flat.ext $@ --cell phase_unit
 
 # magic goes on reading stdin after a script error, hence /dev/null
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py

@@ -1,5 +1,5 @@
 # LVS netlist by default, or with LAYOUT_EXTRACT=pex a flat netlist with the
-# capacitance of the wiring, in the schematic's port order
+# capacitance of the wiring, in the schematic's port order, and its .ext file
 set cell $env(LAYOUT_CELL)
 set mode lvs
 if {[info exists env(LAYOUT_EXTRACT)]} {set mode $env(LAYOUT_EXTRACT)}
@@ -14,14 +14,19 @@ if {[catch {
     select top cell
     extract path .
     if {$mode eq "pex"} {
+        # flattened first, so that the .ext names each rppd body as the netlist does
+        flatten ${cell}_flat
+        load ${cell}_flat
+        select top cell
         extract do capacitance
         extract do coupling
+        extract no resistance
         extract all
         ext2spice hierarchy off
         ext2spice format ngspice
         ext2spice cthresh 0
         ext2spice subcircuit top on
-        ext2spice -o ../$cell.spice $cell
+        ext2spice -o ../$cell.spice ${cell}_flat
     } else {
         extract all
         ext2spice lvs
