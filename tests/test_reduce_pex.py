@@ -62,6 +62,7 @@ def test_body_folds_into_both_ends_of_its_own_resistor(tmp_path):
     assert found[("a", "vss")] == pytest.approx(3.0)
     assert found[("mid", "vss")] == pytest.approx(1.0)
     assert found[("b", "c")] == pytest.approx(0.05)
+    assert {pair for pair in found if "c" in pair} == {("b", "c")}
 
     totals = reduce_pex.net_totals(caps)
     assert totals["a"] == pytest.approx(3.65)
