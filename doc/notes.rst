@@ -445,10 +445,29 @@ Ramp-node wiring
    against 5 to 7 (phase_ramp, signoff/phase_unit.toml), and this is open.
 
 Extracted unit too slow to simulate
-   Magic's extraction in signoff turns each resistor body that couples to anything into a node
-   with only capacitors on it, 105 in one unit. A 0.05 us hand run took 86 s with them against
-   15 s with those nodes tied to vss, and tone12 at typical on the extracted unit did not end
-   within 61 minutes. The whole-circuit rows therefore still run on the schematic unit.
+   Magic's extraction in signoff turns each rppd body that couples to anything into a node
+   with only capacitors on it, 121 in one unit, and phase_ramp took 590 to 950 s against
+   about 30 s on the schematic. The cause was the matrix factor, 764 of 892 CPU seconds at
+   typical, about 27 ms a factor against 0.4 ms once the bodies are gone, with the same
+   number of iterations. layout/reduce_pex.py now folds each body into its resistor's two
+   ends (half of every coupling to each end, the body's own capacitance to the bulk left to
+   the rppd model, which already holds it), joins parallel fingers with m and sets
+   pre_layout=0 on the transistors, as signoff does on its own extraction. signoff/phase_unit.toml
+   simulates that netlist (extracted key), and phase_ramp takes 48 to 59 s. kpwm reads about
+   3.5 % higher than on Magic's netlist, since Magic's floating bodies lost the capacitance
+   between neighbouring resistor segments (142 fF in one unit, most of it on the resistors
+   that hang on intp and intn). Joining series segments as well ran in 35 s but moved kpwm by
+   5.3 %, and in sections of at most 50 um it broke the 1 % size check of LVS, so series
+   segments stay apart.
+
+Extracted unit in the whole circuit
+   With the reduced unit in the whole circuit (a configuration kept outside signoff/), tone12
+   at typical read 12.089 dB, -52.61 dBc and 2.853 mW in 653 CPU seconds against 12.015 dB,
+   -50.44 dBc and 2.552 mW in 385 s on the schematic, and tone0 at slow_cold -47.86 dBc in
+   808 s against -49.08 dBc in 659 s (commit fb7146a). Every row checked there is met, but
+   the whole-circuit runs cost 1.2 to 1.7 times as much, which the CPU budget cannot carry, and
+   kpwm on the unit lies outside its window, so signoff/newsa.toml keeps the schematic unit.
+   netlist/wire_loads.spice would also count the unit's own ramp-node wiring twice there.
 
 Budgets not met in the first cut
 --------------------------------
