@@ -8,6 +8,10 @@ namespace eval lay {
     # capacitance that sets the ramp amplitude close to the drawn capacitors
     variable quiet {intp intn}
     variable quiet_gap 200
+    # static nets that run between the ramp nodes' tracks of a join, and the
+    # space around those tracks
+    variable shield {vss vdd}
+    variable quiet_track_gap 400
 }
 
 proc lay::rect {layer x1 y1 x2 y2} {
@@ -590,92 +594,263 @@ proc lay::block {cell ports rows {wide {}}} {
     return [list $width $height]
 }
 
-# Blocks stand side by side, bottom-aligned, and each port trunk goes on up in
-# metal4 to a metal5 track of its net above them. placement lists
-# {instance cell {port net ...}}.
+# Blocks stand side by side in one or two rows, and each port trunk goes on in
+# metal4 to a metal5 track of its net in the channel above the first row.
+# placement lists {instance cell {port net ...} ?options?}, where the options
+# are mirror (left to right) and row (0, or 1 for the row over the channel).
+# A block of row 1 is turned upside down, so that its ports face the channel.
 proc lay::join {cell ports placement {wide {}}} {
     variable blocks
-    # the tracks run the whole width of the join, so they stand 1 um apart to keep their coupling low
-    set spacing 200
+    variable quiet
     set gap 400
-    set x 0
-    set stubs [dict create]
-    set top 0
-    set placed {}
-    foreach entry $placement {
-        lassign $entry instance block netmap
-        lassign $blocks($block) width height edge
-        lappend placed [list $instance $block $x $height]
-        foreach {port px} $edge {
-            set net [dict get $netmap $port]
-            dict lappend stubs $net [list [expr {$x + $px}] $height]
-        }
-        set top [expr {max($top, $height)}]
-        set x [expr {$x + $width + $gap}]
-    }
-    set width [expr {$x - $gap}]
 
-    # one track per net, packed left to right, ports first in their own order
-    set spans {}
-    dict for {net list} $stubs {
-        if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0} continue
-        set xs [lmap stub $list {lindex $stub 0}]
-        set reach [expr {max(29, [lay::width $net $wide] / 2 + 9)}]
-        set left [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
-        set right [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $left + 160)}]
-        lappend spans [list $left $right $net]
-    }
-    lassign [lay::pack $spans $wide] widths assigned
-    set slots [dict create]
-    foreach span $assigned {
-        lassign $span net left right slot
-        dict set slots $net [list $slot $left $right]
-    }
-    set levels {}
-    set previous ""
-    foreach w $widths {
-        if {$previous eq ""} {
-            set ty [expr {$top + 200 + $w / 2}]
-        } else {
-            set ty [expr {$ty + $previous / 2 + $spacing + $w / 2}]
+    # bounding boxes and port stubs, row by row
+    units internal
+    set rows {{} {}}
+    set ends {0 0}
+    foreach entry $placement {
+        lassign $entry instance block netmap options
+        set mirror 0
+        set row 0
+        if {[dict exists $options mirror]} {set mirror [dict get $options mirror]}
+        if {[dict exists $options row]} {set row [dict get $options row]}
+        load $block
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        lassign $blocks($block) width height edge
+        set x [lindex $ends $row]
+        set stubs {}
+        foreach {port px} $edge {
+            lappend stubs [dict get $netmap $port] [expr {$mirror ? $x + $x2 - $px : $x - $x1 + $px}]
         }
-        lappend levels $ty
-        set previous $w
+        set rowlist [lindex $rows $row]
+        lappend rowlist [list $instance $block $x $mirror $x1 $y1 $x2 $y2 $height $stubs]
+        lset rows $row $rowlist
+        lset ends $row [expr {$x + $x2 - $x1 + $gap}]
     }
-    set height [expr {$ty + $previous / 2 + 100}]
+    set top 0
+    foreach item [lindex $rows 0] {
+        set top [expr {max($top, [lindex $item 7])}]
+    }
+
+    # the second row slides along the first to the shortest ramp-node tracks
+    # that leave no metal4 stub of one row on a stub of the other
+    set shifts {0}
+    if {[llength [lindex $rows 1]]} {
+        set shifts {}
+        for {set s [expr {-[lindex $ends 1]}]} {$s <= [lindex $ends 0]} {incr s 200} {
+            lappend shifts $s
+        }
+    }
+    set best {}
+    foreach shift $shifts {
+        set plan [lay::channel $ports $rows $shift $top $wide]
+        if {$plan eq ""} continue
+        set offsets [list [expr {max(0, -$shift)}] [expr {max(0, $shift)}]]
+        set width 0
+        foreach r {0 1} {
+            if {[llength [lindex $rows $r]]} {
+                set width [expr {max($width, [lindex $offsets $r] + [lindex $ends $r] - $gap)}]
+            }
+        }
+        set cost [list [lindex $plan 0] $width]
+        if {$best eq "" || [lindex $cost 0] < [lindex $best 0 0] ||
+            ([lindex $cost 0] == [lindex $best 0 0] && $width < [lindex $best 0 1])} {
+            set best [list $cost $offsets $plan]
+        }
+    }
+    if {$best eq ""} {error "$cell: no placement of the second row clears the stubs"}
+    lassign $best cost offsets plan
+    lassign $plan length tracks stubs ceiling
 
     cellname create $cell
     load $cell
     units internal
-    foreach entry $placed {
-        lassign $entry instance block bx
-        box values $bx 0 $bx 0
-        getcell $block child 0 0
-        identify $instance
+
+    # blocks
+    foreach r {0 1} {
+        foreach item [lindex $rows $r] {
+            lassign $item instance block x mirror x1 y1 x2 y2 height
+            set bx [expr {$x + [lindex $offsets $r] - $x1}]
+            set by [expr {$r ? $ceiling - $y1 : 0}]
+            box values $bx $by $bx $by
+            getcell $block child 0 0
+            identify $instance
+            if {$mirror} {sideways}
+            if {$r} {upsidedown}
+            select clear
+        }
     }
-    dict for {net slot} $slots {
-        lassign $slot index left right
-        set ty [lindex $levels $index]
+
+    # tracks, stubs and ports
+    dict for {net track} $tracks {
+        lassign $track ty left right
         set half [expr {[lay::width $net $wide] / 2}]
+        set reach [expr {max(29, $half)}]
         lay::rect metal5 $left [expr {$ty - $half}] $right [expr {$ty + $half}]
         set inset [expr {$half > 20 ? $half - 10 : 20}]
         foreach stub [dict get $stubs $net] {
-            lassign $stub sx sy
-            lay::rect metal4 [expr {$sx - $half}] [expr {$sy - 40}] [expr {$sx + $half}] [expr {$ty + max(29, $half)}]
+            lassign $stub sx r sy
+            if {$r} {
+                lay::rect metal4 [expr {$sx - $half}] [expr {$ty - $reach}] [expr {$sx + $half}] [expr {$sy + 40}]
+            } else {
+                lay::rect metal4 [expr {$sx - $half}] [expr {$sy - 40}] [expr {$sx + $half}] [expr {$ty + $reach}]
+            }
             lay::rect via4 [expr {$sx - $inset}] [expr {$ty - $inset}] [expr {$sx + $inset}] [expr {$ty + $inset}]
         }
     }
     set index 1
     foreach net $ports {
-        if {![dict exists $slots $net]} continue
-        lassign [dict get $slots $net] slot left
-        set ty [lindex $levels $slot]
+        if {![dict exists $tracks $net]} continue
+        lassign [dict get $tracks $net] ty left
         box values $left [expr {$ty - 20}] [expr {$left + 40}] [expr {$ty + 20}]
         label $net c metal5
         port make $index
         incr index
     }
-    return [list $width $height]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Tracks of a join for one shift of its second row: the total length of the
+# ramp-node tracks, each net's track {y left right}, each net's stubs
+# {x row yport} and the bottom of the second row; empty when stubs collide.
+# The ramp nodes take tracks of their own with the shield nets between them,
+# so that they couple to static nets rather than to each other.
+proc lay::channel {ports rows shift top wide} {
+    variable quiet
+    variable shield
+    variable quiet_track_gap
+    set spacing 200
+    set offsets [list [expr {max(0, -$shift)}] [expr {max(0, $shift)}]]
+    set two [expr {[llength [lindex $rows 1]] > 0}]
+
+    # stubs by net
+    set stubs [dict create]
+    foreach r {0 1} {
+        foreach item [lindex $rows $r] {
+            lassign $item instance block x mirror x1 y1 x2 y2 height list
+            foreach {net sx} $list {
+                # row 0 ports stand at the block's top; row 1 ports this far above its bottom
+                set sy [expr {$r ? $y2 - $height : $height}]
+                dict lappend stubs $net [list [expr {$sx + [lindex $offsets $r]}] $r $sy]
+            }
+        }
+    }
+
+    # spans, grouped by the rows they reach
+    set spans [dict create]
+    set groups [dict create lower {} mixed {} upper {}]
+    dict for {net list} $stubs {
+        if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0} {
+            dict unset stubs $net
+            continue
+        }
+        set xs [lmap stub $list {lindex $stub 0}]
+        set reach [expr {max(29, [lay::width $net $wide] / 2 + 9)}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $left + 160)}]
+        dict set spans $net [list $left $right $net]
+        if {$net in $quiet || $net in $shield} continue
+        set reached [lsort -unique [lmap stub $list {lindex $stub 1}]]
+        set group [dict get {0 lower 1 upper} [lindex $reached 0]]
+        if {[llength $reached] > 1} {set group mixed}
+        dict lappend groups $group [dict get $spans $net]
+    }
+
+    # levels from the bottom of the channel up, each {width nets}
+    set middle {}
+    foreach net [lmap net $quiet {expr {[dict exists $spans $net] ? $net : [continue]}}] {
+        if {$middle ne ""} {
+            foreach other $shield {
+                if {[dict exists $spans $other]} {lappend middle [list [lay::width $other $wide] $other]}
+            }
+        }
+        lappend middle [list [lay::width $net $wide] $net]
+    }
+    set packed [dict create]
+    foreach group {lower mixed upper} {
+        set levels {}
+        lassign [lay::pack [dict get $groups $group] $wide] widths assigned
+        foreach w $widths {lappend levels [list $w {}]}
+        foreach span $assigned {
+            lassign $span net left right slot
+            set level [lindex $levels $slot]
+            lset levels $slot 1 [linsert [lindex $level 1] end $net]
+        }
+        dict set packed $group $levels
+    }
+    set mixed [dict get $packed mixed]
+    set half [expr {([llength $mixed] + 1) / 2}]
+    if {$two} {
+        set order [concat [dict get $packed lower] [lrange $mixed 0 [expr {$half - 1}]] $middle \
+                       [lrange $mixed $half end] [dict get $packed upper]]
+    } else {
+        set order [concat $middle [dict get $packed lower]]
+    }
+
+    # track heights
+    set tracks [dict create]
+    set previous ""
+    set was_quiet 0
+    foreach level $order {
+        lassign $level w nets
+        set is_quiet [expr {[llength [lmap net $nets {expr {$net in $quiet ? 1 : [continue]}}]] > 0}]
+        if {$previous eq ""} {
+            set ty [expr {$top + 200 + $w / 2}]
+        } else {
+            set gap [expr {$is_quiet || $was_quiet ? $quiet_track_gap : $spacing}]
+            set ty [expr {$ty + $previous / 2 + $gap + $w / 2}]
+        }
+        foreach net $nets {
+            lassign [dict get $spans $net] left right
+            dict set tracks $net [list $ty $left $right]
+        }
+        set previous $w
+        set was_quiet $is_quiet
+    }
+    set ceiling [expr {$ty + $previous / 2 + ($two ? 200 : 100)}]
+
+    # stubs of the two rows that would touch
+    if {$two} {
+        set below {}
+        set above {}
+        dict for {net list} $stubs {
+            set ty [lindex [dict get $tracks $net] 0]
+            set reach [expr {max(29, [lay::width $net $wide] / 2)}]
+            foreach stub $list {
+                lassign $stub sx r
+                set entry [list $net $sx [lay::width $net $wide] [expr {$r ? $ty - $reach : $ty + $reach}]]
+                if {$r} {lappend above $entry} else {lappend below $entry}
+            }
+        }
+        foreach low $below {
+            lassign $low net1 x1 w1 end1
+            foreach high $above {
+                lassign $high net2 x2 w2 end2
+                if {abs($x1 - $x2) >= ($w1 + $w2) / 2 + 60} continue
+                # stubs of one net meet on its track, where they must coincide
+                if {$net1 eq $net2 ? $x1 != $x2 : $end1 + 60 > $end2} {return {}}
+            }
+        }
+    }
+
+    # port heights of the second row
+    dict for {net list} $stubs {
+        dict set stubs $net [lmap stub $list {
+            lassign $stub sx r sy
+            list $sx $r [expr {$r ? $ceiling + $sy : $sy}]
+        }]
+    }
+    set length 0
+    foreach net $quiet {
+        if {[dict exists $tracks $net]} {
+            lassign [dict get $tracks $net] ty left right
+            set length [expr {$length + $right - $left}]
+        }
+    }
+    return [list $length $tracks $stubs $ceiling]
 }
 
 # left-edge packing of {left right net} spans into tracks 60 apart; gives the track widths
