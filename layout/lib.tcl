@@ -601,7 +601,6 @@ proc lay::block {cell ports rows {wide {}}} {
 # A block of row 1 is turned upside down, so that its ports face the channel.
 proc lay::join {cell ports placement {wide {}}} {
     variable blocks
-    variable quiet
     set gap 400
 
     # bounding boxes and port stubs, row by row
@@ -617,7 +616,7 @@ proc lay::join {cell ports placement {wide {}}} {
         load $block
         select top cell
         lassign [box values] x1 y1 x2 y2
-        lassign $blocks($block) width height edge
+        lassign [lrange $blocks($block) 1 2] height edge
         set x [lindex $ends $row]
         set stubs {}
         foreach {port px} $edge {
