@@ -595,7 +595,9 @@ proc lay::block {cell ports rows {wide {}}} {
 }
 
 # Blocks stand side by side in one or two rows, and each port trunk goes on in
-# metal4 to a metal5 track of its net in the channel above the first row.
+# metal4 to a metal5 track of its net in the channel above the first row. The
+# first row is aligned at the top, so that no block's stubs cross the height
+# of a taller neighbour.
 # placement lists {instance cell {port net ...} ?options?}, where the options
 # are mirror (left to right) and row (0, or 1 for the row over the channel).
 # A block of row 1 is turned upside down, so that its ports face the channel.
@@ -671,7 +673,7 @@ proc lay::join {cell ports placement {wide {}}} {
         foreach item [lindex $rows $r] {
             lassign $item instance block x mirror x1 y1 x2 y2 height
             set bx [expr {$x + [lindex $offsets $r] - $x1}]
-            set by [expr {$r ? $ceiling - $y1 : 0}]
+            set by [expr {$r ? $ceiling - $y1 : $top - $y2}]
             box values $bx $by $bx $by
             getcell $block child 0 0
             identify $instance
@@ -731,8 +733,8 @@ proc lay::channel {ports rows shift top wide} {
         foreach item [lindex $rows $r] {
             lassign $item instance block x mirror x1 y1 x2 y2 height list
             foreach {net sx} $list {
-                # row 0 ports stand at the block's top; row 1 ports this far above its bottom
-                set sy [expr {$r ? $y2 - $height : $height}]
+                # row 1 ports stand this far above the row's bottom
+                set sy [expr {$r ? $y2 - $height : $top - $y2 + $height}]
                 dict lappend stubs $net [list [expr {$sx + [lindex $offsets $r]}] $r $sy]
             }
         }
