@@ -198,11 +198,37 @@ Common-mode sense pair compressed
 Slow integrator start after a supply ramp at slow_hot
    power_up read 50.9 mV of error at slow_hot (recorded run of commit ab049ba), with the held
    output still moving by -145 mV over its window, while the other corners read -9.7 to
-   5.5 mV. A run with more nodes saved showed the integrator outputs near vdd until about
-   0.8 us, 0.4 us after the supply ramp ends. The loads were widened to 11.2u/10u with a
-   9.6u/10u reference for headroom, which puts about 340 um2 of gate on nload, charged from the
-   2 uA load reference. Loads back at 4u and 2.4u read 11.2 mV in a hand run of power_up at
-   slow_hot, still settling, and narrower cmfb sinks (2u) made it worse (73 mV). This is open.
+   5.5 mV. The integrator outputs stood near vdd until about 0.8 us. The widened loads were
+   suspected first, but loads back at 4u and 2.4u still read 11.2 mV. A run with more nodes
+   saved showed nload settled by 0.65 us while nsink, the gate of the ramp sinks, stood at
+   0.04 V at 0.4 us and 0.28 V at 0.8 us, so the ramp source ran without its sinks. The
+   40u/20u sinks and their diode put about 2,400 um2 of gate on nsink, charged from 8.6 uA.
+   The sinks are now 40u/10u, with half the gate, and power_up reads 3.6, -4.3, 2.7 and
+   -5.5 mV at slow_hot, typical, slow_cold and fast_cold (hand runs of commit 3f99258). At the
+   slow corners the held output still drifts by about -8 mV over the window. The shorter
+   sinks cost integrator gain at slow_hot (29.35 dB against 33.27 dB, make integrator_gain),
+   and gain_12db there reads 11.83 dB against 11.91 (tone12); 15u sinks gave 31.3 dB but
+   started 0.1 us later.
+
+Integrator and ramp headroom
+   Wider NMOS devices on the low ramp node gave no headroom by themselves, since the cmfb sets
+   that node's level and it fell about as far as vdsat did. The level is set by the share of
+   ipwm/2 that the ramp sinks carry, the rest going through the cmfb sinks: with the sink
+   reference at 5.7u the sinks carry 0.83 of it and the integrator outputs stand about 40 mV
+   higher (5.4u left the low-node sense with 24 % of its tail at slow_cold). The cmfb sense
+   pair went from 12u/1u to 24u/0.5u and its reference from 4u/1u to 8u/0.5u for a lower
+   source-gate voltage, since the tail's margin is the level less vgp, which follows the
+   difference of the two source-gate voltages, and the cmfb diode and sinks from 8u/8u to
+   10u/8u. Every integrator and ramp device now keeps 0.103 V or more (headroom, every
+   corner); shorter loads (5u) and cmfb devices (4u) started faster but cost up to 3 dB of
+   integrator gain and were not kept.
+
+PWM gain spread over the crossings
+   The 40u/10u sinks widened the spread of kpwm over the locked and crossed corners to 4.954
+   to 6.937, a ratio of 1.400 that the window of 5 to 7 cannot hold. The ramp source at 0.5 um
+   made it 1.471, and at 26.94u/2u 1.373, so kpwm reads 5.45 to 6.62 at the locked corners,
+   5.027 at ff, 85 C and 1.08 V with bcs passives, and up to 6.90 over the crossings of
+   records/crossed.toml (ramp bench, hand runs of commit 3f99258).
 
 Ringing with a smaller integrating capacitor
    A 0.5 pF integrating capacitor read balance_ringing at 15.1 % at typical and 19.4 % at
