@@ -126,27 +126,27 @@ C {lab_pin.sym} -20 480 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 510 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {sinks off when disabled} 40 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=MKP1 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=MKP1 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 450 0 0 {name=l77 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 240 480 0 0 {name=l78 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 280 510 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 480 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {half sink, abba with the other side, 64 um2 per side for 1.3 mV} 300 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MKP2 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half sink, abba with the other side, 96 um2 per side, wide for 0.1 V over vdsat at 17 uA a side} 300 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 480 0 0 {name=MKP2 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 0 {name=l81 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 500 480 0 0 {name=l82 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 540 510 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 480 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {half sink, abba with the other side, 64 um2 per side for 1.3 mV} 560 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=MKN1 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half sink, abba with the other side, 96 um2 per side, wide for 0.1 V over vdsat at 17 uA a side} 560 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=MKN1 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 450 0 0 {name=l85 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 760 480 0 0 {name=l86 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 800 510 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 480 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {half sink, abba with the other side, 64 um2 per side for 1.3 mV} 820 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MKN2 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half sink, abba with the other side, 96 um2 per side, wide for 0.1 V over vdsat at 17 uA a side} 820 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MKN2 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 0 {name=l89 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1020 480 0 0 {name=l90 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1060 510 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 480 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {half sink, abba with the other side, 64 um2 per side for 1.3 mV} 1080 420 0 0 0.2 0.2 {}
+T {half sink, abba with the other side, 96 um2 per side, wide for 0.1 V over vdsat at 17 uA a side} 1080 420 0 0 0.2 0.2 {}
