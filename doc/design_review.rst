@@ -40,7 +40,7 @@ First review
        mismatch THD -49.2 dBc, duty spread 0.012 to 0.037, ringing 0 % at every corner.
    * - 3. Servo sink mismatch is an untested input offset.
      - serious
-     - Sinks of four 4u/8u units, two per side (64 um2 a side), for a common-centroid pair.
+     - Sinks of four 6u/8u units, two per side (96 um2 a side), for a common-centroid pair.
      - offset_total (offset bench, 40 samples at slow_cold): 4.98 mV at 3 sigma in the
        recorded run.
    * - 4. 12 dB bandwidth has no margin at slow_hot.

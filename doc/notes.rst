@@ -190,10 +190,29 @@ Local reference and reverse conduction at release
 Common-mode sense pair compressed
    A phase that needs a large correction drove its integrating node beyond the weak-inversion
    range of the output pair, about 70 mV, and the mean moved with it. The output pairs run
-   2 uA with 6 kohm of degeneration, which keeps the node swings small. Wider output devices
-   (8u/1u) coupled -40 to -100 mV into the integrating node through their gates during
-   start-up, so they stay 2u/1u, and a sink that left saturation at slow_hot under mismatch
+   2 uA with degeneration, which keeps the node swings small. Wider output devices (8u/1u)
+   coupled -40 to -100 mV into the integrating node through their gates during start-up, so
+   the pair keeps 2 um2 of gate, and a sink that left saturation at slow_hot under mismatch
    gets a higher qc from a 5u/1u device.
+
+Balance output tails out of saturation
+   The output tails kept -0.001 V at slow_cold (headroom). The hold level comes from the xm19
+   diode, which spreads by about 0.17 V from slow_cold to ff at 85 C, so it cannot be low
+   enough for the tails at one end and high enough for xm25 at the other, and the margin had
+   to come from the pair and the tails. The output pair is now 8u/0.25u, the same 2 um2 of
+   gate in weak inversion with a lower source-gate voltage, and pbias runs at half its current
+   density (xm1 16u/2u, every tail twice as wide). The weak-inversion pair doubled the output
+   transconductance, so the degeneration went from 6 to 12 kohm (6 kohm lowered the apart
+   margin to 68 degrees at slow_cold, 40 kohm failed the mean move under mismatch at 3.5 mV).
+   Pairs of 3 to 4 um2 of gate coupled the integrator's start into the hold node (balance_start
+   0.73 to 1.18 us at fast_cold), and wider or shorter common-mode sinks shifted the mean by
+   -1.5 to -1.8 mV and slowed the start, so both stay. The slower pbias needed a 0.6 pF reset
+   capacitor for a later release, and xm21 at 3.3u brings the mean of the integrating nodes
+   back to +0.6 to +4.1 mV, which also gives the crossed fast-hot corner its hold range
+   (0.0265 V against 0.02). Every balance and servo device keeps 0.109 V or more (headroom,
+   hand runs of commit 127e6c8, the servo sinks at 6u/8u). Wide single-finger PMOS devices read
+   a higher source-gate voltage than narrower ones at ss and 0 C in the kit's model (32u/2u
+   with ng=1 544 mV against 499 mV for 16u/2u at 4 uA), so wide devices are split into fingers.
 
 Slow integrator start after a supply ramp at slow_hot
    power_up read 50.9 mV of error at slow_hot (recorded run of commit ab049ba), with the held
