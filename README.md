@@ -142,8 +142,9 @@ tracks, and a net that spans several channels, or is a port, has a Metal4 trunk.
 vss tracks and trunks are 0.8 um wide, every other wire is 0.2 um. Ports end on Metal4 at the
 top edge of the block, numbered in the schematic's order. Long rppd resistors are straight
 segments in series joined by their own tracks, and matched resistors have their segments
-interleaved. The phase unit places the blocks side by side and joins their ports on Metal5
-above them.
+interleaved. The phase unit places its blocks in two rows that face one channel, the upper row
+turned upside down, and joins their ports on Metal5 tracks in that channel. intp and intn get
+tracks of their own with vss and vdd between them.
 
 | Cell | Size (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
@@ -151,11 +152,11 @@ above them.
 | class_d | 6.56 x 21.97 | 144 | clean | match |
 | integrator | 65.16 x 64.82 | 4223 | clean | match |
 | integrator_pair | 10.09 x 9.63 | 97 | clean | match |
-| pwm_ramp | 164.09 x 67.04 | 11001 | clean | match |
-| ramp_sinks | 163.99 x 15.79 | 2590 | clean | match |
+| pwm_ramp | 84.09 x 67.04 | 5637 | clean | match |
+| ramp_sinks | 83.98 x 15.79 | 1327 | clean | match |
 | ugb_rc | 31.94 x 31.15 | 995 | clean | match |
-| phase_balance | 118.90 x 109.12 | 12974 | clean | match |
-| phase_unit | 438.47 x 121.17 | 53128 | clean | match |
+| phase_balance | 124.90 x 118.24 | 14768 | clean | match |
+| phase_unit | 227.00 x 205.88 | 46734 | clean | match |
 
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
 `make layout-drc` and `make layout-lvs`, on the final commit. signoff/phase_unit.toml checks
@@ -175,22 +176,25 @@ layout/ramp_sinks.spice. Each block keeps its device sizes in one table at the t
 netgen keeps shorted devices and signoff drops them, so layout/lvs_schematic.py writes the
 schematic that each of them reads, with and without the drawn dummies.
 
-The phase unit is a first cut, and two of its figures miss. The seven blocks stand in one row
-438 um wide, so the unit covers 53,128 um2 against the 6000 um2 of the plan, and intp and intn
-carry about 137 and 109 fF of wiring (layout/net_caps.py on the extracted netlist) against the
-12 and 35 fF estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on
-the extracted units reads 9.1 to 10.2 against 5 to 7. A two-dimensional floorplan with the
-ramp nodes short is the next step. Magic's extraction in signoff also turns each resistor body
-into a node with only capacitors on it, and tone12 on the extracted unit did not finish within
-an hour, so every row of signoff/newsa.toml still runs on the schematic unit. All three are on
-the open list.
+signoff/phase_unit.toml simulates the project's own extraction, build/layout/phase_unit.pex.spice,
+which layout/reduce_pex.py makes from Magic's flat netlist: each rppd body, which Magic leaves as
+a node with only capacitors on it, is folded into its resistor's two ends, and parallel fingers
+are joined. This made the phase_ramp bench about fifteen times faster (48 to 59 s a corner).
+
+The phase unit is a first cut, and two of its figures miss. It covers 46,734 um2 against the
+6000 um2 of the plan, and intp and intn carry 86 and 75 fF of wiring (layout/net_caps.py on the
+reduced extraction), most of it inside pwm_ramp and the integrator, against the 12 and 35 fF
+estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on the extracted
+units reads 8.03 to 9.09 against 5 to 7. With the extracted unit in place a whole-circuit run
+costs 1.2 to 1.7 times as much (`make extracted`, records/extracted.toml), so every row of
+signoff/newsa.toml still runs on the schematic unit. Both are on the open list.
 
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
 
 doc/phase_unit_layout.png shows the phase unit as drawn, built by `make layout-plot` from
-build/layout/phase_unit.gds: from the left, ugb_rc, pwm_ramp, the integrator, the slicer, the two
-class_d drivers and phase_balance.
+build/layout/phase_unit.gds: phase_balance, the slicer and the integrator in the lower row, and
+pwm_ramp, ugb_rc and the two class_d drivers upside down in the upper row.
 
 ## Use
 
