@@ -146,9 +146,8 @@ from the recorded run of the README unless a run is named.
        nothing is left at a level that is not its own when the reset lets go.
      - balance_start (starts from each rail, history figure): 0 to 0.41 us against 0.5, and
        0.36 to 0.40 us at the worst crossing. power_up_error (supply ramp with en high,
-       100 mV at 12 dB): -7.4 to 5.7 mV at every corner (hand runs of commit 3ff0d69), after the
-       ramp sinks went to 40u/10u, since their 2,400 um2 of gate had held the ramp without its
-       sinks until about 0.8 us at slow_hot (50.9 mV in the run of commit ab049ba).
+       100 mV at 12 dB): -9.7 to 5.5 mV at three corners but 50.9 mV at slow_hot, where the
+       integrator's own start after the supply ramp is too slow; on the open list.
    * - 13. The main loop's margin is hidden behind the post filter, which cuts the step's
        overshoot at the pins.
      - serious
@@ -192,8 +191,8 @@ from the recorded run of the README unless a run is named.
      - moderate
      - Rows of the project's own.
      - duty_spread (5 samples at slow_cold): 0.039 at most against 0.05 (0.079 to 0.218 with
-       the mirror balance); headroom (duties 0.05 and 0.95, every corner): 0.103 V or more
-       against 0.1 (hand runs of commit 3ff0d69).
+       the mirror balance); headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
+       against 0.1, on the open list.
    * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
      - serious
      - Each drive is divided locally (150 kohm over 50 kohm), and separate 200 kohm arms form
@@ -215,7 +214,8 @@ from the recorded run of the README unless a run is named.
      - moderate
      - The headroom bench holds the integrator outputs at the ramp's far extreme for duties of
        0.05 and 0.95 with kpwm 5.
-     - headroom: 0.103 V (integrator input tail, slow_cold) or more. The bench now reaches the extreme it names (it stood 0.05 to 0.16 V short when it moved the
+     - headroom: -0.001 V (balance output tail, slow_cold) to 0.066 V, on the open list. The
+       bench now reaches the extreme it names (it stood 0.05 to 0.16 V short when it moved the
        virtual ground), and its post fails when the held difference misses the target.
    * - 24. A 15 % bound on the summing-node overshoot passes a loop with about 50 degrees.
      - moderate
@@ -231,35 +231,32 @@ its network and the bias with the virtual ground held at 0.35 V and a bench curr
 integrator outputs to the ramp's far extreme for a duty of 0.05 or 0.95 with kpwm 5, both ramp
 switches on, the cmfb held at its state for the duty's average, and the balance's drives and
 star at that duty. Its post fails when the held difference misses the target by more than
-5 mV. The headroom row holds the margin to 0.1 V at every corner and both duties. The
-recorded run of commit ab049ba missed at every corner, with -0.001 V on the balance output
-tails at slow_cold, 0.044 V on the integrator cmfb tails at slow_hot and 0.052 V on the ramp
-sinks at fast_cold. The final cells meet it (hand runs of commit 3ff0d69):
+5 mV. The headroom row holds the margin to 0.1 V at every corner and both duties. In the
+recorded run every corner misses:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Least margin (V)
-     - Next devices under 0.12 V
+     - Next devices under 0.1 V
    * - typical
-     - 0.120, integrator cmfb sink
-     - none
+     - 0.066, ramp sink at the valley
+     - cmfb sink 0.073, integrator load 0.094, servo sink 0.095
    * - slow_hot
-     - 0.107, integrator input tail
-     - cmfb sink 0.114, cmfb tail and servo sinks 0.115
+     - 0.044, integrator cmfb tail
+     - ramp sink 0.061, cmfb sink 0.069, balance output tail 0.074
    * - slow_cold
-     - 0.103, integrator input tail
-     - balance output tails 0.107 to 0.110, integrator cmfb tail 0.109
+     - -0.001, balance output tail
+     - integrator cmfb tail 0.053, balance common-mode tail 0.089
    * - fast_cold
-     - 0.107, integrator cmfb sink
-     - servo sinks 0.119
+     - 0.052, ramp sink at the valley
+     - cmfb sink 0.061, integrator load 0.080, servo sink 0.086
 
-The two duties give the same figures on the mirrored devices. The integrator and ramp gained
-their margin from a higher ramp valley (the ramp sinks carry 0.83 of ipwm/2), a cmfb sense
-pair with less source-gate voltage and shorter, wider ramp sinks; the balance from an output
-pair in weak inversion and tails at half the current density; the servo from 6u/8u sinks
-(doc/notes.rst).
+The two duties give the same figures on the mirrored devices. The 40u/20u ramp sinks lifted
+the ramp sinks from -0.031 to -0.081 V on the earlier cells to 0.052 V or more. The balance's
+output tails run 2 uA from a 1.08 V supply at slow_cold, and the integrator's cmfb tails at
+2.7 uA keep 0.044 V at slow_hot, so the row stays open with these three groups to mend.
 
 Crossed corners
 ---------------

@@ -190,29 +190,27 @@ Local reference and reverse conduction at release
 Common-mode sense pair compressed
    A phase that needs a large correction drove its integrating node beyond the weak-inversion
    range of the output pair, about 70 mV, and the mean moved with it. The output pairs run
-   2 uA with degeneration, which keeps the node swings small. Wider output devices (8u/1u)
-   coupled -40 to -100 mV into the integrating node through their gates during start-up, so
-   the pair keeps 2 um2 of gate, and a sink that left saturation at slow_hot under mismatch
+   2 uA with 6 kohm of degeneration, which keeps the node swings small. Wider output devices
+   (8u/1u) coupled -40 to -100 mV into the integrating node through their gates during
+   start-up, so they stay 2u/1u, and a sink that left saturation at slow_hot under mismatch
    gets a higher qc from a 5u/1u device.
 
 Balance output tails out of saturation
-   The output tails kept -0.001 V at slow_cold (headroom). The hold level comes from the xm19
+   The output tails keep -0.001 V at slow_cold (headroom). The hold level comes from the xm19
    diode, which spreads by about 0.17 V from slow_cold to ff at 85 C, so it cannot be low
-   enough for the tails at one end and high enough for xm25 at the other, and the margin had
-   to come from the pair and the tails. The output pair is now 8u/0.25u, the same 2 um2 of
-   gate in weak inversion with a lower source-gate voltage, and pbias runs at half its current
-   density (xm1 16u/2u, every tail twice as wide). The weak-inversion pair doubled the output
-   transconductance, so the degeneration went from 6 to 12 kohm (6 kohm lowered the apart
-   margin to 68 degrees at slow_cold, 40 kohm failed the mean move under mismatch at 3.5 mV).
-   Pairs of 3 to 4 um2 of gate coupled the integrator's start into the hold node (balance_start
-   0.73 to 1.18 us at fast_cold), and wider or shorter common-mode sinks shifted the mean by
-   -1.5 to -1.8 mV and slowed the start, so both stay. The slower pbias needed a 0.6 pF reset
-   capacitor for a later release, and xm21 at 3.3u brings the mean of the integrating nodes
-   back to +0.6 to +4.1 mV, which also gives the crossed fast-hot corner its hold range
-   (0.0265 V against 0.02). Every balance and servo device keeps 0.109 V or more (headroom,
-   hand runs of commit 127e6c8, the servo sinks at 6u/8u). Wide single-finger PMOS devices read
-   a higher source-gate voltage than narrower ones at ss and 0 C in the kit's model (32u/2u
-   with ng=1 544 mV against 499 mV for 16u/2u at 4 uA), so wide devices are split into fingers.
+   enough for the tails at one end and high enough for xm25 at the other, and the margin must
+   come from the pair and the tails. A balance with its output pair at 8u/0.25u (the same
+   2 um2 of gate, in weak inversion), 12 kohm of degeneration (the pair's doubled
+   transconductance lowered the apart margin to 68 degrees at slow_cold with 6 kohm, and
+   40 kohm failed the mean move under mismatch), pbias at half its current density, a 0.6 pF
+   reset capacitor and the common-mode tail at 3.3u kept every balance device at 0.109 V or
+   more and read 0.0265 V of hold range at the crossed fast-hot corner (hand runs of commit
+   127e6c8). With the present integrator it read balance_mean_move 0.54 to 0.85 mV over
+   40 samples, but power_up -14.6, 15.5 and 74.0 mV at fast_cold, slow_cold and slow_hot,
+   since the tails now deliver their whole current into the integrator outputs while these
+   come down after the supply ramp. It was not kept. Wide single-finger PMOS devices read a
+   higher source-gate voltage than narrower ones at ss and 0 C in the kit's model (32u/2u with
+   ng=1 544 mV against 499 mV for 16u/2u at 4 uA), so wide devices are split into fingers.
 
 Slow integrator start after a supply ramp at slow_hot
    power_up read 50.9 mV of error at slow_hot (recorded run of commit ab049ba), with the held
@@ -222,32 +220,30 @@ Slow integrator start after a supply ramp at slow_hot
    saved showed nload settled by 0.65 us while nsink, the gate of the ramp sinks, stood at
    0.04 V at 0.4 us and 0.28 V at 0.8 us, so the ramp source ran without its sinks. The
    40u/20u sinks and their diode put about 2,400 um2 of gate on nsink, charged from 8.6 uA.
-   The sinks are now 40u/10u, with half the gate, and power_up reads 3.6, -4.3, 2.7 and
-   -5.5 mV at slow_hot, typical, slow_cold and fast_cold (hand runs of commit 3f99258). At the
-   slow corners the held output still drifts by about -8 mV over the window. The shorter
-   sinks cost integrator gain at slow_hot (29.35 dB against 33.27 dB, make integrator_gain),
-   and gain_12db there reads 11.83 dB against 11.91 (tone12); 15u sinks gave 31.3 dB but
-   started 0.1 us later.
+   Sinks of 40u/10u, with a sink reference at 5.7u (the sinks then carry 0.83 of ipwm/2 and
+   the integrator outputs stand about 40 mV higher), a cmfb sense pair at 24u/0.5u with its
+   reference at 8u/0.5u, cmfb sinks at 10u/8u and a 26.94u/2u ramp source gave power_up -7.4
+   to 5.7 mV at every corner, every integrator and ramp device 0.103 V of headroom or more,
+   and kpwm 5.027 to 6.90 over every corner and crossing (hand runs of commit 3f99258), at an
+   integrator gain of 29.35 dB at slow_hot against 33.27 dB and gain_12db 11.80 dB there.
+   With the present balance the higher integrator outputs moved balance_mean_move to 5.0 to
+   5.7 mV over 40 samples, and with the balance of the previous entry to 2.4 to 2.7 mV while
+   balance_ringing read 29.4 % at slow_cold (enable_step; a 1.5 or 2 pF integrating capacitor
+   gave 27.9 and 26.3 %, and 18 or 24 kohm of degeneration failed the mean move at 3.5 and
+   4.6 mV). Neither was kept, and power_up_error stays open at slow_hot.
 
 Integrator and ramp headroom
-   Wider NMOS devices on the low ramp node gave no headroom by themselves, since the cmfb sets
-   that node's level and it fell about as far as vdsat did. The level is set by the share of
-   ipwm/2 that the ramp sinks carry, the rest going through the cmfb sinks: with the sink
-   reference at 5.7u the sinks carry 0.83 of it and the integrator outputs stand about 40 mV
-   higher (5.4u left the low-node sense with 24 % of its tail at slow_cold). The cmfb sense
-   pair went from 12u/1u to 24u/0.5u and its reference from 4u/1u to 8u/0.5u for a lower
-   source-gate voltage, since the tail's margin is the level less vgp, which follows the
-   difference of the two source-gate voltages, and the cmfb diode and sinks from 8u/8u to
-   10u/8u. Every integrator and ramp device now keeps 0.103 V or more (headroom, every
-   corner); shorter loads (5u) and cmfb devices (4u) started faster but cost up to 3 dB of
-   integrator gain and were not kept.
+   Wider NMOS devices on the low ramp node give no headroom by themselves, since the cmfb sets
+   that node's level and it falls about as far as vdsat does. The level is set by the share of
+   ipwm/2 that the ramp sinks carry (the rest goes through the cmfb sinks), and the cmfb tails'
+   margin is the level less vgp, which follows the difference of the source-gate voltages of
+   the sense pair and its reference. Shorter loads (5u) and cmfb devices (4u) started faster
+   but cost up to 3 dB of integrator gain.
 
 PWM gain spread over the crossings
-   The 40u/10u sinks widened the spread of kpwm over the locked and crossed corners to 4.954
-   to 6.937, a ratio of 1.400 that the window of 5 to 7 cannot hold. The ramp source at 0.5 um
-   made it 1.471, and at 26.94u/2u 1.373, so kpwm reads 5.45 to 6.62 at the locked corners,
-   5.027 at ff, 85 C and 1.08 V with bcs passives, and up to 6.90 over the crossings of
-   records/crossed.toml (ramp bench, hand runs of commit 3f99258).
+   40u/10u ramp sinks widen the spread of kpwm over the locked and crossed corners to 4.954 to
+   6.937, a ratio of 1.400 that the window of 5 to 7 cannot hold. A ramp source at 0.5 um made
+   it 1.471, and at 26.94u/2u 1.373 (ramp bench, hand runs of commit 3f99258).
 
 Ringing with a smaller integrating capacitor
    A 0.5 pF integrating capacitor read balance_ringing at 15.1 % at typical and 19.4 % at

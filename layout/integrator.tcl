@@ -10,10 +10,10 @@ namespace eval integrator {
         load_source {4.8 1.0 2}
         load_diode {9.6 10.0 1}
         cm_tail {7.2 1.0 3}
-        cm_sense {24.0 0.5 2}
-        cm_ref {8.0 0.5 1}
-        cm_diode {10.0 8.0 1}
-        cm_sink {10.0 8.0 1}
+        cm_sense {12.0 1.0 2}
+        cm_ref {4.0 1.0 1}
+        cm_diode {8.0 8.0 1}
+        cm_sink {8.0 8.0 1}
         lp_tail {0.9 6.0 1}
         lp_pair {2.0 1.0 1}
         lp_res {0.5 192.0}

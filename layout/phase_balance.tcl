@@ -2,28 +2,28 @@ namespace eval phase_balance {
     # xschem/phase_balance.sch: total w, l and fingers (or copies) of each device,
     # w and l of each resistor and capacitor
     variable size {
-        bias_diode {16.0 2.0 1}
+        bias_diode {8.0 2.0 1}
         bias_sink {4.0 6.0 1}
         wait_source {0.4 40.0 1}
         wait_sink {1.0 2.0 1}
-        wait_cap {20.0 20.0}
+        wait_cap {14.0 14.0}
         inverter_p {0.5 0.13 1}
         inverter_n {0.5 0.13 1}
-        int_tail {1.6 10.0 1}
+        int_tail {0.8 10.0 1}
         int_pair {2.0 8.0 1}
-        prop_tail {2.0 2.0 1}
+        prop_tail {1.0 2.0 1}
         prop_pair {2.0 2.0 1}
         prop_res {0.5 192.0}
-        prop_diode {4.5 1.0 1}
+        prop_diode {5.0 1.0 1}
         int_cap {25.8 25.8}
         reset {0.5 0.13 1}
-        cm_tail {3.3 10.0 1}
-        cm_pair {4.0 2.0 1}
+        cm_tail {1.8 10.0 1}
+        cm_pair {2.0 4.0 1}
         cm_diode {1.0 12.0 1}
         cm_sink {1.0 12.0 1}
-        out_tail {8.0 2.0 1}
-        out_pair {8.0 0.25 1}
-        out_res {0.5 23.0}
+        out_tail {4.0 2.0 1}
+        out_pair {2.0 1.0 1}
+        out_res {0.5 12.0}
         upper_res {0.5 288.0}
         lower_res {0.5 96.0}
         divider_cap {10.0 10.0}

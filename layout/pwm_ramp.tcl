@@ -3,11 +3,11 @@ namespace eval pwm_ramp {
     variable size {
         ref_sink {1.0 1.0 1}
         ref_diode {2.0 1.0 1}
-        source {26.94 2.0 6}
+        source {13.8 1.0 6}
         steer {3.0 0.2 1}
-        sink {40.0 10.0 4}
-        sink_source {5.7 1.0 3}
-        sink_diode {40.0 10.0 4}
+        sink {40.0 20.0 4}
+        sink_source {6.9 1.0 3}
+        sink_diode {40.0 20.0 4}
         ramp_cap {7.75 7.75}
         lp_tail {0.5 2.0 1}
         lp_pair {8.0 1.0 2}

@@ -157,8 +157,8 @@ C {lab_pin.sym} 320 370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 320 400 0 0 {name=l44 lab=vdd}
 T {cmfb tail 2.7 uA; at 1.8 uA the common mode settled too slowly for the balance start} 340 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12
-l=0.5u
-w=24u
+l=1u
+w=12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -168,10 +168,10 @@ C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=intp}
 C {lab_pin.sym} 320 570 0 0 {name=l47 lab=ctailp}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=vdd}
-T {cmfb sense, 3x m13, l=0.5u for a low vsg} 340 580 0 0 0.2 0.2 {}
+T {cmfb sense, 3x m13, wide for a low vsg so the tail keeps 0.1 V} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=M13
-l=0.5u
-w=8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -181,7 +181,7 @@ C {lab_pin.sym} 320 830 0 0 {name=l49 lab=cmfb}
 C {lab_pin.sym} 280 800 0 0 {name=l50 lab=vgp}
 C {lab_pin.sym} 320 770 0 0 {name=l51 lab=ctailp}
 C {lab_pin.sym} 320 800 0 0 {name=l52 lab=vdd}
-T {cmfb reference, takes the whole tail at the ramp extreme, so 8u/0.5u for a low vsg and 0.1 V on the tail} 340 780 0 0 0.2 0.2 {}
+T {cmfb reference} 340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M14
 l=1u
 w=7.2u
@@ -196,8 +196,8 @@ C {lab_pin.sym} 320 970 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 320 1000 0 0 {name=l56 lab=vdd}
 T {cmfb tail} 340 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M15
-l=0.5u
-w=24u
+l=1u
+w=12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -209,8 +209,8 @@ C {lab_pin.sym} 320 1170 0 0 {name=l59 lab=ctailn}
 C {lab_pin.sym} 320 1200 0 0 {name=l60 lab=vdd}
 T {cmfb sense} 340 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=M16
-l=0.5u
-w=8u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -223,7 +223,7 @@ C {lab_pin.sym} 320 1400 0 0 {name=l64 lab=vdd}
 T {cmfb reference} 340 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M17
 l=8u
-w=10u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -236,7 +236,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l68 lab=vss}
 T {cmfb diode, same size as the sinks} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M18
 l=8u
-w=10u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,10 +246,10 @@ C {lab_pin.sym} 620 170 0 0 {name=l69 lab=intp}
 C {lab_pin.sym} 580 200 0 0 {name=l70 lab=cmfb}
 C {lab_pin.sym} 620 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vss}
-T {cmfb sink, 10u/8u for a low vdsat at the ramp valley; l=4u lost about 1 dB of integrator gain} 640 180 0 0 0.2 0.2 {}
+T {cmfb sink, w=8u for a low vdsat at the ramp valley} 640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M19
 l=8u
-w=10u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -259,7 +259,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l73 lab=intn}
 C {lab_pin.sym} 580 400 0 0 {name=l74 lab=cmfb}
 C {lab_pin.sym} 620 430 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l76 lab=vss}
-T {cmfb sink, carries what the ramp sinks leave of ipwm/2} 640 380 0 0 0.2 0.2 {}
+T {cmfb sink 0 to 3 uA} 640 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M20
 l=6u
 w=0.9u

@@ -168,7 +168,7 @@ C {lab_pin.sym} 550 480 0 0 {name=l28 lab=vss}
 T {0.1 pF} 590 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -500 0 0 {name=M1
 l=2u
-w=16u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1170 -530 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1170 -470 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 1130 -500 0 1 {name=l31 lab=pbias}
 C {lab_pin.sym} 1170 -500 0 0 {name=l32 lab=vdd}
-T {pmos reference, 3.6 uA, wide so that every tail on pbias keeps a low vdsat} 1190 -460 0 0 0.2 0.2 {}
+T {pmos reference, 3.6 uA} 1190 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 400 0 0 {name=M2
 l=6u
 w=4u
@@ -220,13 +220,13 @@ C {lab_pin.sym} 1470 400 0 0 {name=l44 lab=vss}
 T {about 1 uA from nbias} 1490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=C8
 model=cap_cmim
-w=20u
-l=20u
+w=14u
+l=14u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1450 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1450 -170 0 0 {name=l46 lab=waiting}
-T {0.6 pF, follows a supply ramp and holds the reset until pbias has settled} 1490 -160 0 0 0.2 0.2 {}
+T {0.3 pF, follows a supply ramp and delays the release} 1490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -1000 0 0 {name=M32
 l=0.13u
 w=0.5u
@@ -281,7 +281,7 @@ C {lab_pin.sym} 2070 700 0 0 {name=l62 lab=vss}
 T {inverter} 2090 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -500 0 0 {name=M5
 l=10u
-w=1.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -320,7 +320,7 @@ C {lab_pin.sym} 1970 -200 0 0 {name=l74 lab=vdd}
 T {star p, drain to vss} 1990 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -500 0 1 {name=M8
 l=10u
-w=1.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -359,7 +359,7 @@ C {lab_pin.sym} 2430 -200 0 1 {name=l86 lab=vdd}
 T {own n drive, drain to vss} 2410 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -500 0 0 {name=M13
 l=2u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -398,7 +398,7 @@ C {lab_pin.sym} 3070 -200 0 0 {name=l106 lab=vdd}
 T {star p} 3090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -500 0 1 {name=M16
 l=2u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -461,7 +461,7 @@ C {lab_pin.sym} 3350 130 0 0 {name=l122 lab=qc}
 T {100k} 3390 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M19
 l=1u
-w=4.5u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -496,7 +496,7 @@ C {lab_pin.sym} 4070 400 0 0 {name=l132 lab=vss}
 T {shorts the capacitor until the bias is up} 4090 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4550 -500 0 0 {name=M21
 l=10u
-w=3.3u
+w=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -506,10 +506,10 @@ C {lab_pin.sym} 4570 -530 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 4570 -470 0 0 {name=l142 lab=tailc}
 C {lab_pin.sym} 4530 -500 0 1 {name=l143 lab=pbias}
 C {lab_pin.sym} 4570 -500 0 0 {name=l144 lab=vdd}
-T {about two integrating tails, trimmed so that the mean of the integrating nodes sits near q2} 4590 -460 0 0 0.2 0.2 {}
+T {190 nA tail, two integrating tails} 4590 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4450 -200 0 0 {name=M22
-l=2u
-w=4u
+l=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -519,10 +519,10 @@ C {lab_pin.sym} 4470 -230 0 0 {name=l145 lab=tailc}
 C {lab_pin.sym} 4470 -170 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 4430 -200 0 1 {name=l147 lab=hold}
 C {lab_pin.sym} 4470 -200 0 0 {name=l148 lab=vdd}
-T {senses the integrating node, short for headroom above it} 4490 -160 0 0 0.2 0.2 {}
+T {senses the integrating node} 4490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4650 -200 0 1 {name=M23
-l=2u
-w=4u
+l=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -561,7 +561,7 @@ C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
 T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -573,8 +573,8 @@ C {lab_pin.sym} 5030 -500 0 1 {name=l163 lab=pbias}
 C {lab_pin.sym} 5070 -500 0 0 {name=l164 lab=vdd}
 T {output tail 2 uA, for the integrator offset of 40 samples} 5090 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -200 0 0 {name=M27
-l=0.25u
-w=8u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -584,10 +584,10 @@ C {lab_pin.sym} 5070 -230 0 0 {name=l165 lab=outa}
 C {lab_pin.sym} 5070 -170 0 0 {name=l166 lab=intn}
 C {lab_pin.sym} 5030 -200 0 1 {name=l167 lab=hold}
 C {lab_pin.sym} 5070 -200 0 0 {name=l168 lab=vdd}
-T {output pair, short for a low vsg. Keep the gate area at 2 um2, since more gate couples the integrator's start into the integrating node} 5090 -160 0 0 0.2 0.2 {}
+T {output pair} 5090 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -500 0 1 {name=M28
 l=2u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -599,8 +599,8 @@ C {lab_pin.sym} 5570 -500 0 0 {name=l171 lab=pbias}
 C {lab_pin.sym} 5530 -500 0 1 {name=l172 lab=vdd}
 T {output tail 2 uA} 5510 -460 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5550 -200 0 1 {name=M29
-l=0.25u
-w=8u
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -613,7 +613,7 @@ C {lab_pin.sym} 5530 -200 0 1 {name=l176 lab=vdd}
 T {output pair} 5510 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 5300 -350 0 0 {name=R11
 w=0.5u
-l=23u
+l=12u
 model=rppd
 body=vss
 spiceprefix=X
@@ -622,7 +622,7 @@ m=1
 }
 C {lab_pin.sym} 5300 -380 0 0 {name=l177 lab=outa}
 C {lab_pin.sym} 5300 -320 0 0 {name=l178 lab=outb}
-T {12k degeneration, between the node swing under mismatch and the balance crossovers} 5340 -310 0 0 0.2 0.2 {}
+T {6k degeneration, low so that the integrating node swings little} 5340 -310 0 0 0.2 0.2 {}
 T {local dividers, own low-pass and star arms} -50 -750 0 0 0.4 0.4 {}
 T {bias and reset} 1100 -750 0 0 0.4 0.4 {}
 T {integrating transconductor} 1700 -750 0 0 0.4 0.4 {}

@@ -152,11 +152,11 @@ tracks of their own with vss and vdd between them.
 | class_d | 6.56 x 21.97 | 144 | clean | match |
 | integrator | 65.16 x 64.82 | 4223 | clean | match |
 | integrator_pair | 10.09 x 9.63 | 97 | clean | match |
-| pwm_ramp | 84.09 x 67.04 | 5637 | clean | match |
-| ramp_sinks | 83.98 x 15.79 | 1327 | clean | match |
+| pwm_ramp | 164.09 x 67.04 | 11001 | clean | match |
+| ramp_sinks | 163.99 x 15.79 | 2590 | clean | match |
 | ugb_rc | 31.94 x 31.15 | 995 | clean | match |
-| phase_balance | 124.90 x 118.24 | 14768 | clean | match |
-| phase_unit | 227.00 x 205.88 | 46734 | clean | match |
+| phase_balance | 118.90 x 109.12 | 12974 | clean | match |
+| phase_unit | 221.00 x 197.96 | 43748 | clean | match |
 
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
 `make layout-drc` and `make layout-lvs`, on the final commit. signoff/phase_unit.toml checks
@@ -181,8 +181,8 @@ which layout/reduce_pex.py makes from Magic's flat netlist: each rppd body, whic
 a node with only capacitors on it, is folded into its resistor's two ends, and parallel fingers
 are joined. This made the phase_ramp bench about fifteen times faster (48 to 59 s a corner).
 
-The phase unit is a first cut, and two of its figures miss. It covers 46,734 um2 against the
-6000 um2 of the plan, and intp and intn carry 86 and 75 fF of wiring (layout/net_caps.py on the
+The phase unit is a first cut, and two of its figures miss. It covers 43,748 um2 against the
+6000 um2 of the plan, and intp and intn carry 94 and 78 fF of wiring (layout/net_caps.py on the
 reduced extraction), most of it inside pwm_ramp and the integrator, against the 12 and 35 fF
 estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on the extracted
 units reads 8.03 to 9.09 against 5 to 7. With the extracted unit in place a whole-circuit run
