@@ -147,7 +147,8 @@ from the recorded run of the README unless a run is named.
      - balance_start (starts from each rail, history figure): 0 to 0.41 us against 0.5, and
        0.36 to 0.40 us at the worst crossing. power_up_error (supply ramp with en high,
        100 mV at 12 dB): -9.7 to 5.5 mV at three corners but 50.9 mV at slow_hot, where the
-       integrator's own start after the supply ramp is too slow; on the open list.
+       ramp sinks' reference starts too slowly after the supply ramp; on the open list.
+       Shorter ramp sinks met it at every corner but moved the balance rows (doc/notes.rst).
    * - 13. The main loop's margin is hidden behind the post filter, which cuts the step's
        overshoot at the pins.
      - serious
@@ -254,9 +255,11 @@ recorded run every corner misses:
      - cmfb sink 0.061, integrator load 0.080, servo sink 0.086
 
 The two duties give the same figures on the mirrored devices. The 40u/20u ramp sinks lifted
-the ramp sinks from -0.031 to -0.081 V on the earlier cells to 0.052 V or more. The balance's
-output tails run 2 uA from a 1.08 V supply at slow_cold, and the integrator's cmfb tails at
-2.7 uA keep 0.044 V at slow_hot, so the row stays open with these three groups to mend.
+the ramp sinks from -0.031 to -0.081 V on the earlier cells to 0.052 V or more. The servo
+sinks are now 6u/8u and keep 0.115 V or more. The balance's output tails run 2 uA from a
+1.08 V supply at slow_cold, and the integrator's cmfb tails at 2.7 uA keep 0.044 V at
+slow_hot. Cells that gave every device 0.103 V or more failed balance_ringing and
+balance_mean_move (doc/notes.rst), so the row stays open with three groups to mend.
 
 Crossed corners
 ---------------
@@ -268,8 +271,8 @@ and ss at 85 C and 1.08 V with bcs passives, with the typical corner beside them
 run, on the cells of the recorded run of commit eee1c92, found the balance start at 1.49 us
 from vss and 0.76 us from vdd at ff, 85 C and 1.08 V, and 0.52 to 0.58 us at four more
 crossings, against 0.5 us. The balance without the mirror mends it. The table gives the
-second run, on the final cells (`signoff run records/crossed.toml -j 1`, 2026-12-20). No block
-stopped working.
+second run, on the final cells before the servo sinks went from 4u/8u to 6u/8u
+(`signoff run records/crossed.toml -j 1`, 2026-12-20). No block stopped working.
 
 .. list-table::
    :header-rows: 1
