@@ -206,9 +206,10 @@ Balance output tails out of saturation
    reset capacitor and the common-mode tail at 3.3u kept every balance device at 0.109 V or
    more and read 0.0265 V of hold range at the crossed fast-hot corner (hand runs of commit
    127e6c8). With the present integrator it read balance_mean_move 0.54 to 0.85 mV over
-   40 samples, but power_up -14.6, 15.5 and 74.0 mV at fast_cold, slow_cold and slow_hot,
-   since the tails now deliver their whole current into the integrator outputs while these
-   come down after the supply ramp. It was not kept. Wide single-finger PMOS devices read a
+   40 samples, but balance_ringing 38.3 % at slow_cold (enable_step; 10.8 % at fast_cold), with the
+   kick's return undershooting in the second block of eight periods, and power_up -14.6, 15.5 and 74.0 mV at fast_cold, slow_cold and slow_hot, since the tails now
+   deliver their whole current into the integrator outputs while these come down after the
+   supply ramp. It was not kept. Wide single-finger PMOS devices read a
    higher source-gate voltage than narrower ones at ss and 0 C in the kit's model (32u/2u with
    ng=1 544 mV against 499 mV for 16u/2u at 4 uA), so wide devices are split into fingers.
 
@@ -226,9 +227,10 @@ Slow integrator start after a supply ramp at slow_hot
    to 5.7 mV at every corner, every integrator and ramp device 0.103 V of headroom or more,
    and kpwm 5.027 to 6.90 over every corner and crossing (hand runs of commit 3f99258), at an
    integrator gain of 29.35 dB at slow_hot against 33.27 dB and gain_12db 11.80 dB there.
-   With the present balance the higher integrator outputs moved balance_mean_move to 5.0 to
-   5.7 mV over 40 samples, and with the balance of the previous entry to 2.4 to 2.7 mV while
-   balance_ringing read 29.4 % at slow_cold (enable_step; a 1.5 or 2 pF integrating capacitor
+   With the present balance these cells read balance_ringing 6.4 % at slow_cold, but the
+   higher integrator outputs moved balance_mean_move to 5.0 to 5.7 mV over 40 samples, and
+   with the balance of the previous entry to 2.4 to 2.7 mV while balance_ringing read 29.4 %
+   at slow_cold (enable_step; a 1.5 or 2 pF integrating capacitor
    gave 27.9 and 26.3 %, and 18 or 24 kohm of degeneration failed the mean move at 3.5 and
    4.6 mV). Neither was kept, and power_up_error stays open at slow_hot.
 
