@@ -35,27 +35,27 @@ the mean of the four integrating nodes, and a reset holds them at their referenc
 ## Results
 
 <!-- results: written by python3 -m newsa.results -->
-Worst figure of each row at each corner, from `.ci/run on a clean clone of commit ab049ba (signoff run signoff/newsa.toml), 2026-12-20 18:21 to 19:20 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 4957de0 (signoff run signoff/newsa.toml), 2026-12-21 00:28 to 01:09 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| gain_12db | 11.7 to 12.3 | dB | 12.01 | 11.91 | 11.99 | 12.07 | schematic | yes |
-| thd_0db | at most -40 | dBc | -54.07 | -54.54 | -49.08 | -53.18 | schematic | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -48.94 |  | schematic | yes |
-| bandwidth_12db | at least 5 | MHz | 8.212 | 6.533 | 7.538 | 9.768 | schematic | yes |
-| overshoot_0db | at most 15 | % | 1.284 | 0.7539 | 0.6727 | 2.042 | schematic | yes |
+| gain_12db | 11.7 to 12.3 | dB | 12.02 | 11.91 | 11.99 | 12.07 | schematic | yes |
+| thd_0db | at most -40 | dBc | -53.99 | -54.65 | -49.15 | -53.1 | schematic | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -48.93 |  | schematic | yes |
+| bandwidth_12db | at least 5 | MHz | 8.208 | 6.535 | 7.576 | 9.742 | schematic | yes |
+| overshoot_0db | at most 15 | % | 1.397 | 0.8477 | 0.7327 | 1.929 | schematic | yes |
 | offset | -15 to 15 | mV |  |  | 3.766 |  | schematic | yes |
-| offset_total | -15 to 15 | mV |  |  | 6.631 |  | schematic | yes |
+| offset_total | -15 to 15 | mV |  |  | 6.526 |  | schematic | yes |
 | power | at most 4 | mW | 2.552 |  |  |  | schematic | yes |
 | test_code_rise | at least 3 | counts | 7 | 7 | 7 | 7 | schematic | yes |
 | test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | schematic | yes |
-| cm_settling | at most 2 | us | 0.5818 | 0.4682 | 0.2862 | 0.5132 | schematic | yes |
-| internal_settling | at most 2 | us | 0.8948 | 0.9414 | 0.9264 | 0.8342 | schematic | yes |
-| function | -0.3 to 0.3 | dB | 0.03423 | -0.005795 | 0.01782 | 0.06163 | schematic | yes |
-| function_typical | at most 0.3 | dB | 0.1134 |  |  |  | schematic | yes |
+| cm_settling | at most 2 | us | 0.5826 | 0.469 | 0.2904 | 0.5134 | schematic | yes |
+| internal_settling | at most 2 | us | 0.8952 | 0.9416 | 0.9268 | 0.8346 | schematic | yes |
+| function | -0.3 to 0.3 | dB | 0.03433 | -0.005727 | 0.01773 | 0.06205 | schematic | yes |
+| function_typical | at most 0.3 | dB | 0.1157 |  |  |  | schematic | yes |
 | cmfb_phase_margin | at least 45 | deg | 86.05 | 87.08 | 91.13 | 83.56 | schematic | yes |
-| servo_phase_margin | at least 45 | deg | 67 | 74.66 | 67.25 | 62.02 | schematic | yes |
-| balance_ringing | at most 15 | % | 5.825 | 9.855 | 9.448 | 10.13 | schematic | yes |
+| servo_phase_margin | at least 45 | deg | 69.99 | 76.61 | 70.27 | 65.52 | schematic | yes |
+| balance_ringing | at most 15 | % | 5.221 | 7.612 | 10.5 | 9.08 | schematic | yes |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -64,20 +64,20 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
 | headroom | at least 0.1 | V | 0.06594 | 0.04388 | -0.000646 | 0.05196 | schematic | no |
-| duty_spread | at most 0.05 |  |  |  | 0.03883 |  | schematic | yes |
-| balance_hold_range | at least 0.02 | V | 0.121 | 0.1082 | 0.09282 | 0.1307 | schematic | yes |
-| balance_hold_range_mismatch | at least 0.02 | V | 0.05183 | 0.03426 | 0.03998 | 0.05594 | schematic | yes |
+| duty_spread | at most 0.05 |  |  |  | 0.03896 |  | schematic | yes |
+| balance_hold_range | at least 0.02 | V | 0.1207 | 0.1082 | 0.09267 | 0.1304 | schematic | yes |
+| balance_hold_range_mismatch | at least 0.02 | V | 0.05217 | 0.03507 | 0.04013 | 0.05633 | schematic | yes |
 | balance_output_range | at least 0.2 |  | 0.4867 | 0.4805 | 0.4821 | 0.4922 | schematic | yes |
-| balance_output_range_mismatch | at least 0.2 |  | 0.3151 | 0.3177 | 0.3338 | 0.2907 | schematic | yes |
-| balance_mean_move | at most 2 | mV | 1.489 | 1.613 | 1.218 | 1.988 | schematic | yes |
-| balance_margin_together | at least 60 | deg | 115.1 | 123.6 | 90.62 | 112.3 | schematic | yes |
-| balance_margin_apart | at least 60 | deg | 124.4 | 129.7 | 91.73 | 121.2 | schematic | yes |
+| balance_output_range_mismatch | at least 0.2 |  | 0.3163 | 0.3188 | 0.3347 | 0.2922 | schematic | yes |
+| balance_mean_move | at most 2 | mV | 1.461 | 1.564 | 1.196 | 1.933 | schematic | yes |
+| balance_margin_together | at least 60 | deg | 114.2 | 124 | 90.34 | 111.4 | schematic | yes |
+| balance_margin_apart | at least 60 | deg | 123.2 | 130.5 | 91.4 | 120 | schematic | yes |
 | balance_margin_common | at least 60 | deg | 92.05 | 92.23 | 93.31 | 91.48 | schematic | yes |
 | balance_start_low | at most 0.5 | us | 0 | 0 | 0.3772 | 0 | schematic | yes |
 | balance_start_high | at most 0.5 | us | 0 | 0 | 0.4082 | 0 | schematic | yes |
-| power_up_error | -10 to 10 | mV | -4.722 | 50.86 | 5.461 | -9.651 | schematic | no |
+| power_up_error | -10 to 10 | mV | -4.711 | 51.59 | 5.888 | -9.686 | schematic | no |
 | balance_start_history | at most 10 | mV | 0.1212 | 0.1797 | 0.1024 | 0.0837 | schematic | yes |
-| loop_overshoot | at most 10 | % | 3.069 | 1.742 | 2.745 | 4.726 | schematic | yes |
+| loop_overshoot | at most 10 | % | 3.324 | 1.824 | 2.649 | 4.546 | schematic | yes |
 | pwm_gain | 5 to 7 | V/V | 5.819 | 6.22 | 6.587 | 5.377 | schematic | yes |
 <!-- end of results -->
 
@@ -87,17 +87,16 @@ of the core. The phase unit is drawn and extracted, but its extracted netlist do
 the whole-circuit benches yet (Layout). The rows below the logic rows are the project's own,
 from signoff/newsa.toml. Offset rows give the mean plus three sigma of 40 samples.
 
-Three rows miss and are on the open list in signoff/pending with their figures: the headroom
-at the ramp extremes, and power_up_error at slow_hot, where the integrator outputs sit near
-vdd for about 0.4 us after the supply ramp because the widened integrator loads put a large
-gate on their slowly charged reference. The logic and model rows are not built yet. The same
-run gave SIGNOFF PASS for signoff/crossed_fast_hot.toml on its first two rows. The PWM gain and
-balance hold range that this crossing now also holds were added after the run and miss
-(kpwm 4.975 and 0.018 V, `signoff run signoff/crossed_fast_hot.toml` on the final commit,
-which ends SIGNOFF OPEN). signoff/phase_unit.toml ran there on the drawing of the earlier cells
-and failed LVS; on the final commit `signoff run signoff/phase_unit.toml` gives DRC clean, LVS
-match, the planted fault caught, and kpwm 9.22 to 10.37 on the extracted units against 5 to 7
-(SIGNOFF OPEN). The typical tone0 spectrum of the run is in doc/tone0_spectrum.png.
+Two rows miss and are on the open list in signoff/pending with their figures: the headroom
+at the ramp extremes, and power_up_error at slow_hot, where the ramp sinks' reference starts
+too slowly after the supply ramp. Cells that met both broke balance_ringing and
+balance_mean_move and were not kept (doc/notes.rst). The logic and model rows are not built
+yet. The same run gave SIGNOFF OPEN for signoff/crossed_fast_hot.toml, where the balance start
+is met and the PWM gain (4.975) and the balance hold range (0.018 V) miss, and for
+signoff/phase_unit.toml, with DRC clean, LVS match, the planted fault caught and kpwm 8.17 to
+9.28 on the extracted units against 5 to 7. Every configuration's failures are on the open
+list, and .ci/run exited 0. The typical tone0 spectrum in doc/tone0_spectrum.png is from an
+earlier run of the same circuit.
 
 A 100 mV input held for 20 us at 12 dB at typical (`make dc_hold`, run on commit 1dfbef6 with
 the balance before its last change) held the four balance integrating nodes within 0.82 mV of
@@ -107,29 +106,32 @@ been repeated on the final circuit.
 
 ### Simulation time
 
-The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with one
-or two other jobs on the machine) took 17,663 CPU seconds (4.9 CPU-hours) and 58.8 minutes of
-wall time, including the build, the three configurations and the planted faults. This still
-misses the budget of 4 CPU-hours and 40 minutes, and a two-core machine would need about two
-and a half hours. The run before it, on the circuit with 540 transistors, took 7.7 CPU-hours
-and 68.5 minutes. Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice
-run per simulated microsecond:
+The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with two
+other runs on the machine for its first five minutes) took 16,149 CPU seconds (4.5 CPU-hours)
+and 41.2 minutes of wall time, including the build, the three configurations and the planted
+faults. This still misses the budget of 4 CPU-hours and 40 minutes, and a two-core machine
+would need about two and a quarter hours. The runs before it took 4.9 CPU-hours and 58.8
+minutes (commit ab049ba) and 7.7 CPU-hours and 68.5 minutes (the circuit with 540
+transistors). Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run
+per simulated microsecond, which is its CPU time per microsecond since each run has one thread:
 
 | Bench | Simulated time (us) | Runs | Wall s per us |
 |---|---|---|---|
-| tone0 | 2.3 | 9 | 308 to 378 |
-| tone12 | 1.3 | 4 | 293 to 433 |
-| sweep12 | 1.25 | 4 | 272 to 368 |
-| enable_step | 3.2 | 4 | 276 to 333 |
-| testcode | 1.46 | 4 | 249 to 395 |
-| gains | 3.6 | 1 | 301 |
-| power_up | 1.2 | 4 | 171 to 245 |
+| tone0 | 2.3 | 9 | 227 to 277 |
+| tone12 | 1.2 | 4 | 233 to 313 |
+| sweep12 | 1.25 | 4 | 252 to 310 |
+| enable_step | 3.2 | 4 | 213 to 277 |
+| testcode | 1.46 | 4 | 230 to 319 |
+| gains | 3.3 | 1 | 267 |
+| power_up | 1.2 | 4 | 172 to 237 |
 
 Half of ngspice's time goes to the PSP evaluation of the transistors, so the cost follows
-their number (484 in the amplifier) times the Newton iterations. The simulator settings (trap
-with trtol 4) and the shorter benches were checked against the first recorded run on the
-first circuit, and the options and clock sources tried since gave no gain within tolerance
-(doc/notes.rst, Simulator settings and bench lengths).
+their number (484 in the amplifier) times the Newton iterations. The whole-circuit runs take
+about 14,400 of the 16,149 CPU seconds, tone0 alone 5,265 over nine runs. The simulator settings
+(trap with trtol 4) and the bench lengths were each checked against a recorded run, and the
+options and clock sources tried since gave no gain within tolerance (doc/notes.rst, Simulator
+settings and bench lengths). The phase unit's own extraction cut its three phase_ramp runs
+from 1,964 to 189 seconds.
 
 ## Layout
 
@@ -185,7 +187,7 @@ The phase unit is a first cut, and two of its figures miss. It covers 43,748 um2
 6000 um2 of the plan, and intp and intn carry 94 and 78 fF of wiring (layout/net_caps.py on the
 reduced extraction), most of it inside pwm_ramp and the integrator, against the 12 and 35 fF
 estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on the extracted
-units reads 8.03 to 9.09 against 5 to 7. With the extracted unit in place a whole-circuit run
+units reads 8.17 to 9.28 against 5 to 7. With the extracted unit in place a whole-circuit run
 costs 1.2 to 1.7 times as much (`make extracted`, records/extracted.toml), so every row of
 signoff/newsa.toml still runs on the schematic unit. Both are on the open list.
 
