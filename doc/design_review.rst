@@ -168,15 +168,15 @@ from the recorded run of the README unless a run is named.
      - serious
      - A 10 fC kick into intp of phase 1 alone at 1.2 us, read for 2 us on means of eight
        periods.
-     - balance_ringing (enable_step): 5.8 to 10.1 % against 15; balance_loop rows for both
+     - balance_ringing (enable_step): 5.2 to 10.5 % against 15; balance_loop rows for both
        modes and the common mode: 90.6 degrees or more.
    * - 16. CI takes 83 to 87 minutes on 8 cores.
      - critical
      - trap with trtol 4, decks without the counter where test is low, shorter testcode, gains,
        tone12 and sweep12, each checked against the recorded run (doc/notes.rst).
-     - Total CPU and wall time of the recorded run in the README: 4.9 CPU-hours and 58.8
-       minutes on eight cores (7.7 and 68.5 before the slicer and balance lost 56
-       transistors), over the budget and on the open list.
+     - Total CPU and wall time of the recorded run in the README: 4.5 CPU-hours and 41.2
+       minutes on eight cores (4.9 and 58.8 in the run of commit ab049ba, 7.7 and 68.5 before
+       the slicer and balance lost 56 transistors), over the budget and on the open list.
    * - 17. THD sits near the simulator's accuracy floor.
      - moderate
      - tone0 at typical with trap, trtol 1 and reltol 1e-4 reads -57.80 dBc against -57.69 with
