@@ -181,7 +181,8 @@ schematic that each of them reads, with and without the drawn dummies.
 signoff/phase_unit.toml simulates the project's own extraction, build/layout/phase_unit.pex.spice,
 which layout/reduce_pex.py makes from Magic's flat netlist: each rppd body, which Magic leaves as
 a node with only capacitors on it, is folded into its resistor's two ends, and parallel fingers
-are joined. This made the phase_ramp bench about fifteen times faster (48 to 59 s a corner).
+are joined. This made the phase_ramp bench more than ten times faster (48 to 66 s a corner
+against 590 to 950 s).
 
 The phase unit is a first cut, and two of its figures miss. It covers 43,748 um2 against the
 6000 um2 of the plan, and intp and intn carry 94 and 78 fF of wiring (layout/net_caps.py on the
@@ -209,7 +210,8 @@ pwm_ramp, ugb_rc and the two class_d drivers upside down in the upper row.
 | `make crossed` | runs the block benches at crossed corners (records/crossed.toml) and prints their table; not part of CI |
 | `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical (records/long.toml), too long for CI |
 | `make integrator_gain` | prints the in-circuit integrator gain of a clocked phase unit at the four corners (records/long.toml), a record outside CI |
-| `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/ |
+| `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/, with the phase unit's reduced extraction |
+| `make extracted` | runs tone12, tone0 and sweep12 at typical with the extracted phase unit (records/extracted.toml), a record outside CI |
 | `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
 | `make layout-plot` | redraws doc/phase_unit_layout.png from the phase unit's GDS |
 | `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
@@ -224,12 +226,12 @@ every failure is on the open list in signoff/pending.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| layout/ | Magic Tcl that draws the blocks, the EXTBlock fix-up of its GDS, the LVS schematic writer and a net capacitance summary |
+| layout/ | Magic Tcl that draws the blocks, the EXTBlock fix-up of its GDS, the LVS schematic writer, the reduction of the extracted netlist and a net capacitance summary |
 | netlist/ | phase_unit, newsa_core and newsa, hand-written SPICE above the leaf cells |
 | rtl/ | the test counter in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
 | newsa/ | measurement module, bench post-processing and plots |
 | signoff/ | the configurations (the amplifier, the drawn phase unit, one crossed corner), the locked limits and the open list |
-| records/ | configurations of the runs recorded outside CI: crossed corners and the 20 us DC hold |
+| records/ | configurations of the runs recorded outside CI: crossed corners, the 20 us DC hold, the integrator gain and the whole-circuit benches on the extracted unit |
 | tests/ | tests of the measurement code, and in tests/faults/ the planted faults |
 | doc/ | design review table, design notes, plots |
