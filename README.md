@@ -109,8 +109,11 @@ been repeated on the final circuit.
 The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with two
 other runs on the machine for its first five minutes) took 16,149 CPU seconds (4.5 CPU-hours)
 and 41.2 minutes of wall time, including the build, the three configurations and the planted
-faults. This still misses the budget of 4 CPU-hours and 40 minutes, and a two-core machine
-would need about two and a quarter hours. The runs before it took 4.9 CPU-hours and 58.8
+faults. A second run of the same circuit on commit 00037bc, whose later commits change only
+this file, gave the same values.csv in 18,134 CPU seconds (5.0 CPU-hours) and 47.4 minutes on
+an otherwise idle machine, so the host's speed alone moves the totals by about 12 %. Both
+miss the budget of 4 CPU-hours and 40 minutes, and a two-core machine would need two and a
+quarter to two and a half hours. The runs before it took 4.9 CPU-hours and 58.8
 minutes (commit ab049ba) and 7.7 CPU-hours and 68.5 minutes (the circuit with 540
 transistors). Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run
 per simulated microsecond, which is its CPU time per microsecond since each run has one thread:
