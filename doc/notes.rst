@@ -503,6 +503,24 @@ Extracted unit too slow to simulate
    5.3 %, and in sections of at most 50 um it broke the 1 % size check of LVS, so series
    segments stay apart.
 
+Reduced extraction read kpwm high
+   The first fold kept each body's capacitance to the bulk and read kpwm 10.73 against 10.51,
+   since the rppd model already holds that capacitance (2.39 fF against Magic's 2.35 fF for a
+   24 um segment), and without pre_layout=0 on the transistors, which signoff sets on its own
+   extraction but not on a project's, it read 10.51 against 10.15. Both are fixed in
+   layout/reduce_pex.py. An extraction of the unit with its hierarchy named the bodies
+   differently in the .ext and the netlist, so the pex mode of layout/extract.tcl flattens the
+   unit first.
+
+Two-row floorplan
+   The first two-row build failed DRC (M4.b, V4.b) on the intp track, where the search for the
+   upper row's offset had put pwm_ramp's intp stub 0.065 um from the balance's, since stubs of
+   one net were left out of the collision check. Stubs of one net from the two rows now either
+   coincide or stand a full spacing apart. With the lower row aligned at its bottom, the
+   slicer's and integrator's stubs climbed 45 to 65 um to a channel set by the 109 um balance,
+   and aligning that row at its top cut intp from 100.7 to 94.4 fF and intn from 83.9 to
+   78.4 fF (layout/net_caps.py on the reduced extraction).
+
 Extracted unit in the whole circuit
    With the reduced unit in the whole circuit (a configuration kept outside signoff/), tone12
    at typical read 12.089 dB, -52.61 dBc and 2.853 mW in 653 CPU seconds against 12.015 dB,
