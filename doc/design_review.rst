@@ -162,8 +162,9 @@ from the recorded run of the README unless a run is named.
      - 90 fF cap_cmim on intp and intn with the ramp current raised to 17.2 uA, and a
        low-passed cross pair in pwm_ramp against the sinks' conductance.
      - pwm_gain (ramp bench, kpwm 5 to 7, every corner): 5.38 to 6.59 on the schematic. On
-       the drawn and extracted unit (signoff/phase_unit.toml) kpwm reads 9.22 to 10.37, since
-       the ramp nodes carry about 137 and 109 fF of wiring; on the open list.
+       the drawn and extracted unit (signoff/phase_unit.toml) kpwm reads 8.17 to 9.28 in the
+       .ci/run of commit 4957de0, since the ramp nodes carry about 94 and 78 fF of wiring; on
+       the open list.
    * - 15. balance_ringing excites one balance mode, and too briefly.
      - serious
      - A 10 fC kick into intp of phase 1 alone at 1.2 us, read for 2 us on means of eight

@@ -484,8 +484,10 @@ Ramp-node wiring
    At minimum track spacing intp and intn carried 231 and 195 fF of wiring, 86 fF of it between
    them. Wider spacing on those tracks and a 1 um pitch for the join tracks bring them to about
    100 and 85 fF, still far over the 12 and 35 fF estimated in netlist/wire_loads.spice, because
-   the seven blocks stand in one row 350 um wide. kpwm on the extracted unit reads 7.6 to 9.1
-   against 5 to 7 (phase_ramp, signoff/phase_unit.toml), and this is open.
+   the seven blocks then stood in one row 350 um wide. kpwm on that extracted unit read 7.6 to
+   9.1 against 5 to 7 (phase_ramp, signoff/phase_unit.toml). The two-row floorplan below
+   brought the wiring to 94 and 78 fF, and kpwm to 8.17 to 9.28 (.ci/run of commit 4957de0),
+   and this is open.
 
 Extracted unit too slow to simulate
    Magic's extraction in signoff turns each rppd body that couples to anything into a node
