@@ -28,6 +28,19 @@ if {[catch {
         ext2spice subcircuit top on
         ext2spice -o ../$cell.spice ${cell}_flat
     } else {
+        # gds read makes every label of the top cell a port, and only the ports are on metal4
+        # or metal5; the names of inner nets are on their metal3 tracks
+        set names {}
+        for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+            lappend names [port $index name]
+            if {$index == [port last]} break
+        }
+        foreach name $names {
+            findlabel $name
+            select area labels
+            if {[setlabel layer] eq "metal3"} {port remove}
+            select clear
+        }
         extract all
         ext2spice lvs
         ext2spice -o $cell.spice $cell

@@ -560,6 +560,31 @@ proc lay::block {cell ports rows {wide {}}} {
         }
     }
 
+    # inner nets keep their schematic names in the extraction, so that benches can probe them;
+    # the joints of a long resistor are no schematic net and stay unnamed
+    set joints {}
+    foreach row $rows {
+        foreach group $row {
+            lassign $group kind bulk items
+            if {$kind ni {r rr}} continue
+            foreach item $items {
+                lassign $item name w l segments
+                for {set k 0} {$k < $segments - 1} {incr k} {lappend joints ${name}_$k}
+            }
+        }
+    }
+    set named $ports
+    dict for {key entry} $tracks {
+        foreach span [lindex $entry 1] {
+            lassign $span net left right slot
+            if {$net in $named || $net in $joints} continue
+            set ty [dict get $tracky $key $slot]
+            box values $left [expr {$ty - 20}] [expr {$left + 40}] [expr {$ty + 20}]
+            label $net c metal3
+            lappend named $net
+        }
+    }
+
     # trunks and ports
     set index 1
     dict for {net trunk} $trunks {
