@@ -62,7 +62,7 @@ C {lab_pin.sym} 280 160 0 0 {name=l32 sig_type=std_logic lab=tail1}
 T {weak inversion, body to source for low vsg} 300 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=MP1B l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 500 160 0 0 {name=l34 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 500 160 0 0 {name=l34 sig_type=std_logic lab=vcmf}
 C {lab_pin.sym} 540 130 0 0 {name=l35 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 540 160 0 0 {name=l36 sig_type=std_logic lab=tail1}
 T {reference side} 560 100 0 0 0.2 0.2 {}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 800 160 0 0 {name=l40 sig_type=std_logic lab=tail2}
 T {weak inversion, body to source for low vsg} 820 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 160 0 0 {name=MP2B l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l41 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1020 160 0 0 {name=l42 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1020 160 0 0 {name=l42 sig_type=std_logic lab=vcmf}
 C {lab_pin.sym} 1060 130 0 0 {name=l43 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1060 160 0 0 {name=l44 sig_type=std_logic lab=tail2}
 T {reference side} 1080 100 0 0 0.2 0.2 {}
@@ -150,3 +150,11 @@ C {lab_pin.sym} 1020 480 0 0 {name=l90 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1060 510 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 480 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {half sink, abba with the other side, 96 um2 per side, wide for 0.1 V over vdsat at 17 uA a side} 1080 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 480 0 0 {name=RF w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 450 0 0 {name=l93 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1300 510 0 0 {name=l94 sig_type=std_logic lab=vcmf}
+T {10k, keeps the sense pairs' kickback off the shared vcm line} 1320 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 480 0 0 {name=CF model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 450 0 0 {name=l95 sig_type=std_logic lab=vcmf}
+C {lab_pin.sym} 1560 510 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {0.5 pF, 30 MHz with RF} 1580 420 0 0 0.2 0.2 {}
