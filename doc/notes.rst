@@ -39,6 +39,19 @@ Longer mirrors cost phase margin
    55 degrees at typical and 48.9 degrees at fast_cold (servo_loop deck, hand-run). The
    mirrors went back to l=1u.
 
+A dc input held at 12 dB stopped the simulator at the vcm pin
+   The dc_hold deck cut to 3 us (100 mV at 12 dB, typical, schematic unit, `signoff sim` of a
+   copy of records/long.toml) stopped at 2.4875 us with "timestep too small, trouble with node
+   vcm", as a review run had at 2.49 us. Over the run vcm moved by only 4 uV, but the pin
+   carried the gate charge of the four sense-pair devices behind 50 ohm, a time constant
+   near 2 ps, and the sense pairs' tails move with the ripple on vgp and vgn. 352 steps fell
+   under 1 ps before the run stopped at a ph3 edge. The rppd warnings of vmax came from the
+   operating point's first iterations and did not recur. The reference side of both sense
+   pairs now sits behind 10 kohm and 0.5 pF (vcm_servo RF, CF), which also keeps their
+   kickback off the shared reference line. The same 3 us run then finished (1,494 s of analysis beside seven other runs), and tone12 at
+   typical read 12.016 dB and -50.33 dBc against 12.016 dB and -50.24 dBc without the
+   filter, and servo_loop at typical 69.3 deg.
+
 Slicer and class-D driver
 -------------------------
 
