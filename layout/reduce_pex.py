@@ -1,13 +1,22 @@
 """Simulation netlist of a drawn cell from Magic's flat extraction with capacitance.
 
-python3 layout/reduce_pex.py NETLIST EXT TARGET [--cell NAME] [--lump FF] [--tolerance PERCENT]
+python3 layout/reduce_pex.py NETLIST EXT TARGET [--cell NAME] [--join] [--keep NET ...]
+    [--lump FF] [--tolerance PERCENT]
 
 Magic leaves every rppd body a node of its own with only capacitors on it, and
 with those nodes each matrix factorization in ngspice took about 65 times as
 long. Each body is folded into its resistor's two ends, half of every coupling
 to each. Its capacitance to the resistor's bulk is left out, because the kit's
 rppd model already holds it (2.39 fF for 24 by 0.5 um at typical, against
-Magic's 2.35 fF)."""
+Magic's 2.35 fF).
+
+With --join, the straight segments of a long drawn resistor become one rppd of
+the summed length, since each segment is an r3_cmc device with a thermal node
+of its own. The joined device has the schematic's resistance, which lacks the
+two end resistances of every inner joint (2 x 35 ohm um / w, 140 ohm at
+0.5 um), and the model's body capacitance of the summed length, which lacks
+one head per joint (0.11 fF at 0.5 um). A resistor that ends on a net given
+with --keep stays in its segments."""
 import argparse
 import re
 import shlex
@@ -74,6 +83,8 @@ def read_netlist(path):
             *nodes, model = [word for word in words[1:] if "=" not in word]
             if not nodes:
                 raise ReduceError(f"{path}: device without nodes: {line!r}")
+            if any("=" in word for word in words[1:len(nodes) + 2]):
+                raise ReduceError(f"{path}: parameter before the model: {line!r}")
             # the kit's transistors add overlap and fringe capacitance that the extraction holds
             if MOS.fullmatch(model) and not any(word.startswith("pre_layout=") for word in words):
                 words.append("pre_layout=0")
@@ -194,6 +205,113 @@ def merge_fingers(devices):
     return merged
 
 
+def model_of(line):
+    return [word for word in line.split()[1:] if "=" not in word][-1]
+
+
+def segment(line, nodes):
+    """What two rppd segments must share to be joined: bulk and every parameter but l."""
+    words = line.split()
+    if model_of(line) != "rppd" or len(nodes) != 3:
+        return None
+    params = dict(word.split("=", 1) for word in words if "=" in word)
+    if "l" not in params or number(params.get("m", "1")) != 1 or number(params.get("b", "0")) != 0:
+        return None
+    number(params["l"])
+    return nodes[2], tuple(sorted((key, value) for key, value in params.items() if key not in ("l", "m")))
+
+
+def length(line):
+    return number(next(word[2:] for word in line.split() if word.startswith("l=")))
+
+
+def find_chains(devices, ports, keep=()):
+    """Chains of rppd segments joined only by nodes that touch nothing but the two
+    segments and capacitors: (segment indices in order, start, end, place of each
+    inner node as a fraction of the chain's length from the start, total length)."""
+    kinds = [segment(line, nodes) for line, nodes in devices]
+    uses = defaultdict(list)
+    for index, (_, nodes) in enumerate(devices):
+        for slot, node in enumerate(nodes):
+            uses[node].append((index, slot))
+
+    inner = set()
+    for node, slots in uses.items():
+        if node in ports or len(slots) != 2:
+            continue
+        (first, first_slot), (second, second_slot) = slots
+        if first != second and kinds[first] is not None and kinds[first] == kinds[second] \
+                and first_slot < 2 and second_slot < 2:
+            inner.add(node)
+
+    chains, seen = [], set()
+    for node in sorted(inner):
+        if node in seen:
+            continue
+        members, nodes, stack = set(), {node}, [node]
+        while stack:
+            for index, _ in uses[stack.pop()]:
+                members.add(index)
+                for other in devices[index][1][:2]:
+                    if other in inner and other not in nodes:
+                        nodes.add(other)
+                        stack.append(other)
+        seen |= nodes
+        ends = [other for index in sorted(members) for other in devices[index][1][:2] if other not in inner]
+        if len(ends) != 2 or ends[0] == ends[1] or set(ends) & set(keep):
+            continue
+
+        order, places, here, total = [], {}, ends[0], 0.0
+        left = set(members)
+        while left:
+            index = min(index for index in left if here in devices[index][1][:2])
+            left.discard(index)
+            first, second = devices[index][1][:2]
+            here = second if here == first else first
+            total += length(devices[index][0])
+            order.append(index)
+            places[here] = total
+        places = {node: place / total for node, place in places.items() if node in inner}
+        chains.append((order, ends[0], ends[1], places, total))
+    return chains
+
+
+def join_segments(devices, caps, ports, keep=()):
+    """Devices with each chain joined into one rppd, and caps with each inner node's share
+    on the chain's ends; a coupling between two points of one chain may land on one end
+    twice, and such loops are kept here for the check."""
+    chains = find_chains(devices, ports, keep)
+    shares, joined, dropped = {}, {}, set()
+    for order, start, end, places, total in chains:
+        # the charging current of a node at place x comes 1 - x from the start and x from the end
+        for node, place in places.items():
+            shares[node] = ((start, 1.0 - place), (end, place))
+        line, nodes = devices[order[0]]
+        name, *words = line.split()
+        params = [word for word in words if "=" in word and not word.startswith("l=")]
+        joined[order[0]] = (" ".join([name, start, end, nodes[2], "rppd", f"l={total * 1e6:.6g}u", *params]),
+                            [start, end, nodes[2]])
+        dropped |= set(order[1:])
+
+    result = [joined.get(index, device) for index, device in enumerate(devices) if index not in dropped]
+    owner = {node: number for number, (_, _, _, places, _) in enumerate(chains) for node in places}
+    moved, bridges, outside = [], [], []
+    for first, second, value in caps:
+        chain = owner.get(first, owner.get(second))
+        if chain is not None:
+            _, start, end, places, _ = chains[chain]
+            places = {**places, start: 0.0, end: 1.0}
+            if first in places and second in places:
+                # within one chain only the two points' difference, (x - y)(v_end - v_start), draws current
+                bridges.append((start, end, value * (places[first] - places[second]) ** 2))
+                continue
+        outside.append((first, second, value))
+        for a, weight_a in shares.get(first, ((first, 1.0),)):
+            for b, weight_b in shares.get(second, ((second, 1.0),)):
+                moved.append((a, b, value * weight_a * weight_b))
+    return result, outside, moved, bridges, chains, shares
+
+
 def lump(caps, limit):
     moved = []
     for first, second, value in caps:
@@ -221,7 +339,17 @@ def net_totals(caps):
     return totals
 
 
-def reduce(netlist, ext, limit=0.0, tolerance=1.0):
+def check_totals(before, after, tolerance, what):
+    for net, total in before.items():
+        if net == GROUND:
+            continue
+        if abs(after.get(net, 0.0) - total) > max(tolerance / 100 * total, 1e-6):
+            raise ReduceError(f"{net}: {after.get(net, 0.0):.4f} fF {what} against {total:.4f} fF")
+    for net in after.keys() - before.keys() - {GROUND}:
+        raise ReduceError(f"{net}: {after[net]:.4f} fF {what} on a net that held none")
+
+
+def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=()):
     cell, ports, devices, caps = read_netlist(netlist)
     records, find = read_bodies(ext)
     if not records and not caps:
@@ -233,14 +361,25 @@ def reduce(netlist, ext, limit=0.0, tolerance=1.0):
     if floating:
         raise ReduceError(f"nodes with only capacitors: {' '.join(sorted(floating))}")
 
+    segments = sum(model_of(line) == "rppd" for line, _ in devices)
+    drawn = len(devices)
+    chains, joined_fF = [], 0.0
+    if join:
+        devices, outside, moved, bridges, chains, shares = join_segments(devices, folded, set(ports), keep)
+        expected = net_totals(outside)
+        for node, parts in shares.items():
+            for end, weight in parts:
+                expected[end] += weight * expected[node]
+        for node in shares:
+            del expected[node]
+        check_totals(expected, net_totals(moved), tolerance, "after joining")
+        joined = [(first, second, value) for first, second, value in moved + bridges if first != second]
+        joined_fF = sum(value for *_, value in folded) - sum(value for *_, value in joined)
+        folded = joined
+
     reduced = merge(lump(folded, limit))
     merged = merge_fingers(devices)
-    before, after = net_totals(folded), net_totals(reduced)
-    for net, total in before.items():
-        if net == GROUND:
-            continue
-        if abs(after.get(net, 0.0) - total) > max(tolerance / 100 * total, 1e-6):
-            raise ReduceError(f"{net}: {after.get(net, 0.0):.4f} fF after reduction against {total:.4f} fF")
+    check_totals(net_totals(folded), net_totals(reduced), tolerance, "after reduction")
     summary = {
         "magic_fF": sum(value for _, _, value in caps),
         "bodies": len(bodies),
@@ -248,8 +387,12 @@ def reduce(netlist, ext, limit=0.0, tolerance=1.0):
         "own_fF": own_fF,
         "caps_before": len(caps),
         "caps_after": len(reduced),
-        "devices_before": len(devices),
+        "devices_before": drawn,
         "devices_after": len(merged),
+        "segments": segments,
+        "resistors": segments - sum(len(order) - 1 for order, *_ in chains),
+        "joined_fF": joined_fF,
+        "keep": sorted(keep),
     }
     return cell, ports, merged, reduced, summary
 
@@ -262,6 +405,10 @@ def write(path, cell, ports, devices, caps, summary, limit):
         f"* {summary['caps_before']} capacitors to {summary['caps_after']}, {summary['devices_before']} devices "
         f"to {summary['devices_after']} with parallel fingers joined",
     ]
+    if summary["resistors"] < summary["segments"]:
+        kept = f", segments kept on {' '.join(summary['keep'])}" if summary["keep"] else ""
+        lines.append(f"* {summary['segments']} rppd segments joined into {summary['resistors']} resistors{kept}, "
+                     f"less {summary['joined_fF']:.1f} fF inside them and between two that share an end")
     if limit > 0:
         lines.append(f"* couplings under {limit:g} fF moved to {GROUND}")
     lines.append(f".subckt {cell} {' '.join(ports)}")
@@ -277,17 +424,21 @@ def main(argv):
     parser.add_argument("ext")
     parser.add_argument("target")
     parser.add_argument("--cell", help="subcircuit name to write, by default the extracted one")
+    parser.add_argument("--join", action="store_true", help="join series rppd segments into one device")
+    parser.add_argument("--keep", action="append", default=[], metavar="NET",
+                        help="with --join, resistors that end on this net keep their segments")
     parser.add_argument("--lump", type=float, default=0.0, help="couplings under this many fF go to ground")
     parser.add_argument("--tolerance", type=float, default=1.0, help="percent of each net's capacitance")
     args = parser.parse_args(argv)
     try:
-        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance)
+        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance, args.join, args.keep)
     except (ReduceError, OSError) as error:
         raise SystemExit(f"reduce_pex: {error}")
     write(args.target, args.cell or cell, ports, devices, caps, summary, args.lump)
     print(f"{args.target}: {summary['bodies']} bodies folded, {summary['bulk_fF'] + summary['own_fF']:.1f} of "
           f"{summary['magic_fF']:.1f} fF left out, {summary['caps_before']} capacitors to {summary['caps_after']}, "
-          f"{summary['devices_before']} devices to {summary['devices_after']}")
+          f"{summary['devices_before']} devices to {summary['devices_after']}, "
+          f"{summary['segments']} rppd segments to {summary['resistors']}")
 
 
 if __name__ == "__main__":

@@ -153,3 +153,126 @@ def test_parallel_fingers_become_one_device():
     assert reduce_pex.number(params["ps"]) == pytest.approx(2e-6)
     assert merged[1][0].startswith("X2 ")
 
+
+
+CHAIN = """* NGSPICE file created from chain.ext - technology: ihp-sg13g2
+
+.subckt chain vdd vss a b
+X0 a n1 vss rppd l=10u w=0.5u
+X1 n1 n2 vss rppd l=30u w=0.5u
+X2 b n2 vss rppd l=20u w=0.5u
+X3 vss a b vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u
+C0 n1 vss 6f
+C1 n2 vdd 3f
+C2 n1 n2 9f
+C3 a vss 2f
+.ends
+"""
+
+
+def write_chain(folder, netlist=CHAIN):
+    return write_pair(folder, netlist, "tech ihp-sg13g2\n")
+
+
+def resistors(devices):
+    return [line.split() for line, _ in devices if " rppd " in line]
+
+
+def test_chain_joins_into_one_resistor_with_caps_by_place(tmp_path):
+    netlist, ext = write_chain(tmp_path)
+    *_, devices, caps, summary = reduce_pex.reduce(netlist, ext, join=True)
+    [joined] = resistors(devices)
+    assert joined[:5] == ["X0", "a", "b", "vss", "rppd"]
+    assert reduce_pex.number(joined[5][2:]) == pytest.approx(60e-6)
+    assert joined[6] == "w=0.5u"
+
+    # n1 lies 1/6 and n2 2/3 of the way from a to b
+    found = caps_of(caps)
+    assert found[("a", "vss")] == pytest.approx(2 + 5)
+    assert found[("b", "vss")] == pytest.approx(1)
+    assert found[("a", "vdd")] == pytest.approx(1)
+    assert found[("b", "vdd")] == pytest.approx(2)
+    assert found[("a", "b")] == pytest.approx(9 * 0.5 ** 2)
+    assert not {node for pair in found for node in pair} & {"n1", "n2"}
+    assert summary["segments"] == 3
+    assert summary["resistors"] == 1
+    assert summary["joined_fF"] == pytest.approx(9 - 2.25)
+
+
+def test_node_on_a_third_device_is_not_joined(tmp_path):
+    netlist, ext = write_chain(tmp_path, CHAIN.replace("X3 vss a b vss", "X3 vss a n2 vss"))
+    *_, devices, caps, summary = reduce_pex.reduce(netlist, ext, join=True)
+    lengths = {(words[1], words[2]): reduce_pex.number(words[5][2:]) for words in resistors(devices)}
+    assert lengths == {("a", "n2"): pytest.approx(40e-6), ("b", "n2"): pytest.approx(20e-6)}
+
+    # n1 lies a quarter of the way from a to n2
+    found = caps_of(caps)
+    assert found[("a", "vss")] == pytest.approx(2 + 4.5)
+    assert found[("n2", "vss")] == pytest.approx(1.5)
+    assert found[("n2", "vdd")] == pytest.approx(3)
+    assert found[("a", "n2")] == pytest.approx(9 * 0.75 ** 2)
+    assert summary["resistors"] == 2
+
+
+@pytest.mark.parametrize("change", [
+    ("X1 n1 n2 vss rppd l=30u w=0.5u", "X1 n1 n2 vss rppd l=30u w=1u"),
+    ("X1 n1 n2 vss rppd", "X1 n1 n2 vdd rppd"),
+    ("X1 n1 n2 vss rppd l=30u w=0.5u", "X1 n1 n2 vss rppd l=30u w=0.5u m=2"),
+    (".subckt chain vdd vss a b", ".subckt chain vdd vss a b n1 n2"),
+])
+def test_segments_that_differ_or_show_stay_apart(tmp_path, change):
+    netlist, ext = write_chain(tmp_path, CHAIN.replace(*change))
+    *_, devices, _, summary = reduce_pex.reduce(netlist, ext, join=True)
+    assert len(resistors(devices)) == 3
+    assert summary["resistors"] == 3
+
+
+def test_kept_net_keeps_its_segments(tmp_path):
+    netlist, ext = write_chain(tmp_path)
+    *_, devices, caps, _ = reduce_pex.reduce(netlist, ext, join=True, keep=["b"])
+    assert len(resistors(devices)) == 3
+    assert caps_of(caps)[("n1", "vss")] == pytest.approx(6)
+    *_, devices, _, _ = reduce_pex.reduce(netlist, ext, join=True, keep=["vdd"])
+    assert len(resistors(devices)) == 1
+
+
+def test_lumped_coupling_of_a_joined_node_lands_on_both_ends(tmp_path):
+    netlist, ext = write_chain(tmp_path)
+    *_, joined, _ = reduce_pex.reduce(netlist, ext, join=True)
+    *_, lumped, _ = reduce_pex.reduce(netlist, ext, limit=1.5, join=True)
+    found = caps_of(lumped)
+    assert ("a", "vdd") not in found
+    assert found[("b", "vdd")] == pytest.approx(2)
+    assert found[("a", "vss")] == pytest.approx(7 + 1)
+    assert found[("vdd", "vss")] == pytest.approx(1)
+    before, after = reduce_pex.net_totals(joined), reduce_pex.net_totals(lumped)
+    for net in ("a", "b", "vdd"):
+        assert after[net] == pytest.approx(before[net])
+
+
+def test_joined_netlist_reads_back(tmp_path):
+    netlist, ext = write_chain(tmp_path)
+    target = tmp_path / "joined.spice"
+    reduce_pex.main([str(netlist), str(ext), str(target), "--join", "--keep", "vdd", "--lump", "0.5"])
+    text = target.read_text()
+    assert "* 3 rppd segments joined into 1 resistors, segments kept on vdd," in text
+    _, _, devices, caps = reduce_pex.read_netlist(target)
+    assert len(resistors(devices)) == 1
+    assert sum(value for *_, value in caps) == pytest.approx(2 + 6 + 3 + 2.25)
+
+
+@pytest.mark.parametrize("change", [
+    ("l=30u", "l=3O0u"),
+    ("l=30u", "l=30 u"),
+    ("C1 n2 vdd 3f", "C1 n2 vdd 3 f"),
+])
+def test_garbled_chain_fails(tmp_path, change):
+    netlist, ext = write_chain(tmp_path, CHAIN.replace(*change))
+    with pytest.raises(reduce_pex.ReduceError):
+        reduce_pex.reduce(netlist, ext, join=True)
+
+
+def test_missing_chain_input_fails(tmp_path):
+    netlist, ext = write_chain(tmp_path)
+    with pytest.raises(SystemExit):
+        reduce_pex.main([str(tmp_path / "none.spice"), str(ext), str(tmp_path / "out.spice"), "--join"])
