@@ -225,10 +225,11 @@ def length(line):
     return number(next(word[2:] for word in line.split() if word.startswith("l=")))
 
 
-def find_chains(devices, ports, keep=()):
+def find_chains(devices, ports, keep=(), sections=0):
     """Chains of rppd segments joined only by nodes that touch nothing but the two
     segments and capacitors: (segment indices in order, start, end, place of each
-    inner node as a fraction of the chain's length from the start, total length)."""
+    inner node as a fraction of the chain's length from the start, total length).
+    A chain that ends on a kept net is left out, or with sections cut into that many."""
     kinds = [segment(line, nodes) for line, nodes in devices]
     uses = defaultdict(list)
     for index, (_, nodes) in enumerate(devices):
@@ -258,29 +259,38 @@ def find_chains(devices, ports, keep=()):
                         stack.append(other)
         seen |= nodes
         ends = [other for index in sorted(members) for other in devices[index][1][:2] if other not in inner]
-        if len(ends) != 2 or ends[0] == ends[1] or set(ends) & set(keep):
+        if len(ends) != 2 or ends[0] == ends[1]:
             continue
+        count = len(members)
+        if set(ends) & set(keep):
+            if sections < 1:
+                continue
+            count = -(-len(members) // sections)
 
-        order, places, here, total = [], {}, ends[0], 0.0
-        left = set(members)
+        steps, here, left = [], ends[0], set(members)
         while left:
             index = min(index for index in left if here in devices[index][1][:2])
             left.discard(index)
             first, second = devices[index][1][:2]
             here = second if here == first else first
-            total += length(devices[index][0])
-            order.append(index)
-            places[here] = total
-        places = {node: place / total for node, place in places.items() if node in inner}
-        chains.append((order, ends[0], ends[1], places, total))
+            steps.append((index, here))
+        for cut in range(0, len(steps), count):
+            part = steps[cut:cut + count]
+            if len(part) < 2:
+                continue
+            start = steps[cut - 1][1] if cut else ends[0]
+            lengths = [length(devices[index][0]) for index, _ in part]
+            total = sum(lengths)
+            places = {node: sum(lengths[:step + 1]) / total for step, (_, node) in enumerate(part[:-1])}
+            chains.append(([index for index, _ in part], start, part[-1][1], places, total))
     return chains
 
 
-def join_segments(devices, caps, ports, keep=()):
+def join_segments(devices, caps, ports, keep=(), sections=0):
     """Devices with each chain joined into one rppd, and caps with each inner node's share
     on the chain's ends; a coupling between two points of one chain may land on one end
     twice, and such loops are kept here for the check."""
-    chains = find_chains(devices, ports, keep)
+    chains = find_chains(devices, ports, keep, sections)
     shares, joined, dropped = {}, {}, set()
     for order, start, end, places, total in chains:
         # the charging current of a node at place x comes 1 - x from the start and x from the end
@@ -349,7 +359,7 @@ def check_totals(before, after, tolerance, what):
         raise ReduceError(f"{net}: {after[net]:.4f} fF {what} on a net that held none")
 
 
-def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=()):
+def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=(), sections=0):
     cell, ports, devices, caps = read_netlist(netlist)
     records, find = read_bodies(ext)
     if not records and not caps:
@@ -365,7 +375,7 @@ def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=()):
     drawn = len(devices)
     chains, joined_fF = [], 0.0
     if join:
-        devices, outside, moved, bridges, chains, shares = join_segments(devices, folded, set(ports), keep)
+        devices, outside, moved, bridges, chains, shares = join_segments(devices, folded, set(ports), keep, sections)
         expected = net_totals(outside)
         for node, parts in shares.items():
             for end, weight in parts:
@@ -393,6 +403,7 @@ def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=()):
         "resistors": segments - sum(len(order) - 1 for order, *_ in chains),
         "joined_fF": joined_fF,
         "keep": sorted(keep),
+        "sections": sections,
     }
     return cell, ports, merged, reduced, summary
 
@@ -406,7 +417,10 @@ def write(path, cell, ports, devices, caps, summary, limit):
         f"to {summary['devices_after']} with parallel fingers joined",
     ]
     if summary["resistors"] < summary["segments"]:
-        kept = f", segments kept on {' '.join(summary['keep'])}" if summary["keep"] else ""
+        kept = ""
+        if summary["keep"]:
+            kept = f" ({summary['sections']} on {' '.join(summary['keep'])})" if summary["sections"] else \
+                f", segments kept on {' '.join(summary['keep'])}"
         lines.append(f"* {summary['segments']} rppd segments joined into {summary['resistors']} resistors{kept}, "
                      f"less {summary['joined_fF']:.1f} fF inside them and between two that share an end")
     if limit > 0:
@@ -427,11 +441,13 @@ def main(argv):
     parser.add_argument("--join", action="store_true", help="join series rppd segments into one device")
     parser.add_argument("--keep", action="append", default=[], metavar="NET",
                         help="with --join, resistors that end on this net keep their segments")
+    parser.add_argument("--sections", type=int, default=0,
+                        help="with --keep, resistors on kept nets are joined into this many sections")
     parser.add_argument("--lump", type=float, default=0.0, help="couplings under this many fF go to ground")
     parser.add_argument("--tolerance", type=float, default=1.0, help="percent of each net's capacitance")
     args = parser.parse_args(argv)
     try:
-        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance, args.join, args.keep)
+        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance, args.join, args.keep, args.sections)
     except (ReduceError, OSError) as error:
         raise SystemExit(f"reduce_pex: {error}")
     write(args.target, args.cell or cell, ports, devices, caps, summary, args.lump)

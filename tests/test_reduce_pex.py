@@ -276,3 +276,35 @@ def test_missing_chain_input_fails(tmp_path):
     netlist, ext = write_chain(tmp_path)
     with pytest.raises(SystemExit):
         reduce_pex.main([str(tmp_path / "none.spice"), str(ext), str(tmp_path / "out.spice"), "--join"])
+
+
+def test_kept_net_in_sections(tmp_path):
+    netlist, ext = write_chain(tmp_path, """.subckt four vdd vss a c
+X0 a n1 vss rppd l=10u w=0.5u
+X1 n1 n2 vss rppd l=30u w=0.5u
+X2 n3 n2 vss rppd l=20u w=0.5u
+X3 n3 c vss rppd l=40u w=0.5u
+C0 n1 vss 6f
+C1 n2 vss 3f
+C2 n3 vdd 3f
+C3 n1 n3 4f
+.ends
+""")
+    *_, devices, caps, summary = reduce_pex.reduce(netlist, ext, join=True, keep=["c"], sections=2)
+    lengths = {(words[1], words[2]): reduce_pex.number(words[5][2:]) for words in resistors(devices)}
+    assert lengths == {("a", "n2"): pytest.approx(40e-6), ("n2", "c"): pytest.approx(60e-6)}
+
+    # n1 a quarter of the way from a to n2, n3 a third of the way from n2 to c
+    found = caps_of(caps)
+    assert found[("a", "vss")] == pytest.approx(4.5)
+    assert found[("n2", "vss")] == pytest.approx(1.5 + 3)
+    assert found[("n2", "vdd")] == pytest.approx(2)
+    assert found[("c", "vdd")] == pytest.approx(1)
+    assert found[("a", "n2")] == pytest.approx(4 * 0.75 * 2 / 3)
+    assert found[("a", "c")] == pytest.approx(4 * 0.75 / 3)
+    assert found[("c", "n2")] == pytest.approx(4 * 0.25 / 3)
+    assert summary["resistors"] == 2
+    *_, devices, _, _ = reduce_pex.reduce(netlist, ext, join=True, keep=["c"])
+    assert len(resistors(devices)) == 4
+    *_, devices, _, _ = reduce_pex.reduce(netlist, ext, join=True)
+    assert len(resistors(devices)) == 1
