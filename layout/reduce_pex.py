@@ -419,7 +419,7 @@ def write(path, cell, ports, devices, caps, summary, limit):
     if summary["resistors"] < summary["segments"]:
         kept = ""
         if summary["keep"]:
-            kept = f" ({summary['sections']} on {' '.join(summary['keep'])})" if summary["sections"] else \
+            kept = f" (in {summary['sections']} sections on {' '.join(summary['keep'])})" if summary["sections"] else \
                 f", segments kept on {' '.join(summary['keep'])}"
         lines.append(f"* {summary['segments']} rppd segments joined into {summary['resistors']} resistors{kept}, "
                      f"less {summary['joined_fF']:.1f} fF inside them and between two that share an end")
