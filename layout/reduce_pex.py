@@ -1,7 +1,7 @@
 """Simulation netlist of a drawn cell from Magic's flat extraction with capacitance.
 
 python3 layout/reduce_pex.py NETLIST EXT TARGET [--cell NAME] [--join] [--keep NET ...]
-    [--lump FF] [--tolerance PERCENT]
+    [--sections N] [--lump FF] [--tolerance PERCENT]
 
 Magic leaves every rppd body a node of its own with only capacitors on it, and
 with those nodes each matrix factorization in ngspice took about 65 times as
@@ -15,8 +15,10 @@ the summed length, since each segment is an r3_cmc device with a thermal node
 of its own. The joined device has the schematic's resistance, which lacks the
 two end resistances of every inner joint (2 x 35 ohm um / w, 140 ohm at
 0.5 um), and the model's body capacitance of the summed length, which lacks
-one head per joint (0.11 fF at 0.5 um). A resistor that ends on a net given
-with --keep stays in its segments."""
+one head per joint (0.11 fF at 0.5 um). The capacitance of each removed joint
+goes to the two ends in proportion to its place along the resistor, as its
+charging current does at low frequency. A resistor that ends on a net given
+with --keep stays in its segments, or is joined into --sections pieces."""
 import argparse
 import re
 import shlex
@@ -293,7 +295,6 @@ def join_segments(devices, caps, ports, keep=(), sections=0):
     chains = find_chains(devices, ports, keep, sections)
     shares, joined, dropped = {}, {}, set()
     for order, start, end, places, total in chains:
-        # the charging current of a node at place x comes 1 - x from the start and x from the end
         for node, place in places.items():
             shares[node] = ((start, 1.0 - place), (end, place))
         line, nodes = devices[order[0]]
@@ -304,7 +305,7 @@ def join_segments(devices, caps, ports, keep=(), sections=0):
         dropped |= set(order[1:])
 
     result = [joined.get(index, device) for index, device in enumerate(devices) if index not in dropped]
-    owner = {node: number for number, (_, _, _, places, _) in enumerate(chains) for node in places}
+    owner = {node: position for position, (*_, places, _) in enumerate(chains) for node in places}
     moved, bridges, outside = [], [], []
     for first, second, value in caps:
         chain = owner.get(first, owner.get(second))
