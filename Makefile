@@ -79,14 +79,14 @@ build/layout/phase_unit.schematic.spice: netlist/phase_unit.spice $(NETLISTS) la
 
 # the phase unit that signoff simulates; magic's own netlist leaves each rppd body a node with
 # only capacitors, which made the phase_ramp bench ten times slower
-# the resistors on intp and intn stay in two sections each, since the ramp sees their spread
+# the resistors on intp and intn stay in four sections each, since the ramp sees their spread
 # capacitance; joined whole they read kpwm 6 % high (doc/notes.rst)
 build/layout/phase_unit.pex.spice: build/layout/phase_unit.gds layout/extract.tcl layout/reduce_pex.py
 	LAYOUT_CELL=phase_unit LAYOUT_EXTRACT=pex magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
 	  < /dev/null > build/layout/phase_unit.pex.log 2>&1 || { cat build/layout/phase_unit.pex.log; exit 1; }
 	$(PYTHON_EXE) layout/reduce_pex.py build/layout/pex/phase_unit.spice \
 	  build/layout/pex/phase_unit/phase_unit_flat.ext $@ --cell phase_unit \
-	  --join --keep intp --keep intn --sections 2 --lump 1
+	  --join --keep intp --keep intn --sections 4
 
 # magic goes on reading stdin after a script error, hence /dev/null
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py
