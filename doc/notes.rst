@@ -532,6 +532,106 @@ Extracted unit in the whole circuit
    kpwm on the unit lies outside its window, so signoff/newsa.toml keeps the schematic unit.
    netlist/wire_loads.spice would also count the unit's own ramp-node wiring twice there.
 
+Resistor segments in the extracted unit
+   The reduced extraction kept every long resistor in its drawn segments, 121 rppd devices in
+   a unit against 24 in the schematic, each an r3_cmc device with its own thermal node, and
+   1,544 capacitors with a median of 0.1 fF. tone12 at typical cost 739 s of one core per
+   simulated microsecond on it against 429 s on the schematic unit (table below). With
+   --join, layout/reduce_pex.py now joins the segments of each drawn resistor into one rppd of
+   the summed length wherever the joint between two segments touches nothing but those two
+   segments and capacitors. A joint at x of the resistor's length gives 1 - x of its
+   capacitance to the start and x to the end, which is how its charging current divides
+   between the ends at low frequency, and a coupling between two points of one resistor
+   bridges the ends with (x - y)² of its value. The unit then holds 37 rppd devices and 802
+   capacitors, and its LVS still matches.
+
+   The 192 um common-mode sense resistors of the integrator and pwm_ramp hang on intp and
+   intn with about 25 fF along each, and the ramp sees that capacitance spread along the line.
+   Joined whole, they read kpwm 6.0 % high (phase_ramp at typical, 9.26 against 8.74), and
+   3.3 % high with the negative capacitance between the ends that a first-order fit of each
+   joint adds. They are therefore joined into four sections each (--keep intp --keep intn
+   --sections 4). In two sections kpwm read 1.4 to 1.7 % high at the three corners, in four
+   0.2 to 0.4 %, and with every segment kept 0.3 % at typical. Moving the couplings under 0.3
+   or 1 fF to ground saved about 5 % of the CPU time but moved tone12's THD by a further 0.55
+   dB (two sections, -47.50 and -47.49 against -46.95 dBc), so no coupling is lumped. A change
+   in the sixth digit of one capacitor moved kpwm by 0.24 % and THD by 0.06 dB. phase_ramp
+   reads the peak-to-peak of a ramp whose offset still drifts, so kpwm differences under about
+   0.3 % are noise.
+
+   The joined device has the schematic's resistance. The kit's rppd adds 2 x 35 ohm um / w of
+   end resistance to every device, so the drawn segments carry 140 ohm more per joint at
+   0.5 um, 3.8 % on the slicer's 48 um level-shift loads in 6 um segments. A length that made
+   up for it failed the 1 % size check of LVS (xslicer/XRS1 at 49.9 against 48 um), so the
+   joints' end resistance is left out. A hand run of tone12 with it made up (two sections)
+   read 2.811 mW against 2.830 mW and THD 0.14 dB lower.
+
+   kpwm from `signoff sim signoff/phase_unit.toml phase_ramp` at each corner on commit
+   eb616b0, against the unjoined extraction of the same layout through a copy of the
+   configuration:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Unjoined
+        - Joined
+        - Difference
+      * - typical
+        - 8.737
+        - 8.768
+        - 0.35 %
+      * - slow_hot
+        - 9.284
+        - 9.305
+        - 0.22 %
+      * - fast_cold
+        - 8.167
+        - 8.190
+        - 0.27 %
+
+   tone12 at typical (`signoff sim ... tone12 --corner typical`), three runs started together
+   on a shared 8-core machine: signoff/newsa.toml without its phase_unit cell, with the
+   unjoined extraction, and as committed. CPU seconds are those of the whole command,
+   netlisting and LVS included.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Phase unit
+        - gain_db
+        - thd_dbc
+        - power_mw
+        - wall_s_per_us
+        - CPU s
+        - Timepoints
+      * - schematic
+        - 12.016
+        - -50.24
+        - 2.552
+        - 429
+        - 512
+        - 29,036
+      * - unjoined extraction
+        - 12.078
+        - -46.33
+        - 2.806
+        - 739
+        - 887
+        - 25,305
+      * - joined extraction
+        - 12.075
+        - -46.81
+        - 2.830
+        - 444
+        - 532
+        - 25,536
+
+   The joined unit costs 1.04 times the schematic's CPU time against 1.72 for the unjoined one,
+   reads the gain 0.003 dB and THD 0.48 dB from the unjoined one, and draws 0.8 % more power,
+   which is the joints' end resistance. An earlier set of three runs, with two sections and
+   couplings under 1 fF lumped, gave 439 s per microsecond against 471 s on the schematic. Only
+   tone12 at typical was compared on the whole amplifier.
+
 Budgets not met in the first cut
 --------------------------------
 

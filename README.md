@@ -185,15 +185,18 @@ signoff/phase_unit.toml simulates the project's own extraction, build/layout/pha
 which layout/reduce_pex.py makes from Magic's flat netlist: each rppd body, which Magic leaves as
 a node with only capacitors on it, is folded into its resistor's two ends, and parallel fingers
 are joined. This made the phase_ramp bench more than ten times faster (48 to 66 s a corner
-against 590 to 950 s).
+against 590 to 950 s). The series segments of each drawn resistor are then joined into one
+device of the summed length, and the resistors on intp and intn into four sections each,
+which takes a unit from 121 rppd devices to 37 and from 1,544 capacitors to 802. tone12 at
+typical then costs 1.04 times as much as on the schematic unit, against 1.72 unjoined, with
+the gain within 0.003 dB and kpwm within 0.4 % of the unjoined extraction (doc/notes.rst,
+Resistor segments in the extracted unit).
 
 The phase unit is a first cut, and two of its figures miss. It covers 43,748 um2 against the
 6000 um2 of the plan, and intp and intn carry 94 and 78 fF of wiring (layout/net_caps.py on the
 reduced extraction), most of it inside pwm_ramp and the integrator, against the 12 and 35 fF
 estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on the extracted
-units reads 8.17 to 9.28 against 5 to 7. With the extracted unit in place a whole-circuit run
-costs 1.2 to 1.7 times as much (`make extracted`, records/extracted.toml), so every row of
-signoff/newsa.toml still runs on the schematic unit. Both are on the open list.
+units reads 8.17 to 9.28 against 5 to 7. Both are on the open list.
 
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
