@@ -217,9 +217,9 @@ def segment(line, nodes):
     if model_of(line) != "rppd" or len(nodes) != 3:
         return None
     params = dict(word.split("=", 1) for word in words if "=" in word)
-    if "l" not in params or number(params.get("m", "1")) != 1 or number(params.get("b", "0")) != 0:
+    if ("l" not in params or number(params["l"]) <= 0 or number(params.get("m", "1")) != 1
+            or number(params.get("b", "0")) != 0):
         return None
-    number(params["l"])
     return nodes[2], tuple(sorted((key, value) for key, value in params.items() if key not in ("l", "m")))
 
 
@@ -356,8 +356,9 @@ def check_totals(before, after, tolerance, what):
             continue
         if abs(after.get(net, 0.0) - total) > max(tolerance / 100 * total, 1e-6):
             raise ReduceError(f"{net}: {after.get(net, 0.0):.4f} fF {what} against {total:.4f} fF")
-    for net in after.keys() - before.keys() - {GROUND}:
-        raise ReduceError(f"{net}: {after[net]:.4f} fF {what} on a net that held none")
+    extra = sorted(after.keys() - before.keys() - {GROUND})
+    if extra:
+        raise ReduceError(f"{extra[0]}: {after[extra[0]]:.4f} fF {what} on a net that held none")
 
 
 def reduce(netlist, ext, limit=0.0, tolerance=1.0, join=False, keep=(), sections=0):
@@ -441,14 +442,15 @@ def main(argv):
     parser.add_argument("--cell", help="subcircuit name to write, by default the extracted one")
     parser.add_argument("--join", action="store_true", help="join series rppd segments into one device")
     parser.add_argument("--keep", action="append", default=[], metavar="NET",
-                        help="with --join, resistors that end on this net keep their segments")
+                        help="with --join, resistors that end on this net keep their segments or --sections")
     parser.add_argument("--sections", type=int, default=0,
                         help="with --keep, resistors on kept nets are joined into this many sections")
     parser.add_argument("--lump", type=float, default=0.0, help="couplings under this many fF go to ground")
     parser.add_argument("--tolerance", type=float, default=1.0, help="percent of each net's capacitance")
     args = parser.parse_args(argv)
     try:
-        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance, args.join, args.keep, args.sections)
+        cell, ports, devices, caps, summary = reduce(args.netlist, args.ext, args.lump, args.tolerance,
+                                                     args.join, args.keep, args.sections)
     except (ReduceError, OSError) as error:
         raise SystemExit(f"reduce_pex: {error}")
     write(args.target, args.cell or cell, ports, devices, caps, summary, args.lump)
