@@ -20,6 +20,7 @@ goes to the two ends in proportion to its place along the resistor, as its
 charging current does at low frequency. A resistor that ends on a net given
 with --keep stays in its segments, or is joined into --sections pieces."""
 import argparse
+import math
 import re
 import shlex
 import sys
@@ -334,12 +335,13 @@ def lump(caps, limit):
 
 
 def merge(caps):
-    pairs = defaultdict(float)
+    # fsum is exact, so the sums and the written digits do not depend on the order of Magic's lines
+    pairs = defaultdict(list)
     for first, second, value in caps:
         if first == second or value == 0:
             continue
-        pairs[tuple(sorted((first, second)))] += value
-    return [(first, second, value) for (first, second), value in sorted(pairs.items())]
+        pairs[tuple(sorted((first, second)))].append(value)
+    return [(first, second, math.fsum(values)) for (first, second), values in sorted(pairs.items())]
 
 
 def net_totals(caps):
