@@ -308,3 +308,10 @@ C3 n1 n3 4f
     assert len(resistors(devices)) == 4
     *_, devices, _, _ = reduce_pex.reduce(netlist, ext, join=True)
     assert len(resistors(devices)) == 1
+
+
+def test_merged_sum_does_not_depend_on_order():
+    caps = [("a", "b", 0.1), ("b", "a", 0.2), ("a", "b", 0.3)]
+    forward = reduce_pex.merge(caps)
+    backward = reduce_pex.merge(caps[::-1])
+    assert forward == backward == [("a", "b", 0.6)]
