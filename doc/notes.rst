@@ -566,7 +566,7 @@ Resistor segments in the extracted unit
    read 2.811 mW against 2.830 mW and THD 0.14 dB lower.
 
    kpwm from `signoff sim signoff/phase_unit.toml phase_ramp` at each corner on commit
-   eb616b0, against the unjoined extraction of the same layout through a copy of the
+   149df2f, against the unjoined extraction of the same layout through a copy of the
    configuration:
 
    .. list-table::
@@ -578,21 +578,21 @@ Resistor segments in the extracted unit
         - Difference
       * - typical
         - 8.737
-        - 8.768
-        - 0.35 %
+        - 8.770
+        - 0.38 %
       * - slow_hot
         - 9.284
-        - 9.305
-        - 0.22 %
+        - 9.298
+        - 0.16 %
       * - fast_cold
         - 8.167
-        - 8.190
-        - 0.27 %
+        - 8.191
+        - 0.29 %
 
    tone12 at typical (`signoff sim ... tone12 --corner typical`), three runs started together
-   on a shared 8-core machine: signoff/newsa.toml without its phase_unit cell, with the
-   unjoined extraction, and as committed. CPU seconds are those of the whole command,
-   netlisting and LVS included.
+   on a shared 8-core machine on commit eb616b0: signoff/newsa.toml without its phase_unit
+   cell, with the unjoined extraction, and as committed. CPU seconds are those of the whole
+   command, netlisting and LVS included.
 
    .. list-table::
       :header-rows: 1
@@ -626,11 +626,13 @@ Resistor segments in the extracted unit
         - 532
         - 25,536
 
-   The joined unit costs 1.04 times the schematic's CPU time against 1.72 for the unjoined one,
-   reads the gain 0.003 dB and THD 0.48 dB from the unjoined one, and draws 0.8 % more power,
-   which is the joints' end resistance. An earlier set of three runs, with two sections and
-   couplings under 1 fF lumped, gave 439 s per microsecond against 471 s on the schematic. Only
-   tone12 at typical was compared on the whole amplifier.
+   Per simulated microsecond the joined unit costs 1.04 times the schematic unit and the
+   unjoined one 1.72 times. The joined unit reads the gain 0.003 dB and THD 0.48 dB from the
+   unjoined one and draws 0.8 % more power, which is the joints' end resistance. On commit
+   149df2f, whose exact sums change the last digit of some capacitors, it read 12.075 dB,
+   -46.75 dBc and 2.830 mW in a run of its own. An earlier set of three runs, with two
+   sections and couplings under 1 fF lumped, gave 439 s per microsecond against 471 s on the
+   schematic. Only tone12 at typical was compared on the whole amplifier.
 
 Budgets not met in the first cut
 --------------------------------
