@@ -160,24 +160,42 @@ def overshoot_pct(t, v, step_time, window, before, after):
     return max(0.0, 100 * response.max())
 
 
-def settling_time(t, v, start, tolerance, final=None):
-    """Time from start until v stays within tolerance of its final value."""
+def settling_time(t, v, start, tolerance, final, hold=0.0):
+    """Time from start until v stays within tolerance of final to the end of the record.
+
+    A signal outside the band at the end, or inside it for less than hold, has not settled
+    within the record and reads infinite.
+    """
     t, v = _series(t, v)
-    if tolerance <= 0:
-        raise MeasureError("tolerance must be positive")
-    if final is None:
-        final = v[t >= t[-1] - 0.05 * (t[-1] - start)].mean()
+    if tolerance <= 0 or hold < 0:
+        raise MeasureError("tolerance must be positive and hold not negative")
+    if not math.isfinite(final):
+        raise MeasureError("final level is not finite")
     span = t >= start
     if not span.any():
         raise MeasureError("start lies after the record")
+    times = t[span]
     outside = np.nonzero(np.abs(v[span] - final) > tolerance)[0]
     if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    times = t[span]
-    if last + 1 >= times.size:
-        return times[-1] - start
-    return times[last + 1] - start
+        entered = times[0]
+    elif outside[-1] + 1 < times.size:
+        entered = times[outside[-1] + 1]
+    else:
+        return math.inf
+    if times[-1] - entered < hold:
+        return math.inf
+    return entered - start
+
+
+def settled_level(t, v, start, stop):
+    """Time-weighted mean of v between start and stop, and its drift over that window.
+
+    The drift is the mean over the last quarter of the window less that over the first.
+    """
+    level = average(t, v, start, stop)
+    quarter = (stop - start) / 4
+    drift = average(t, v, stop - quarter, stop) - average(t, v, start, start + quarter)
+    return level, drift
 
 
 def duties(t, v, level, start, period, count):

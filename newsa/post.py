@@ -105,35 +105,63 @@ def sweep12():
     }
 
 
+# common modes settle to their level after 2 us, which the differential step leaves alone
+SETTLE_WINDOW = 2e-6
+# the kick puts 5 fC of common-mode charge on phase 1 and some, through ugb_rc, on phase 3;
+# their cmfb removes it in about 30 ns
+KICK_BLANK = 0.1e-6
+# duties must hold their band this long before the kick to count as settled
+DUTY_HOLD = 10 * PERIOD
+
+
+def _common_mode_settling(name, t, v, enable, tolerance, blank=None):
+    """Settling time of a common mode against its level after SETTLE_WINDOW, infinite if it drifts."""
+    level, drift = measure.settled_level(t, v, enable + SETTLE_WINDOW, t[-1])
+    print(f"# {name}: {1e3 * level:.2f} mV after {SETTLE_WINDOW * 1e6:g} us, drift {1e3 * drift:.3f} mV")
+    # a level that still moves by a quarter of its band there is no level to settle to
+    if abs(drift) > tolerance / 4:
+        return math.inf
+    if blank is not None:
+        keep = (t < blank[0]) | (t >= blank[1])
+        t, v = t[keep], v[keep]
+    return measure.settling_time(t, v, enable, tolerance, level)
+
+
 def enable_step():
     phases = range(4)
     names = ["outp", "outn", "sump", "sumn", "vgp", "vgn"] + [f"tap{k}" for k in phases]
     names += [f"int{side}{k}" for k in phases for side in "pn"]
     time, waves = _load("enable_step", names, STOP["enable_step"])
     enable, step, kick = 0.05e-6, 1.05e-6, 1.2e-6
+    span = STOP["enable_step"] - enable
 
-    # settling is judged up to the input step, so a start-up slower than 1 us fails here
-    output_cm = (waves["outp"] + waves["outn"]) / 2
-    grid, output_cm = measure.moving_average(time, output_cm, 10e-9)
-    quiet = grid < step
-    cm_settle = measure.settling_time(grid[quiet], output_cm[quiet], enable, 0.01)
-
-    internal = []
-    vg_cm = (waves["vgp"] + waves["vgn"]) / 2
-    internal.append(measure.settling_time(time[time < step], vg_cm[time < step], enable, 0.005))
+    # common modes
+    grid, output_cm = measure.moving_average(time, (waves["outp"] + waves["outn"]) / 2, 10e-9)
+    cm_settle = _common_mode_settling("output common mode", grid, output_cm, enable, 0.01)
+    internal = {}
+    name = "virtual-ground common mode"
+    internal[name] = _common_mode_settling(name, time, (waves["vgp"] + waves["vgn"]) / 2, enable, 0.005)
     for k in phases:
+        name = f"integrator {k} common mode"
         grid, integrator_cm = measure.moving_average(time, (waves[f"intp{k}"] + waves[f"intn{k}"]) / 2, PERIOD)
-        quiet = grid < step
-        internal.append(measure.settling_time(grid[quiet], integrator_cm[quiet], enable, 0.01))
-    count = int(round((step - enable) / PERIOD)) - 1
+        blank = (kick, kick + KICK_BLANK)
+        internal[name] = _common_mode_settling(name, grid, integrator_cm, enable, 0.01, blank)
+
+    # duties against their mean, up to the kick
+    count = int(round((kick - enable) / PERIOD)) - 1
     level = _level(waves)
     duties = np.array([measure.duties(time, waves[f"tap{k}"], level, enable, PERIOD, count) for k in phases])
     periods = enable + PERIOD * (np.arange(count) + 1)
     for k in phases:
-        internal.append(measure.settling_time(periods, duties[k] - duties.mean(axis=0), enable, 0.02, final=0.0))
-    settle = [cm_settle] + internal
-    if max(settle) >= step - enable - 4 * PERIOD:
-        raise MeasureError("not settled before the input step")
+        relative = duties[k] - duties.mean(axis=0)
+        internal[f"phase {k} duty"] = measure.settling_time(periods, relative, enable, 0.02, 0.0, DUTY_HOLD)
+
+    # a figure that never settles reads the whole record after enable, beyond the rows' 2 us
+    for name, settle in [("output common mode", cm_settle)] + list(internal.items()):
+        if not math.isfinite(settle):
+            print(f"# {name} not settled within the record")
+    cm_settle = min(cm_settle, span)
+    internal_settle = min(max(internal.values()), span)
 
     # the step is read at the pins and, inside the loop, on the summing nodes
     window = time <= kick
@@ -151,11 +179,16 @@ def enable_step():
     ringing = measure.ringing_pct(relative, 1)
     return {
         "cm_settle_us": cm_settle * 1e6,
-        "internal_settle_us": max(internal) * 1e6,
+        "internal_settle_us": internal_settle * 1e6,
         "overshoot_pct": overshoot,
         "loop_overshoot_pct": loop_overshoot,
         "balance_ringing_pct": ringing,
     }
+
+
+# a held output that moves more than this between the first and last quarters of its window
+# is not settled, and its error is not read
+HELD_DRIFT = 1e-3
 
 
 def _held_dc(name, names, start, count):
@@ -165,11 +198,18 @@ def _held_dc(name, names, start, count):
     for phase, node in enumerate(names):
         late = measure.average(time, waves[node], start, time[-1])
         print(f"# balance {phase}: integrating node {1e3 * late:7.2f} mV from its reference after {start * 1e6:g} us")
+    quarter = count // 4
+    drift = held[-quarter:].mean() - held[:quarter].mean()
+    error = held.mean() - expected
+    print(f"# held output {1e3 * error:.3f} mV from the network gain over {count} samples from "
+          f"{start * 1e6:g} us, drift {1e3 * drift:.3f} mV")
+    if abs(drift) > HELD_DRIFT:
+        raise MeasureError(f"held output moves {1e3 * drift:.2f} mV over its window, not settled")
     return {
         "held_mv": 1e3 * held.mean(),
         "expected_mv": 1e3 * expected,
-        "error_mv": 1e3 * (held.mean() - expected),
-        "held_drift_mv": 1e3 * (held[-count // 4:].mean() - held[:count // 4].mean()),
+        "error_mv": 1e3 * error,
+        "held_drift_mv": 1e3 * drift,
     }
 
 
@@ -211,7 +251,7 @@ def balance_start():
 
 
 def power_up():
-    return _held_dc("power_up", [f"hold{k}" for k in range(4)], 0.9e-6, 28)
+    return _held_dc("power_up", [], 0.9e-6, 28)
 
 
 def dc_hold():

@@ -220,10 +220,47 @@ def test_settling_time_from_either_side():
     assert slow == pytest.approx(3 * fast, rel=0.01)
 
 
-def test_settling_time_never_settled_gives_record_length():
+def test_settling_time_never_settled_reads_infinite():
     t = np.linspace(0, 1e-6, 1001)
-    v = np.sin(2 * np.pi * 10e6 * t)
-    assert measure.settling_time(t, v, 0.0, 0.01, final=0.0) == pytest.approx(1e-6, rel=1e-3)
+    v = np.cos(2 * np.pi * 10e6 * t)
+    assert measure.settling_time(t, v, 0.0, 0.01, final=0.0) == math.inf
+
+
+def test_settling_time_of_a_slow_drift_is_infinite():
+    t = np.linspace(0, 3e-6, 3001)
+    v = 0.4 + 0.02e6 * t
+    assert measure.settling_time(t, v, 0.0, 0.01, final=0.45) == math.inf
+
+
+def test_settling_time_needs_its_hold_at_the_end():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.where(t < 0.95e-6, 0.1, 0.0)
+    assert measure.settling_time(t, v, 0.0, 0.01, 0.0, hold=0.1e-6) == math.inf
+    assert measure.settling_time(t, v, 0.0, 0.01, 0.0, hold=0.04e-6) == pytest.approx(0.95e-6, abs=2e-9)
+
+
+def test_settling_time_rejects_bad_input():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, np.zeros_like(t), 0.0, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, np.zeros_like(t), 0.0, 0.01, math.nan)
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, np.zeros_like(t), 2e-6, 0.01, 0.0)
+
+
+def test_settled_level_and_drift_of_a_ramp():
+    t = np.linspace(0, 3e-6, 3001)
+    for slope in (0.01e6, -0.01e6):
+        level, drift = measure.settled_level(t, 0.4 + slope * t, 2e-6, 3e-6)
+        assert level == pytest.approx(0.4 + slope * 2.5e-6, abs=1e-9)
+        assert drift == pytest.approx(slope * 0.75e-6, abs=1e-9)
+
+
+def test_settled_level_outside_record_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settled_level(t, np.zeros_like(t), 0.5e-6, 2e-6)
 
 
 # duty

@@ -152,30 +152,55 @@ def test_start_time_unsettled_or_garbled():
         post.start_time(t, [np.full_like(t, np.nan)], 0.2e-6, 5e-3)
 
 
-def test_power_up_error_against_the_network_gain(run_folder):
+def power_up_record(folder, held):
     t = np.arange(0, 1.2e-6 + 1e-12, 50e-12)
+    out = held(t)
+    write(folder, "power_up", [t, clock(t), 0.6 + out / 2, 0.6 - out / 2])
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.007])
+def test_power_up_error_against_the_network_gain(run_folder, offset):
     expected = -0.1 * 20e3 / 5.05e3
-    out = np.where(t < 0.5e-6, 0.0, expected + 0.004)
-    hold = np.full_like(t, 0.002)
-    write(run_folder, "power_up", [t, clock(t), 0.6 + out / 2, 0.6 - out / 2, hold, hold, -hold, hold])
+    power_up_record(run_folder, lambda t: np.where(t < 0.5e-6, 0.0, expected + offset))
     figures = post.power_up()
     assert figures["expected_mv"] == pytest.approx(-396.04, abs=0.01)
-    assert figures["error_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["error_mv"] == pytest.approx(1e3 * offset, abs=1e-3)
     assert figures["held_drift_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_power_up_short_record_fails(run_folder):
-    t = np.arange(0, 1.0e-6, 50e-12)
-    write(run_folder, "power_up", [t, clock(t), t, t, t, t, t, t])
+@pytest.mark.parametrize("slope", [0.02e6, -0.02e6])
+def test_power_up_drifting_output_fails(run_folder, slope):
+    # 20 mV per us passes zero error inside the window, 4.2 mV between its quarters
+    expected = -0.1 * 20e3 / 5.05e3
+    power_up_record(run_folder, lambda t: expected + slope * (t - 1.04e-6))
     with pytest.raises(MeasureError):
         post.power_up()
 
 
-def enable_step_record(folder, slow_phase, sign):
+def test_power_up_slow_tail_within_its_drift(run_folder):
+    expected = -0.1 * 20e3 / 5.05e3
+    # samples 1 ns after each falling clock edge, from 0.906 us
+    power_up_record(run_folder, lambda t: expected + 0.0015 * np.exp(-(t - 0.9e-6) / 0.2e-6))
+    figures = post.power_up()
+    assert figures["held_drift_mv"] == pytest.approx(-0.819, abs=0.005)
+    assert figures["error_mv"] == pytest.approx(0.803, abs=0.005)
+
+
+def test_power_up_short_or_missing_record_fails(run_folder):
+    with pytest.raises(MeasureError):
+        post.power_up()
+    t = np.arange(0, 1.0e-6, 50e-12)
+    write(run_folder, "power_up", [t, clock(t), t, t])
+    with pytest.raises(MeasureError):
+        post.power_up()
+
+
+def enable_step_record(folder, slow_phase, sign, slow=None, output_cm=None, duty_of=None):
     t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
     t[-1] = 3.2e-6
     started = np.clip(t - 0.05e-6, 0, None)
-    output_cm = 0.6 + 0.1 * np.exp(-started / 50e-9)
+    if output_cm is None:
+        output_cm = 0.6 + 0.1 * np.exp(-started / 50e-9)
     bump = np.exp(-(((t - 1.09e-6) / 10e-9) ** 2) / 2)
     stepped = t > 1.05e-6
     output = sign * (0.2 * stepped + 0.01 * bump)
@@ -190,11 +215,15 @@ def enable_step_record(folder, slow_phase, sign):
     rebound = (t >= 1.28e-6) & (t < 1.36e-6)
     duty[1, kick] += 0.1
     duty[1, rebound] -= 0.025
+    if duty_of is not None:
+        duty = duty_of(t, duty)
     for k in range(4):
         columns.append(np.where((t % period) < duty[k] * period, 1.2, 0.0))
+    if slow is None:
+        slow = 0.5 + 0.05 * np.exp(-started / 100e-9)
     for k in range(4):
-        level = 0.5 + (0.05 * np.exp(-started / 100e-9) if k == slow_phase else 0.0)
-        columns += [np.full_like(t, level), np.full_like(t, level)]
+        level = slow if k == slow_phase else np.full_like(t, 0.5)
+        columns += [level, level]
     write(folder, "enable_step", columns)
 
 
@@ -210,11 +239,85 @@ def test_enable_step_figures(run_folder, slow_phase, sign):
     assert figures["balance_ringing_pct"] == pytest.approx(25.0, abs=1.0)
 
 
+def linear_approach(t, offset, length):
+    started = np.clip(t - 0.05e-6, 0, None)
+    return offset * np.clip(1 - started / length, 0, None)
+
+
+@pytest.mark.parametrize("slow_phase", [1, 2])
+def test_enable_step_reads_a_start_past_the_input_step(run_folder, slow_phase):
+    # 50 mV falling to zero over 2 us is within 10 mV from 1.6 us after enable
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
+    enable_step_record(run_folder, slow_phase, 1, slow=0.5 + linear_approach(t, 0.05, 2e-6))
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(1.6 + 0.005, abs=0.006)
+
+
+def test_enable_step_output_common_mode_past_the_input_step(run_folder):
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
+    enable_step_record(run_folder, 0, -1, output_cm=0.6 + linear_approach(t, 0.1, 1.8e-6))
+    figures = post.enable_step()
+    assert figures["cm_settle_us"] == pytest.approx(1.62 + 0.005, abs=0.006)
+    assert figures["internal_settle_us"] == pytest.approx(0.166, abs=0.006)
+
+
+@pytest.mark.parametrize("slope", [5e3, -5e3])
+def test_enable_step_slow_drift_fails(run_folder, slope):
+    # 5 mV per us never settles, and inside 10 mV of the late level from 0.6 us it would pass
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
+    enable_step_record(run_folder, 2, 1, slow=0.5 + slope * t)
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(3.15)
+    enable_step_record(run_folder, 2, 1, output_cm=0.6 + slope * t)
+    assert post.enable_step()["cm_settle_us"] == pytest.approx(3.15)
+
+
+def test_enable_step_kick_on_the_common_mode(run_folder):
+    t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
+    t[-1] = 3.2e-6
+    started = np.clip(t - 0.05e-6, 0, None)
+    settling = 0.5 + 0.05 * np.exp(-started / 100e-9)
+
+    # the kick's own 20 mV for 30 ns is not start-up, a later bump is
+    kicked = settling + 0.02 * ((t >= 1.2e-6) & (t < 1.23e-6))
+    enable_step_record(run_folder, 1, 1, slow=kicked)
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(0.166, abs=0.006)
+    late = settling + 0.02 * ((t >= 1.5e-6) & (t < 1.53e-6))
+    enable_step_record(run_folder, 1, 1, slow=late)
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(1.53 - 0.05 + 0.01, abs=0.006)
+
+
+def test_enable_step_duty_apart_at_the_kick_fails(run_folder):
+    def apart_until(stop):
+        def duty_of(t, duty):
+            duty[2, t < stop] += 0.06
+            return duty
+        return duty_of
+
+    enable_step_record(run_folder, 0, 1, duty_of=apart_until(0.6e-6))
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(0.55, abs=0.011)
+    enable_step_record(run_folder, 0, 1, duty_of=apart_until(1.15e-6))
+    assert post.enable_step()["internal_settle_us"] == pytest.approx(3.15)
+
+
 def test_enable_step_short_record_fails(run_folder):
     enable_step_record(run_folder, 0, 1)
     path = run_folder / "enable_step.txt"
     rows = path.read_text().splitlines()
     path.write_text("\n".join(rows[: len(rows) // 2]) + "\n")
+    with pytest.raises(MeasureError):
+        post.enable_step()
+
+
+def test_enable_step_missing_or_garbled_record_fails(run_folder):
+    with pytest.raises(MeasureError):
+        post.enable_step()
+    enable_step_record(run_folder, 0, 1)
+    path = run_folder / "enable_step.txt"
+    rows = path.read_text().splitlines()
+    rows[1000] = rows[1000].replace("e-01", "e-0x", 1)
+    path.write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError):
         post.enable_step()
 
