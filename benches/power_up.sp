@@ -38,17 +38,9 @@ xloadn outn heldn ph0 ph2 vdd 0 adc_load
 
 .control
 set wr_singlescale
-save ph0 heldp heldn xdut.xcore.bcm
-+ xdut.xcore.xphase0.xbalance.hold xdut.xcore.xphase0.xbalance.q2
-+ xdut.xcore.xphase1.xbalance.hold xdut.xcore.xphase1.xbalance.q2
-+ xdut.xcore.xphase2.xbalance.hold xdut.xcore.xphase2.xbalance.q2
-+ xdut.xcore.xphase3.xbalance.hold xdut.xcore.xphase3.xbalance.q2
+save ph0 heldp heldn
 tran 100p 1.2u
 rusage tranpoints trantime
 wrdata power_up.txt v(ph0) v(heldp) v(heldn)
-+ v(xdut.xcore.xphase0.xbalance.hold)-v(xdut.xcore.xphase0.xbalance.q2)
-+ v(xdut.xcore.xphase1.xbalance.hold)-v(xdut.xcore.xphase1.xbalance.q2)
-+ v(xdut.xcore.xphase2.xbalance.hold)-v(xdut.xcore.xphase2.xbalance.q2)
-+ v(xdut.xcore.xphase3.xbalance.hold)-v(xdut.xcore.xphase3.xbalance.q2)
 .endc
 .end
