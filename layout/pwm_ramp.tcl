@@ -13,6 +13,9 @@ namespace eval pwm_ramp {
         lp_pair {8.0 1.0 2}
         lp_res {0.5 192.0}
         lp_cap {10.3 10.3}
+        kick_load {1.0 4.0 1}
+        kick_sense {2.0 4.0 1}
+        kick {2.0 0.5 1}
     }
 }
 
@@ -49,6 +52,8 @@ proc pwm_ramp::draw {} {
             [list n vss [list \
                 [$d xm9 n sink_diode [lay::alternate $diode_ng vss nsink] {nsink}] \
                 [$d xm1 n ref_sink {pref vss} {nbias}] \
+                [$d xm14 n kick_sense {kick vss} {nsink}] \
+                [$d xm15 n kick {vdd nsink} {kick}] \
             ]] \
             [list p vdd [list \
                 [$d xm2 p ref_diode {pref vdd} {pref}] \
@@ -57,6 +62,7 @@ proc pwm_ramp::draw {} {
                 [$d xm10 p lp_tail {xtail vdd} {pref}] \
                 [$d xm11 p lp_pair {intp xtail intp} {lowpassn}] \
                 [$d xm12 p lp_pair {intn xtail intn} {lowpassp}] \
+                [$d xm13 p kick_load {kick vdd} {pref}] \
             ]] \
             [list p vdd [list \
                 [$d xm4 p steer {intp steer} {phb}] \

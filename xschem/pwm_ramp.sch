@@ -228,3 +228,42 @@ spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l59 lab=lowpassp}
 C {lab_pin.sym} 600 1230 0 0 {name=l60 lab=vss}
 T {160 fF} 620 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M13
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 30 0 0 {name=l61 lab=kick}
+C {lab_pin.sym} 880 0 0 0 {name=l62 lab=pref}
+C {lab_pin.sym} 920 -30 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 920 0 0 0 {name=l64 lab=vdd}
+T {kick pull-up, about 0.3 uA and only while the bias is on} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M14
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 170 0 0 {name=l65 lab=kick}
+C {lab_pin.sym} 880 200 0 0 {name=l66 lab=nsink}
+C {lab_pin.sym} 920 230 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 920 200 0 0 {name=l68 lab=vss}
+T {senses nsink, 1.3 to 1.6 times m13 at nsink's level over the corners; under 1 it would hold nsink high} 940 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M15
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 370 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=l70 lab=kick}
+C {lab_pin.sym} 920 430 0 0 {name=l71 lab=nsink}
+C {lab_pin.sym} 920 400 0 0 {name=l72 lab=vss}
+T {charges nsink's 2,400 um2 of gate in tens of ns, off once m14 pulls kick low} 940 380 0 0 0.2 0.2 {}
