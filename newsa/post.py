@@ -107,22 +107,23 @@ def sweep12():
 
 # common modes settle to their level after 2 us, which the differential step leaves alone
 SETTLE_WINDOW = 2e-6
-# the kick puts 5 fC of common-mode charge on phase 1 and some, through ugb_rc, on phase 3;
-# their cmfb removes it in about 30 ns
-KICK_BLANK = 0.1e-6
+# the 200 mV step moves the integrator common modes by up to 15 mV, and the kick puts 5 fC of
+# common-mode charge on phase 1 and some, through ugb_rc, on phase 3; their cmfb removes either
+# within about 50 ns, so the integrator common modes skip 0.1 us after each
+DISTURBANCE_BLANK = 0.1e-6
 # duties must hold their band this long before the kick to count as settled
 DUTY_HOLD = 10 * PERIOD
 
 
-def _common_mode_settling(name, t, v, enable, tolerance, blank=None):
+def _common_mode_settling(name, t, v, enable, tolerance, blanks=()):
     """Settling time of a common mode against its level after SETTLE_WINDOW, infinite if it drifts."""
     level, drift = measure.settled_level(t, v, enable + SETTLE_WINDOW, t[-1])
     print(f"# {name}: {1e3 * level:.2f} mV after {SETTLE_WINDOW * 1e6:g} us, drift {1e3 * drift:.3f} mV")
     # a level that still moves by a quarter of its band there is no level to settle to
     if abs(drift) > tolerance / 4:
         return math.inf
-    if blank is not None:
-        keep = (t < blank[0]) | (t >= blank[1])
+    for begin, end in blanks:
+        keep = (t < begin) | (t >= end)
         t, v = t[keep], v[keep]
     return measure.settling_time(t, v, enable, tolerance, level)
 
@@ -144,8 +145,8 @@ def enable_step():
     for k in phases:
         name = f"integrator {k} common mode"
         grid, integrator_cm = measure.moving_average(time, (waves[f"intp{k}"] + waves[f"intn{k}"]) / 2, PERIOD)
-        blank = (kick, kick + KICK_BLANK)
-        internal[name] = _common_mode_settling(name, grid, integrator_cm, enable, 0.01, blank)
+        blanks = [(step, step + DISTURBANCE_BLANK), (kick, kick + DISTURBANCE_BLANK)]
+        internal[name] = _common_mode_settling(name, grid, integrator_cm, enable, 0.01, blanks)
 
     # duties against their mean, up to the kick
     count = int(round((kick - enable) / PERIOD)) - 1

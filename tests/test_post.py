@@ -273,16 +273,17 @@ def test_enable_step_slow_drift_fails(run_folder, slope):
     assert post.enable_step()["cm_settle_us"] == pytest.approx(3.15)
 
 
-def test_enable_step_kick_on_the_common_mode(run_folder):
+def test_enable_step_step_and_kick_on_the_common_mode(run_folder):
     t = np.arange(0, 3.2e-6 + 1e-12, 0.25e-9) + 0.125e-9
     t[-1] = 3.2e-6
     started = np.clip(t - 0.05e-6, 0, None)
     settling = 0.5 + 0.05 * np.exp(-started / 100e-9)
 
-    # the kick's own 20 mV for 30 ns is not start-up, a later bump is
-    kicked = settling + 0.02 * ((t >= 1.2e-6) & (t < 1.23e-6))
-    enable_step_record(run_folder, 1, 1, slow=kicked)
-    assert post.enable_step()["internal_settle_us"] == pytest.approx(0.166, abs=0.006)
+    # 20 mV for 30 ns after the step or the kick is not start-up, a later bump is
+    for begin in (1.05e-6, 1.2e-6):
+        kicked = settling + 0.02 * ((t >= begin) & (t < begin + 30e-9))
+        enable_step_record(run_folder, 1, 1, slow=kicked)
+        assert post.enable_step()["internal_settle_us"] == pytest.approx(0.166, abs=0.006)
     late = settling + 0.02 * ((t >= 1.5e-6) & (t < 1.53e-6))
     enable_step_record(run_folder, 1, 1, slow=late)
     assert post.enable_step()["internal_settle_us"] == pytest.approx(1.53 - 0.05 + 0.01, abs=0.006)
