@@ -132,6 +132,42 @@ Gains bench timed out
    of gains at typical, beside five other runs), at about 9 CPU minutes per simulated
    microsecond. The whole-circuit benches now set their own time-outs.
 
+Start-up read against a level still moving
+   enable_step took each common mode's final value from the last 5 % of its record before the
+   input step at 1.05 us, and failed any start-up slower than 0.96 us. On the schematic unit at
+   slow_hot the integrator common modes read settled at 0.94 us while they still fell from 478
+   to 448 mV by 2 us (signoff sim of a copy of enable_step with more nodes saved, cells of
+   commit d6b831d). The deck's own operating point with en high is no reference, because it
+   holds the clocks still and put both outputs at 1.04 V. Each common mode is now judged
+   against its own mean from 2 us after enable to the end of the record, and a level that moves
+   by more than a quarter of its band over that window has not settled. The same record then
+   reads 1.25 us. The 200 mV step moves the integrator common modes by up to 11 mV and the kick
+   moves phase 1 by up to 8 mV, each for about 50 ns (extracted unit at slow_hot and
+   fast_cold), so the integrator common modes skip 0.1 us after each. The duties are judged
+   against their mean up to the kick and must hold their band for ten periods before it. A
+   figure that does not settle reads 3.15 us, the whole record after enable, and the bench
+   keeps its 3.2 us.
+
+power_up read on a moving output
+   power_up averaged its held output from 0.9 to 1.18 us whether or not it had settled, and
+   read 51.6 mV at slow_hot while the output moved by -146.7 mV over that window (schematic
+   unit, cells of commit d6b831d). The drift between the first and last quarters of the window
+   is now printed, and a held output that moves by more than 1 mV there fails the measurement.
+   No window inside the bench's 1.2 us passes it. A 6 us copy of power_up at slow_hot on the
+   schematic unit with the ramp kick below (commit 1802347) shows why: the balance integrating
+   nodes fall from between +3 and +7 mV at 0.8 us to between -7 and -4 mV with a time constant
+   of about 1.3 us, and the held output follows from +0.2 mV at 1.0 us to
+   -11.9 mV, within 0.3 mV of that from 5 us on. Of the settled error, -5.8 mV is at the pins,
+   the 400 MHz residue at the sampling instant adds -2.6 mV and the sampling switch -3.4 mV. On
+   the extracted unit the held output moved by -2.0, -7.5, -4.8 and -1.2 mV over the window at
+   typical, slow_hot, slow_cold and fast_cold, with mean errors of -8.1, +1.8, +2.2 and
+   -14.0 mV (signoff sim of power_up, commit 1802347). This is open.
+
+power_up stopped on the extracted unit
+   The deck saved the balance integrating nodes inside each phase unit, which the extracted
+   unit does not name, and ngspice stopped with "no such vector". The deck now saves the clock
+   and the held outputs only.
+
 Phase balance against a star
 ----------------------------
 
@@ -312,6 +348,34 @@ Balance ringing read the duty's jitter
    its duty jitters by 0.002 to 0.003 from period to period, so balance_ringing read 17 to 84 %
    with no ringing in the waveform (enable_step at fast_cold) while balance_loop gave 110
    degrees. The kick is now 10 fC, and the return is read on means of eight periods.
+
+Ramp sinks' reference came up last
+   After a supply ramp at slow_hot, nsink stood at 0.13 V at 0.5 us and 0.31 V at 1.0 us
+   against its 0.32 V, since 8.6 uA charges the 2,400 um2 of gate of the sinks and their diode,
+   while the ramp source came up with pref and held both ramp nodes at 1.04 V (copy of power_up
+   with more nodes saved, schematic unit, cells of commit d6b831d). A kick now charges nsink.
+   m15 follows the node kick, which m13 pulls up with about 0.3 uA from pref once the bias is
+   on, and m14 pulls kick down as nsink nears its level. In hand-run decks of the ramp cells
+   after the same supply ramp, nsink came within 24 mV of its level by 0.5 us and 5 mV by
+   0.75 us, against 146 and 39 mV without the kick. enable_step reads 0.33 and 0.93 us
+   (cm_settling, internal_settling) on the schematic unit at slow_hot, and 0.53 and 0.97 us at
+   slow_hot and 0.37 and 0.72 us at fast_cold on the extracted unit (commit 1802347, read by
+   commit b21ee5a). kpwm moved by at most 0.25 % (ramp bench at every corner), and
+   balance_start reads as before (0.38 and 0.41 us at slow_cold).
+
+   m14 must outpull m13 at nsink's level at every corner and under mismatch, or kick stays on
+   and holds nsink above its level, where the sinks take more than the ramp source gives. A
+   1u/4u sense against a 0.5u/2u pull-up left kick at 0.58 V at slow_cold in the hand-run deck.
+   At 2u/4u against 1u/4u, m14 carries 1.3 to 1.6 times m13's current at nsink's level over the
+   corners, so kick is released 10 to 20 mV below it. The rest follows from 8.6 uA with a time
+   constant of about 0.15 us at slow_hot, and the integrator outputs come down only as it ends,
+   since the integrator's cmfb takes up little of a shortfall of the sinks.
+
+Ramp source copied from the sinks
+   A ramp source fed from a copy of the sinks (13.4u/20u on nsink into a 2.3u/1u diode for m3)
+   kept ipwm in step with the sinks during the start, but the copy's drain stands 0.3 to 0.5 V
+   above the diode's, and kpwm fell to 5.06, 5.57, 5.78 and 4.52 at typical, slow_hot,
+   slow_cold and fast_cold against 5.82, 6.22, 6.59 and 5.38 (ramp bench). It was not kept.
 
 Simulator settings and bench lengths
 ------------------------------------

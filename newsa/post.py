@@ -107,7 +107,7 @@ def sweep12():
 
 # common modes settle to their level after 2 us, which the differential step leaves alone
 SETTLE_WINDOW = 2e-6
-# the 200 mV step moves the integrator common modes by up to 15 mV, and the kick puts 5 fC of
+# the 200 mV step moves the integrator common modes by up to 11 mV, and the kick puts 5 fC of
 # common-mode charge on phase 1 and some, through ugb_rc, on phase 3; their cmfb removes either
 # within about 50 ns, so the integrator common modes skip 0.1 us after each
 DISTURBANCE_BLANK = 0.1e-6
