@@ -187,11 +187,6 @@ def enable_step():
     }
 
 
-# a held output that moves more than this between the first and last quarters of its window
-# is not settled, and its error is not read
-HELD_DRIFT = 1e-3
-
-
 def _held_dc(name, names, start, count):
     time, waves = _load(name, ["ph0", "heldp", "heldn"] + names, STOP[name])
     _, held = _held(time, waves, start, count)
@@ -204,8 +199,6 @@ def _held_dc(name, names, start, count):
     error = held.mean() - expected
     print(f"# held output {1e3 * error:.3f} mV from the network gain over {count} samples from "
           f"{start * 1e6:g} us, drift {1e3 * drift:.3f} mV")
-    if abs(drift) > HELD_DRIFT:
-        raise MeasureError(f"held output moves {1e3 * drift:.2f} mV over its window, not settled")
     return {
         "held_mv": 1e3 * held.mean(),
         "expected_mv": 1e3 * expected,

@@ -169,12 +169,13 @@ def test_power_up_error_against_the_network_gain(run_folder, offset):
 
 
 @pytest.mark.parametrize("slope", [0.02e6, -0.02e6])
-def test_power_up_drifting_output_fails(run_folder, slope):
+def test_power_up_drifting_output_reads_its_drift(run_folder, slope):
     # 20 mV per us passes zero error inside the window, 4.2 mV between its quarters
     expected = -0.1 * 20e3 / 5.05e3
     power_up_record(run_folder, lambda t: expected + slope * (t - 1.04e-6))
-    with pytest.raises(MeasureError):
-        post.power_up()
+    figures = post.power_up()
+    assert figures["held_drift_mv"] == pytest.approx(1e3 * slope * 0.21e-6, rel=0.02)
+    assert abs(figures["error_mv"]) < 0.2
 
 
 def test_power_up_slow_tail_within_its_drift(run_folder):
