@@ -8,7 +8,7 @@ namespace eval pwm_ramp {
         sink {40.0 20.0 4}
         sink_source {6.9 1.0 3}
         sink_diode {40.0 20.0 4}
-        ramp_cap {7.75 7.75}
+        ramp_cap {1.6 1.6}
         lp_tail {0.5 2.0 1}
         lp_pair {8.0 1.0 2}
         lp_res {0.5 192.0}

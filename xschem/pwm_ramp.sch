@@ -131,22 +131,22 @@ C {lab_pin.sym} 320 200 0 0 {name=l36 lab=vss}
 T {sink diode, same size as m6 and m7} 340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C1
 model=cap_cmim
-w=7.75u
-l=7.75u
+w=1.6u
+l=1.6u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l37 lab=intp}
 C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
-T {90 fF, more than the node's own 81 fF, so the ramp and K follow drawn capacitance} 340 580 0 0 0.2 0.2 {}
+T {4 fF, the least mim whose top plate the drawn tabs reach: the drawn wiring and devices alone set K} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=C2
 model=cap_cmim
-w=7.75u
-l=7.75u
+w=1.6u
+l=1.6u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 300 770 0 0 {name=l39 lab=intn}
 C {lab_pin.sym} 300 830 0 0 {name=l40 lab=vss}
-T {90 fF, same as c1} 340 780 0 0 0.2 0.2 {}
+T {same as c1, which keeps intn of phase k+2 with its xrc route equal to intp of phase k} 340 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M10
 l=2u
 w=0.5u
