@@ -3,10 +3,10 @@ namespace eval pwm_ramp {
     variable size {
         ref_sink {1.0 1.0 1}
         ref_diode {2.0 1.0 1}
-        source {13.8 1.0 6}
+        source {15.3 1.0 6}
         steer {3.0 0.2 1}
         sink {40.0 20.0 4}
-        sink_source {6.9 1.0 3}
+        sink_source {7.65 1.0 3}
         sink_diode {40.0 20.0 4}
         ramp_cap {1.6 1.6}
         lp_tail {0.5 2.0 1}

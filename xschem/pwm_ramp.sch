@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 T {pmos reference} 40 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M3
 l=1u
-w=13.8u
+w=15.3u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l9 lab=steer}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=vdd}
-T {ipwm 17.2 uA for the drawn caps and the node's own, k 5.4 to 6.8 over the corners} 40 380 0 0 0.2 0.2 {}
+T {ipwm 19.1 uA for the drawn ramp nodes with c1 and c2 at their least, k near 6} 40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M4
 l=0.2u
 w=3u
@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l21 lab=intp}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=nsink}
 C {lab_pin.sym} 20 1030 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l24 lab=vss}
-T {ipwm/2 sink 8.6 uA, w/l 2 for a low vdsat at the ramp valley, l=20u for low gds} 40 980 0 0 0.2 0.2 {}
+T {ipwm/2 sink 9.6 uA, w/l 2 for a low vdsat at the ramp valley, l=20u for low gds} 40 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M7
 l=20u
 w=40u
@@ -102,10 +102,10 @@ C {lab_pin.sym} 20 1170 0 0 {name=l25 lab=intn}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=nsink}
 C {lab_pin.sym} 20 1230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l28 lab=vss}
-T {ipwm/2 sink 8.6 uA} 40 1180 0 0 0.2 0.2 {}
+T {ipwm/2 sink 9.6 uA} 40 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M8
 l=1u
-w=6.9u
+w=7.65u
 ng=3
 m=1
 model=sg13_lv_pmos
@@ -115,7 +115,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l29 lab=nsink}
 C {lab_pin.sym} 280 0 0 0 {name=l30 lab=pref}
 C {lab_pin.sym} 320 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l32 lab=vdd}
-T {8.6 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
+T {9.6 uA into the sink diode} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M9
 l=20u
 w=40u
