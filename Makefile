@@ -40,8 +40,17 @@ test: netlists cosim
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
+# the configurations run side by side, each printing its report once it ends, since the short
+# ones then fill the cores that the last long runs of newsa leave idle
 signoff: netlists cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/signoff/$${entry#*:}.log; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # crossed corners of the block benches, recorded in doc/design_review.rst and not part of ci;
