@@ -60,7 +60,7 @@ crossed: netlists
 	cat build/crossed/spec/table.md
 
 # 20 us of the whole amplifier, too long for CI
-dc_hold: netlists cosim
+dc_hold: netlists cosim layout
 	signoff sim records/long.toml dc_hold --corner typical --out build/records/dc_hold
 
 # the main whole-circuit benches at typical on the extracted phase unit, at 1.2 to 1.7 times
