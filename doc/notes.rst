@@ -711,6 +711,64 @@ Resistor segments in the extracted unit
    sections and couplings under 1 fF lumped, gave 439 s per microsecond against 471 s on the
    schematic. Only tone12 at typical was compared on the whole amplifier.
 
+Ramp capacitors against the drawn wiring
+   With 91 fF ramp capacitors the drawn unit read kpwm 8.17 to 9.53 (phase_ramp on the reduced
+   extraction, typical, slow_hot and fast_cold of signoff/phase_unit.toml and slow_cold in a copy
+   of it with that corner added). Hand runs of the same bench with both capacitors taken out of
+   the extracted netlist read 6.32 to 7.15, so no capacitor size brings kpwm near 6. The devices
+   and wiring of a ramp node alone hold about 265 fF (kpwm times ipwm times the period over
+   4 vdd, with ipwm 15.5 to 22.4 uA from the source's operating point), and the 18 fF between
+   intp and intn counts twice for the differential ramp. XC1 and XC2 are now 1.6 um squares
+   (4 fF), the least whose top plate the tabs of the capacitor cell reach (at 1.5 um the
+   extraction left it floating), and the unit reads 6.38 to 7.25, over the window at slow_cold.
+   With the ramp source and the sink reference 15 % wider and no ramp capacitors the extracted
+   unit read 5.59 to 6.35 (hand runs on an edited extraction), so the ramp current has to rise
+   for kpwm near 6. The two capacitors stay equal, because the 22.5 fF xrc route makes intn of
+   phase k+2 as heavy as intp of phase k: with the route added, the 100 MHz component of their
+   difference was 0.5 % of the ramp's (hand run of phase_ramp at typical).
+
+Wire loads counted twice
+   netlist/wire_loads.spice put 12 fF on intp and 35 fF on intn of each unit for wiring inside
+   the phase unit, which the extracted unit now holds itself. It keeps only the routes between
+   units, and on intn of phase k+2 the 22.5 fF of the xrc route from phase k (150 um, with phase
+   k+2 placed beside phase k). The benches that still run the leaf schematics (ramp,
+   integrator_gain, and balance_dc, balance_loop and balance_start through four_phase.spice)
+   hold the drawn ramp-node wiring in unit_wiring, from layout/net_caps.py on the reduced
+   extraction: 75.3 fF from intp to ground, 59.6 fF from intn, 18.0 fF between them and
+   11.3 fF on the ugb_rc end. headroom is an operating point and carries none. The ramp bench
+   also runs the two balances, as phase_ramp does, and its xrc routes. Without the routes it
+   reads 3.1 to 3.5 % under phase_ramp:
+
+   =========  =========  ====================  ======================
+   Corner     phase_ramp ramp without routes   ramp (pwm_gain row)
+   =========  =========  ====================  ======================
+   typical    6.677      6.459                 6.736
+   slow_hot   6.841      6.604                 6.883
+   slow_cold  7.250      7.017                 7.305
+   fast_cold  6.383      6.186                 6.436
+   =========  =========  ====================  ======================
+
+Ramp current for kpwm near 6
+   With the ramp capacitors at their least the unit read kpwm up to 7.25 at slow_cold, so the
+   ramp source (xm3) and the sink reference (xm8) are 11 % wider, 15.3u and 7.65u in 2.55 um
+   fingers, for 19.1 uA of ramp current and 9.6 uA in each sink. kpwm then reads 6.18, 6.33
+   and 5.86 on the drawn unit at typical, slow_hot and fast_cold (phase_ramp, `signoff sim
+   signoff/phase_unit.toml`), and 6.14, 6.28, 6.67 and 5.88 at typical, slow_hot, slow_cold
+   and fast_cold on the schematic with its drawn wiring (ramp), within 1 % of each other where
+   both ran. The crossing at ff, 85 C and 1.08 V reads 5.38 (ramp, crossed_fast_hot).
+
+Averaged balance plant
+   balance_loop fixed its ramp at 0.4 V, kpwm 5.4 at 1.08 V, and held both ramp switches on,
+   which reads the integrator's output conductance well above its clocked value. The averaged
+   plant now takes each corner's kpwm from the ramp current of a replica pwm_ramp and the drawn
+   ramp-node capacitance (benches/averaged_ramp.spice), and puts between each unit's ramp nodes
+   the difference between its slope across the ramp and its static slope, from replicas held
+   apart by the ramp's span and by 10 mV. The balance loop then reads kpwm 6.29, 6.48, 6.95
+   and 5.92 at typical, slow_hot, slow_cold and fast_cold, and margins of 77.3, 76.0, 70.9 and
+   80.0 deg together, 79.4, 77.0, 65.9 and 84.8 deg apart and 92.1, 92.2, 93.3 and 91.5 deg in
+   common mode (`signoff sim signoff/newsa.toml balance_loop`, one run a corner). The
+   integrator_gain record compares the averaged unit's gain with a clocked unit's.
+
 Budgets not met in the first cut
 --------------------------------
 
