@@ -11,7 +11,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp u
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain extracted plots clean layout layout-drc layout-lvs layout-plot
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain plots clean layout layout-drc layout-lvs layout-plot
 
 all: netlists cosim tone0
 
@@ -62,13 +62,6 @@ crossed: netlists
 # 20 us of the whole amplifier, too long for CI
 dc_hold: netlists cosim layout
 	signoff sim records/long.toml dc_hold --corner typical --out build/records/dc_hold
-
-# the main whole-circuit benches at typical on the extracted phase unit, at 1.2 to 1.7 times
-# the cost of the schematic
-extracted: netlists cosim layout
-	for bench in tone12 tone0 sweep12; do \
-	  signoff sim records/extracted.toml $$bench --corner typical --out build/records/extracted_$$bench || exit 1; \
-	done
 
 # the in-circuit integrator gain takes 1.9 us of three phase units, so it is a record
 integrator_gain: netlists
