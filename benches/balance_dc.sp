@@ -1,11 +1,11 @@
 balance_dc: four averaged phases in the closed main loop at 12 dB, outputs at minus full scale, zero and plus full scale
 .include four_phase.spice
-.param ramp=0.4 swing={0.9*vdd/4} level=0
+.param swing={0.9*vdd/4} level=0
 
-bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(intp0) - v(intn0))))
-bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(intp1) - v(intn1))))
-bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(intp2) - v(intn2))))
-bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(intp3) - v(intn3))))
+bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp0) - v(intn0))))
+bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp1) - v(intn1))))
+bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp2) - v(intn2))))
+bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp3) - v(intn3))))
 
 * the amplifier inverts, so a negative input gives the positive output
 ven en 0 {vdd}

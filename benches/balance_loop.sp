@@ -1,6 +1,6 @@
 balance_loop: loop gain of the phase balance on four averaged phases at 12 dB, both balance modes and the common mode of the integrating nodes
 .include four_phase.spice
-.param ramp=0.4 p0=1 p1=-1 p2=1 p3=-1 break=1 dead=1e-18
+.param p0=1 p1=-1 p2=1 p3=-1 break=1 dead=1e-18
 
 ven en 0 {vdd}
 vinp inp_source 0 0.35
@@ -24,10 +24,10 @@ chold3 held3 0 1
 bpattern pattern 0 v = {break} * ({p0} * (v(diff0) - v(held0)) + {p1} * (v(diff1) - v(held1))
 + + {p2} * (v(diff2) - v(held2)) + {p3} * (v(diff3) - v(held3))) / ({p0}*{p0} + {p1}*{p1} + {p2}*{p2} + {p3}*{p3})
 vtest test 0 dc 0 ac {break}
-bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(diff0) + {p0} * (v(test) - v(pattern)))))
-bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(diff1) + {p1} * (v(test) - v(pattern)))))
-bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(diff2) + {p2} * (v(test) - v(pattern)))))
-bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + {vdd/ramp} * (v(diff3) + {p3} * (v(test) - v(pattern)))))
+bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff0) + {p0} * (v(test) - v(pattern)))))
+bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff1) + {p1} * (v(test) - v(pattern)))))
+bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff2) + {p2} * (v(test) - v(pattern)))))
+bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff3) + {p3} * (v(test) - v(pattern)))))
 
 * common mode of the integrating nodes: Blackman's impedance at the shared node bcm, closed and
 * with the integrating nodes held by 1 F, T = Zdead/Zclosed - 1
@@ -39,6 +39,11 @@ cdead3 xbalance3.hold 0 {dead}
 
 .control
 set num_threads=1
+op
+let kpwm_value = v(kpwm)
+echo "kpwm = $&kpwm_value"
+let gswing_us = 1e6 * v(gswing)
+echo "gswing_us = $&gswing_us"
 
 * (+,-,+,-): phases k and k+2 together, ugb_rc loaded
 ac dec 40 1e3 1e9
