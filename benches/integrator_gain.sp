@@ -1,59 +1,41 @@
-integrator_gain: in-circuit integrator gain of a clocked phase unit beside two opposite ones
+integrator_gain: in-circuit integrator gain of a clocked phase unit
+.include ../netlist/wire_loads.spice
 .param period=10n edge=100p step=0.5m
 xbias vdd 0 ibias vdd nbias bias
 iref 0 ibias dc 10u
 vsupply vdd 0 {vdd}
 vsum sum 0 {vdd/2}
 
-* clocks of phase k and phase k+2 through 50 ohm with 100 ps edges
+* clocks through 50 ohm with 100 ps edges
 vph ph_source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 vphb phb_source 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rph ph_source ph 50
 rphb phb_source phb 50
 
-* phases k and k+2 on a held virtual ground, each rc landing on the other's intn
-vvg vg 0 0.35
-xintegrator0 vdd 0 vg vg intp0 intn0 nbias vdd integrator
-xramp0 vdd 0 ph phb intp0 intn0 nbias pwm_ramp
-xslicer0 vdd 0 intp0 intn0 qp0 qn0 tap0 nbias vdd slicer
-xdrivep0 vdd 0 qp0 dp0 sum class_d
-xdriven0 vdd 0 qn0 dn0 sum class_d
-xrc0 intp0 intn2 0 ugb_rc
-xintegrator2 vdd 0 vg vg intp2 intn2 nbias vdd integrator
-xramp2 vdd 0 phb ph intp2 intn2 nbias pwm_ramp
-xslicer2 vdd 0 intp2 intn2 qp2 qn2 tap2 nbias vdd slicer
-xdrivep2 vdd 0 qp2 dp2 sum class_d
-xdriven2 vdd 0 qn2 dn2 sum class_d
-xrc2 intp2 intn0 0 ugb_rc
-
-* one more phase, stepped by plus and minus step, without its rc so that it settles in the run;
-* with the rc in place the earlier cells read about 4 db more after 3 us, so take the gain as a
-* lower bound
-vdiff diff 0 pwl(0 0 0.1u 0 {0.1u+edge} {step} 1u {step} {1u+edge} {-step})
+* stepped by plus and minus step at the virtual ground, without its rc. The unit settles through
+* its cross pairs' low-pass filters, in 0.5 us at typical but several microseconds at slow_hot,
+* so each step is held for 9.9 us and read over its last 0.5 us.
+vdiff diff 0 pwl(0 0 0.1u 0 {0.1u+edge} {step} 10u {step} {10u+edge} {-step})
 bvgp vgp 0 v = 0.35 + v(diff)/2
 bvgn vgn 0 v = 0.35 - v(diff)/2
-xintegrator1 vdd 0 vgp vgn intp1 intn1 nbias vdd integrator
-xramp1 vdd 0 ph phb intp1 intn1 nbias pwm_ramp
-xslicer1 vdd 0 intp1 intn1 qp1 qn1 tap1 nbias vdd slicer
-xdrivep1 vdd 0 qp1 dp1 sum class_d
-xdriven1 vdd 0 qn1 dn1 sum class_d
+xintegrator vdd 0 vgp vgn intp intn nbias vdd integrator
+xramp vdd 0 ph phb intp intn nbias pwm_ramp
+xslicer vdd 0 intp intn qp qn tap nbias vdd slicer
+xdrivep vdd 0 qp dp sum class_d
+xdriven vdd 0 qn dn sum class_d
+xwiring intp intn 0 0 unit_wiring
 
 .control
-save intp0 intn0 intp1 intn1 vdd
-tran 100p 1.9u
+save intp intn
+tran 100p 20u
 rusage trantime
-let ramp = v(intp0) - v(intn0)
-meas tran ramp_high max ramp from=0.4u to=0.5u
-meas tran ramp_low min ramp from=0.4u to=0.5u
-let output = v(intp1) - v(intn1)
-meas tran plus avg output from=0.8u to=1u
-meas tran minus avg output from=1.7u to=1.9u
-meas tran supply avg v(vdd) from=0.4u to=0.5u
-let ramp_mv = 1000 * (ramp_high - ramp_low)
-let k_pwm = 2 * supply / (ramp_high - ramp_low)
-let integrator_gain_db = 20 * log10(abs(plus - minus) / (2 * 0.5m))
-echo "ramp_mv = $&ramp_mv"
-echo "k_pwm = $&k_pwm"
+let output = v(intp) - v(intn)
+meas tran plus avg output from=9.5u to=10u
+meas tran plus_early avg output from=9u to=9.5u
+meas tran minus avg output from=19.5u to=20u
+let integrator_gain_db = 20 * log10(abs(plus - minus) / 1m)
+let tail_mv = 1000 * abs(plus - plus_early)
 echo "integrator_gain_db = $&integrator_gain_db"
+echo "tail_mv = $&tail_mv"
 .endc
 .end
