@@ -258,6 +258,46 @@ Starved integrator common-mode feedback held the balance off
    2.26 us at fast_cold. The tails are back at 2.7 uA with the 3:1 sense pair, and the start
    reads 0 us at typical, fast_cold and the crossed fast-hot corner.
 
+Averaged balance plant
+   The static four-phase plant held both ramp switches on and a ramp of 0.4 V, which is kpwm 5.4
+   at 1.08 V. Both switches then hang on one steering node, which is a virtual ground for the
+   difference of intp and intn, so their output conductance loaded the unit: 1.5 to 3.0 uS between
+   intp and intn over the corners (hand-run AC deck of one unit), against 0.28 to 2.2 uS for a
+   clocked unit (its gain below against the pair's transconductance). With the switches off and
+   half of the source's current fed into each node, the unit's net conductance is -1.0 to -2.5 uS
+   and it latches, since the clocked unit's conductance comes from sweeping its sinks and loads
+   across the ramp. The plant now takes its ramp from benches/averaged_ramp.spice. A replica ramp
+   cell gives ipwm, and kpwm is 4 vdd cramp / (ipwm period) with cramp 275 fF, the drawn node with
+   its xrc route (261 to 270 fF from phase_ramp, and 4 % more with the route on the ramp bench).
+   Four unit replicas with their outputs held apart across the ramp and by 10 mV give the slope
+   across the ramp less the static slope, 1.3 to 3.5 uS, which goes between the ramp nodes of each
+   unit. The ramp switches' mismatch no longer enters the plant, since a clocked node gets the
+   same source current for half of every period whichever switch carries it, while with both
+   switches on it split that current unevenly. Over 40 samples at each corner balance_dc now reads
+   a hold range of 0.065 V or more (0.035 V in the README's recorded run), an output share of 0.42
+   or more (0.29) and a mean move of 0.10 mV at most (1.93 mV), and without mismatch a hold range
+   of 0.081 to 0.119 V (signoff sim at each corner). At the crossed fast-hot corner the hold range
+   without mismatch reads 0.0182 V, as before.
+
+   The check is the integrator gain of one unit, clocked with each step held 9.9 us
+   (integrator_gain) and averaged (averaged_gain), both in records/long.toml:
+
+   =========  =====  =============  =============  ================  =============  ==============
+   Corner     kpwm   clocked (dB)   averaged (dB)  together (deg)    apart (deg)    common (deg)
+   =========  =====  =============  =============  ================  =============  ==============
+   typical    6.92   30.95          35.79          74.8 (80.1)       75.6 (81.6)    92.1
+   slow_hot   7.14   43.60          38.08          73.7 (71.2)       73.3 (70.5)    92.2
+   slow_cold  7.65   32.42          36.47          68.4 (71.0)       62.0 (65.4)    93.3
+   fast_cold  6.50   29.26          34.22          77.3 (84.9)       81.0 (89.5)    91.5
+   =========  =====  =============  =============  ================  =============  ==============
+
+   The margins are those of balance_loop (signoff sim at each corner), and in parentheses those
+   of hand runs with a conductance added between the ramp nodes so that the plant's gain
+   matches the clocked one. The averaged plant reads 4.0 to 5.0 dB more gain than the clocked
+   unit at typical, slow_cold and fast_cold, where its margins are the lower ones, and 5.5 dB
+   less at slow_hot, where the clocked unit's are 2.5 to 2.8 degrees lower. The least margin is
+   the apart mode's at slow_cold, 62.0 degrees, where the old plant read 91.4.
+
 PWM ramp and main loop
 ----------------------
 
@@ -531,6 +571,55 @@ Extracted unit in the whole circuit
    the whole-circuit runs cost 1.2 to 1.7 times as much, which the CPU budget cannot carry, and
    kpwm on the unit lies outside its window, so signoff/newsa.toml keeps the schematic unit.
    netlist/wire_loads.spice would also count the unit's own ramp-node wiring twice there.
+
+Ramp capacitors against the drawn wiring
+   With 91 fF ramp capacitors the drawn unit read kpwm 8.17 to 9.53 (phase_ramp on the reduced
+   extraction, typical, slow_hot and fast_cold of signoff/phase_unit.toml and slow_cold in a copy
+   of it with that corner added). Hand runs of the same bench with both capacitors taken out of
+   the extracted netlist read 6.32 to 7.15, so no capacitor size brings kpwm near 6. The devices
+   and wiring of a ramp node alone hold about 265 fF (kpwm times ipwm times the period over
+   4 vdd, with ipwm 15.5 to 22.4 uA from the source's operating point), and the 18 fF between
+   intp and intn counts twice for the differential ramp. XC1 and XC2 are now 1.6 um squares
+   (4 fF), the least whose top plate the tabs of the capacitor cell reach (at 1.5 um the
+   extraction left it floating), and the unit reads 6.38 to 7.25 on the same runs, over the
+   window at slow_cold.
+   With the ramp source and the sink reference 15 % wider and no ramp capacitors the extracted
+   unit read 5.59 to 6.35 (hand runs on an edited extraction), so the ramp current has to rise
+   for kpwm near 6. The two capacitors stay equal, because the 22.5 fF xrc route makes intn of
+   phase k+2 as heavy as intp of phase k: with the route added, the 100 MHz component of their
+   difference was 0.5 % of the ramp's (hand run of phase_ramp at typical).
+
+   On the whole amplifier with the extracted unit at fast_cold, where kpwm had peaked the loop,
+   tone0 (1.08 V) now reads 0.110 dB on the function row and -44.83 dBc, and enable_step reads
+   loop_overshoot 9.62 % against 14.8 % before and balance_ringing 17.7 % against 16.3 %,
+   still over its 15 % row (signoff sim of signoff/newsa.toml, plain runs). THD stays 8 dB
+   under the schematic unit's -53.1 dBc. The ramp of a node set by device capacitance is more
+   curved: a straight line through each half period leaves 6.3 % of the ramp's swing against
+   4.7 % with the 91 fF capacitors (hand runs of phase_ramp at typical).
+
+Wire loads counted twice
+   netlist/wire_loads.spice put 12 fF on intp and 35 fF on intn of each unit for wiring inside
+   the phase unit, which the extracted unit now holds itself. It keeps only the routes between
+   units, and on intn of phase k+2 the 22.5 fF of the xrc route from phase k (150 um, with phase
+   k+2 placed beside phase k). The benches that still run the leaf schematics (ramp,
+   integrator_gain, and balance_dc, balance_loop and balance_start through four_phase.spice)
+   hold the drawn ramp-node wiring in unit_wiring, from layout/net_caps.py on the reduced
+   extraction: 75.3 fF from intp to ground, 59.6 fF from intn, 18.0 fF between them and
+   11.3 fF on the ugb_rc end. headroom is an operating point and carries none. The ramp bench
+   also runs the two balances, as phase_ramp does, and its xrc routes. Without the routes it
+   reads 3.1 to 3.5 % under phase_ramp (signoff sim at each corner, the ramp bench without
+   routes from a copy of its deck, phase_ramp at slow_cold from the copy of
+   signoff/phase_unit.toml above). At the crossed corner of signoff/crossed_fast_hot.toml the
+   ramp bench reads 5.881, which was 4.975.
+
+   =========  =========  ====================  ======================
+   Corner     phase_ramp ramp without routes   ramp (pwm_gain row)
+   =========  =========  ====================  ======================
+   typical    6.677      6.459                 6.736
+   slow_hot   6.841      6.604                 6.883
+   slow_cold  7.250      7.017                 7.305
+   fast_cold  6.383      6.186                 6.436
+   =========  =========  ====================  ======================
 
 Budgets not met in the first cut
 --------------------------------
