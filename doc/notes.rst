@@ -298,6 +298,16 @@ Averaged balance plant
    less at slow_hot, where the clocked unit's are 2.5 to 2.8 degrees lower. The least margin is
    the apart mode's at slow_cold, 62.0 degrees, where the old plant read 91.4.
 
+   A clocked kick in the together mode (balance_kick in records/extracted.toml: 10 fC into intp
+   of each phase with the signs +, -, +, -, whole amplifier at 12 dB with the extracted unit,
+   slow_cold) moved the pattern of the duties by 0.0134 in the first eight periods. It crossed
+   zero about 0.3 us later, undershot by 16.3 % of the first block about 0.5 us after the kick
+   and then crept back over more than 1.5 us without crossing again, while the mean duty moved
+   by 0.0005 at most (read by hand with newsa.measure on means of eight periods). With no second
+   crossing it shows no sign of a margin near the 60-degree row, in line with the 68 degrees of
+   balance_margin_together there. The undershoot is the slow return of the integrating path,
+   which a rebound measure such as balance_ringing counts as ringing.
+
 PWM ramp and main loop
 ----------------------
 
