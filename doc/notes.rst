@@ -307,6 +307,63 @@ Starved integrator common-mode feedback held the balance off
    2.26 us at fast_cold. The tails are back at 2.7 uA with the 3:1 sense pair, and the start
    reads 0 us at typical, fast_cold and the crossed fast-hot corner.
 
+Averaged balance plant
+   The static four-phase plant held both ramp switches on and a ramp of 0.4 V, which is kpwm 5.4
+   at 1.08 V. Both switches then hang on one steering node, which is a virtual ground for the
+   difference of intp and intn, so their output conductance loaded the unit: 1.5 to 3.0 uS between
+   intp and intn over the corners (hand-run AC deck of one unit), against 0.28 to 2.2 uS for a
+   clocked unit (its gain below against the pair's transconductance). With the switches off and
+   half of the source's current fed into each node, the unit's net conductance is -1.0 to -2.5 uS
+   and it latches, since the clocked unit's conductance comes from sweeping its sinks and loads
+   across the ramp. The plant now takes its ramp from benches/averaged_ramp.spice. A replica ramp
+   cell gives ipwm, and kpwm is 4 vdd cramp / (ipwm period) with cramp 275 fF, the drawn node with
+   its xrc route (261 to 270 fF from phase_ramp, and 4 % more with the route on the ramp bench).
+   Four unit replicas with their outputs held apart across the ramp and by 10 mV give the slope
+   across the ramp less the static slope, 1.3 to 3.5 uS, which goes between the ramp nodes of each
+   unit. The ramp switches' mismatch no longer enters the plant, since a clocked node gets the
+   same source current for half of every period whichever switch carries it, while with both
+   switches on it split that current unevenly. Over 40 samples at each corner balance_dc now reads
+   a hold range of 0.065 V or more (0.035 V in the README's recorded run), an output share of 0.42
+   or more (0.29) and a mean move of 0.10 mV at most (1.93 mV), and without mismatch a hold range
+   of 0.081 to 0.119 V (signoff sim at each corner). At the crossed fast-hot corner the hold range
+   without mismatch reads 0.0182 V, as before.
+
+   The check is the integrator gain of one unit, clocked with each step held 9.9 us
+   (integrator_gain) and averaged (averaged_gain), both in records/long.toml:
+
+   =========  =====  =============  =============  ================  =============  ==============
+   Corner     kpwm   clocked (dB)   averaged (dB)  together (deg)    apart (deg)    common (deg)
+   =========  =====  =============  =============  ================  =============  ==============
+   typical    6.92   30.95          35.79          74.8 (80.1)       75.6 (81.6)    92.1
+   slow_hot   7.14   43.60          38.08          73.7 (71.2)       73.3 (70.5)    92.2
+   slow_cold  7.65   32.42          36.47          68.4 (71.0)       62.0 (65.4)    93.3
+   fast_cold  6.50   29.26          34.22          77.3 (84.9)       81.0 (89.5)    91.5
+   =========  =====  =============  =============  ================  =============  ==============
+
+   The margins are those of balance_loop (signoff sim at each corner), and in parentheses those
+   of hand runs with a conductance added between the ramp nodes so that the plant's gain
+   matches the clocked one. The averaged plant reads 4.0 to 5.0 dB more gain than the clocked
+   unit at typical, slow_cold and fast_cold, where its margins are the lower ones, and 5.5 dB
+   less at slow_hot, where the clocked unit's are 2.5 to 2.8 degrees lower. The least margin is
+   the apart mode's at slow_cold, 62.0 degrees, where the old plant read 91.4.
+
+   A clocked kick in the together mode (balance_kick in records/long.toml: 10 fC into intp
+   of each phase with the signs +, -, +, -, whole amplifier at 12 dB with the extracted unit,
+   slow_cold) moved the pattern of the duties by 0.0134 in the first eight periods. It crossed
+   zero about 0.3 us later, undershot by 16.3 % of the first block about 0.5 us after the kick
+   and then crept back over more than 1.5 us without crossing again, while the mean duty moved
+   by 0.0005 at most (read by hand with newsa.measure on means of eight periods). With no second
+   crossing it shows no sign of a margin near the 60-degree row, in line with the 68 degrees of
+   balance_margin_together there. The undershoot is the slow return of the integrating path,
+   which a rebound measure such as balance_ringing counts as ringing.
+
+   After the ramp source and sink reference were widened (Ramp current for kpwm near 6), the
+   same benches read kpwm 6.29, 6.48, 6.95 and 5.92 at typical, slow_hot, slow_cold and
+   fast_cold, and margins of 77.3, 76.0, 70.9 and 80.0 deg together, 79.4, 77.0, 65.9 and
+   84.8 deg apart and 92.1, 92.2, 93.3 and 91.5 deg in common mode (`signoff sim
+   signoff/newsa.toml balance_loop`, one run a corner). The kick and the integrator gain
+   comparison above were not repeated after that change.
+
 PWM ramp and main loop
 ----------------------
 
@@ -720,12 +777,21 @@ Ramp capacitors against the drawn wiring
    4 vdd, with ipwm 15.5 to 22.4 uA from the source's operating point), and the 18 fF between
    intp and intn counts twice for the differential ramp. XC1 and XC2 are now 1.6 um squares
    (4 fF), the least whose top plate the tabs of the capacitor cell reach (at 1.5 um the
-   extraction left it floating), and the unit reads 6.38 to 7.25, over the window at slow_cold.
+   extraction left it floating), and the unit reads 6.38 to 7.25 on the same runs, over the
+   window at slow_cold.
    With the ramp source and the sink reference 15 % wider and no ramp capacitors the extracted
    unit read 5.59 to 6.35 (hand runs on an edited extraction), so the ramp current has to rise
    for kpwm near 6. The two capacitors stay equal, because the 22.5 fF xrc route makes intn of
    phase k+2 as heavy as intp of phase k: with the route added, the 100 MHz component of their
    difference was 0.5 % of the ramp's (hand run of phase_ramp at typical).
+
+   On the whole amplifier with the extracted unit at fast_cold, where kpwm had peaked the loop,
+   tone0 (1.08 V) now reads 0.110 dB on the function row and -44.83 dBc, and enable_step reads
+   loop_overshoot 9.62 % against 14.8 % before and balance_ringing 17.7 % against 16.3 %,
+   still over its 15 % row (signoff sim of signoff/newsa.toml, plain runs). THD stays 8 dB
+   under the schematic unit's -53.1 dBc. The ramp of a node set by device capacitance is more
+   curved: a straight line through each half period leaves 6.3 % of the ramp's swing against
+   4.7 % with the 91 fF capacitors (hand runs of phase_ramp at typical).
 
 Wire loads counted twice
    netlist/wire_loads.spice put 12 fF on intp and 35 fF on intn of each unit for wiring inside
@@ -737,7 +803,10 @@ Wire loads counted twice
    extraction: 75.3 fF from intp to ground, 59.6 fF from intn, 18.0 fF between them and
    11.3 fF on the ugb_rc end. headroom is an operating point and carries none. The ramp bench
    also runs the two balances, as phase_ramp does, and its xrc routes. Without the routes it
-   reads 3.1 to 3.5 % under phase_ramp:
+   reads 3.1 to 3.5 % under phase_ramp (signoff sim at each corner, the ramp bench without
+   routes from a copy of its deck, phase_ramp at slow_cold from the copy of
+   signoff/phase_unit.toml above). At the crossed corner of signoff/crossed_fast_hot.toml the
+   ramp bench reads 5.881, which was 4.975.
 
    =========  =========  ====================  ======================
    Corner     phase_ramp ramp without routes   ramp (pwm_gain row)
@@ -755,19 +824,10 @@ Ramp current for kpwm near 6
    and 5.86 on the drawn unit at typical, slow_hot and fast_cold (phase_ramp, `signoff sim
    signoff/phase_unit.toml`), and 6.14, 6.28, 6.67 and 5.88 at typical, slow_hot, slow_cold
    and fast_cold on the schematic with its drawn wiring (ramp), within 1 % of each other where
-   both ran. The crossing at ff, 85 C and 1.08 V reads 5.38 (ramp, crossed_fast_hot).
-
-Averaged balance plant
-   balance_loop fixed its ramp at 0.4 V, kpwm 5.4 at 1.08 V, and held both ramp switches on,
-   which reads the integrator's output conductance well above its clocked value. The averaged
-   plant now takes each corner's kpwm from the ramp current of a replica pwm_ramp and the drawn
-   ramp-node capacitance (benches/averaged_ramp.spice), and puts between each unit's ramp nodes
-   the difference between its slope across the ramp and its static slope, from replicas held
-   apart by the ramp's span and by 10 mV. The balance loop then reads kpwm 6.29, 6.48, 6.95
-   and 5.92 at typical, slow_hot, slow_cold and fast_cold, and margins of 77.3, 76.0, 70.9 and
-   80.0 deg together, 79.4, 77.0, 65.9 and 84.8 deg apart and 92.1, 92.2, 93.3 and 91.5 deg in
-   common mode (`signoff sim signoff/newsa.toml balance_loop`, one run a corner). The
-   integrator_gain record compares the averaged unit's gain with a clocked unit's.
+   both ran. The crossing at ff, 85 C and 1.08 V reads 5.38 (ramp, crossed_fast_hot). On the
+   whole amplifier with the extracted unit at fast_cold, enable_step then read loop_overshoot
+   6.91 % and balance_ringing 14.28 %, and tone0 (1.08 V) 0.081 dB and -44.46 dBc (`signoff
+   sim signoff/newsa.toml`, plain runs on commit 8b0060f).
 
 Budgets not met in the first cut
 --------------------------------
