@@ -11,7 +11,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp u
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain plots clean layout layout-drc layout-lvs layout-plot
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain balance_kick plots clean layout layout-drc layout-lvs layout-plot
 
 all: netlists cosim tone0
 
@@ -66,8 +66,15 @@ dc_hold: netlists cosim layout
 # the in-circuit integrator gain takes 1.9 us of three phase units, so it is a record
 integrator_gain: netlists
 	for corner in typical slow_hot slow_cold fast_cold; do \
-	  signoff sim records/long.toml integrator_gain --corner $$corner --out build/records/integrator_gain_$$corner || exit 1; \
+	  for bench in integrator_gain averaged_gain; do \
+	    signoff sim records/long.toml $$bench --corner $$corner --out build/records/$${bench}_$$corner || exit 1; \
+	  done; \
 	done
+
+# together-mode kick of the four balances on the whole amplifier, read by hand against
+# balance_margin_together
+balance_kick: netlists cosim layout
+	signoff sim records/long.toml balance_kick --corner slow_cold --out build/records/balance_kick
 
 clean:
 	rm -rf build

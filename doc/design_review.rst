@@ -7,7 +7,8 @@ its severity, the fix as built (or the reason for none) and the test or run that
 Runs are named by bench and corner as `signoff run signoff/newsa.toml` writes them under
 build/signoff/newsa/spec/. In the first two tables "the recorded run" is the first one, of
 commit abc82a1 on 2026-12-19, on the first circuit; in the review of the first circuit it is
-the run of the README's results table.
+the run of commit 4957de0 on 2026-12-21, on the schematic phase unit, and in the review of the
+drawn phase unit it is the run of the README's results table.
 
 First review
 ------------
@@ -223,6 +224,63 @@ from the recorded run of the README unless a run is named.
      - moderate
      - The bound is 10 %.
      - loop_overshoot: 1.7 to 4.7 %.
+
+Review of the drawn phase unit
+------------------------------
+
+The landed circuit was reviewed with its reduced extraction of the phase unit put into the
+whole amplifier at the worst corners (commit b8521f0). The extracted unit now runs under every
+whole-circuit row of signoff/newsa.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 38 30
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 25. The drawn unit's PWM gain is 1.5 times the schematic's (kpwm 8.17 to 9.28), and at
+       fast_cold the summing-node overshoot read 14.8 % and balance_ringing 16.3 %.
+     - critical
+     - The drawn wiring and devices alone hold about 265 fF on a ramp node, so XC1 and XC2 are
+       the least drawable mim (1.6 um squares, 4 fF) and the ramp source and sink reference are
+       11 % wider (19.1 uA). netlist/wire_loads.spice keeps only the routes between units, and
+       the benches that run leaf schematics carry the drawn ramp-node wiring (unit_wiring).
+     - pwm_gain on the drawn unit (phase_ramp): 5.86 to 6.33; on the schematic with its wiring
+       (ramp): 5.88 to 6.67, within 1 % of each other; crossed fast-hot 5.38. Whole-circuit
+       rows on the extracted unit in the recorded run: RESULTS25.
+   * - 26. The balance margins are computed on a plant with the wrong gain and output
+       conductance.
+     - serious
+     - The averaged plant takes each corner's kpwm from a replica ramp source and the drawn
+       capacitance, and each unit's slope across the ramp from replicas held apart
+       (benches/averaged_ramp.spice).
+     - balance_margin_together, _apart and _common at every corner: 70.9 to 80.0, 65.9 to 84.8
+       and 91.5 to 93.3 deg (`signoff sim`, doc/notes.rst, Averaged balance plant). The
+       clocked kick in the together mode at slow_cold on the extracted unit has not been run.
+   * - 27. Start-up is read against a level that is still moving, and the ramp sinks start last.
+     - serious
+     - Settling is read against each common mode's level after 2 us and up to the end of
+       enable_step, a level that still drifts reads as not settled, and duties must hold their
+       band for ten periods before the kick. A kick device charges nsink until it nears its
+       level (pwm_ramp xm13 to xm15).
+     - cm_settling and internal_settling on the extracted unit: RESULTS27. power_up_error and
+       power_up_drift stay open, because the balance integrating nodes still settle over the
+       bench's window (signoff/pending).
+   * - 28. The extracted unit costs 2.2 to 4 times the schematic per simulated microsecond.
+     - critical
+     - layout/reduce_pex.py joins each drawn resistor's segments into one rppd (four sections
+       on intp and intn), 121 rppd devices and 1,544 capacitors to 37 and 802 a unit.
+     - tone12 at typical: 1.04 times the schematic's cost, gain within 0.003 dB, THD within
+       0.48 dB and kpwm within 0.4 % of the unjoined extraction (doc/notes.rst, Resistor
+       segments in the extracted unit); the README's table of CPU seconds per microsecond.
+   * - 29. A DC input held at 12 dB stops the simulator ("trouble with node vcm").
+     - serious
+     - The vcm pin carried the sense pairs' gate charge behind 50 ohm. vcm_servo now has
+       10 kohm and 0.5 pF on the reference side of its sense pairs.
+     - The 3 us hold at typical now finishes (doc/notes.rst); `make dc_hold` on the extracted
+       unit: RESULTS29.
 
 Headroom
 --------

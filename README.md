@@ -192,11 +192,15 @@ typical then costs 1.04 times as much as on the schematic unit, against 1.72 unj
 the gain within 0.003 dB and kpwm within 0.4 % of the unjoined extraction (doc/notes.rst,
 Resistor segments in the extracted unit).
 
-The phase unit is a first cut, and two of its figures miss. It covers 43,748 um2 against the
-6000 um2 of the plan, and intp and intn carry 94 and 78 fF of wiring (layout/net_caps.py on the
-reduced extraction), most of it inside pwm_ramp and the integrator, against the 12 and 35 fF
-estimated in netlist/wire_loads.spice. The ramp is set by capacitance, so kpwm on the extracted
-units reads 8.17 to 9.28 against 5 to 7. Both are on the open list.
+The phase unit is a first cut. It covers about 43,700 um2 against the 6000 um2 of the plan,
+which is on the open list. Its ramp nodes carry about 265 fF each of devices and drawn wiring,
+so the ramp capacitors are the least drawable mim and the ramp current is set for kpwm near 6
+(doc/notes.rst, Ramp capacitors against the drawn wiring and Ramp current for kpwm near 6).
+Every whole-circuit bench of signoff/newsa.toml runs on the extracted unit through the phase
+unit's layout key, while the block benches run the leaf schematics with the drawn ramp-node
+wiring as estimated capacitors (netlist/wire_loads.spice, unit_wiring). Inner nets of each
+drawn block carry their schematic names as labels on their metal3 tracks, so that benches can
+probe them on the extraction as on the schematic.
 
 Magic writes rppd without EXTBlock (111/0), so layout/fix_gds.py adds it to each resistor
 cell and fills the gaps narrower than 0.31 um between resistors in the top cell.
@@ -214,10 +218,10 @@ pwm_ramp, ugb_rc and the two class_d drivers upside down in the upper row.
 | `make plots` | redraws the PNG plots in doc/ from the last full run |
 | `signoff sim signoff/newsa.toml headroom --corner slow_cold --at duty=0.95` | prints the saturation margin of every current source and tail at the ramp's far extreme for that duty |
 | `make crossed` | runs the block benches at crossed corners (records/crossed.toml) and prints their table; not part of CI |
-| `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical (records/long.toml), too long for CI |
-| `make integrator_gain` | prints the in-circuit integrator gain of a clocked phase unit at the four corners (records/long.toml), a record outside CI |
+| `make dc_hold` | holds a 100 mV input at 12 dB for 20 us at typical on the extracted phase unit (records/long.toml), too long for CI |
+| `make integrator_gain` | prints the in-circuit integrator gain of a clocked phase unit and of the averaged unit of balance_dc and balance_loop at the four corners (records/long.toml), a record outside CI |
+| `make balance_kick` | kicks the four balances in the together pattern on the whole amplifier at slow_cold (records/long.toml), read by hand against balance_margin_together, a record outside CI |
 | `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/, with the phase unit's reduced extraction |
-| `make extracted` | runs tone12, tone0 and sweep12 at typical with the extracted phase unit (records/extracted.toml), a record outside CI |
 | `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
 | `make layout-plot` | redraws doc/phase_unit_layout.png from the phase unit's GDS |
 | `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
@@ -238,6 +242,6 @@ every failure is on the open list in signoff/pending.
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
 | newsa/ | measurement module, bench post-processing and plots |
 | signoff/ | the configurations (the amplifier, the drawn phase unit, one crossed corner), the locked limits and the open list |
-| records/ | configurations of the runs recorded outside CI: crossed corners, the 20 us DC hold, the integrator gain and the whole-circuit benches on the extracted unit |
+| records/ | configurations of the runs recorded outside CI: crossed corners, the 20 us DC hold, the integrator gain against the averaged plant and the together-mode balance kick |
 | tests/ | tests of the measurement code, and in tests/faults/ the planted faults |
 | doc/ | design review table, design notes, plots |
