@@ -2,10 +2,12 @@ balance_dc: four averaged phases in the closed main loop at 12 dB, outputs at mi
 .include four_phase.spice
 .param swing={0.9*vdd/4} level=0
 
-bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp0) - v(intn0))))
-bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp1) - v(intn1))))
-bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp2) - v(intn2))))
-bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(intp3) - v(intn3))))
+* the integrator outputs differ by less than vdd, so the clamp changes no solution; it keeps a
+* wild Newton iterate from overflowing to -inf, which voided a mismatch run at slow_cold
+bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(intp0) - v(intn0)))))
+bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(intp1) - v(intn1)))))
+bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(intp2) - v(intn2)))))
+bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(intp3) - v(intn3)))))
 
 * the amplifier inverts, so a negative input gives the positive output
 ven en 0 {vdd}

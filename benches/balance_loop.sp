@@ -24,10 +24,10 @@ chold3 held3 0 1
 bpattern pattern 0 v = {break} * ({p0} * (v(diff0) - v(held0)) + {p1} * (v(diff1) - v(held1))
 + + {p2} * (v(diff2) - v(held2)) + {p3} * (v(diff3) - v(held3))) / ({p0}*{p0} + {p1}*{p1} + {p2}*{p2} + {p3}*{p3})
 vtest test 0 dc 0 ac {break}
-bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff0) + {p0} * (v(test) - v(pattern)))))
-bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff1) + {p1} * (v(test) - v(pattern)))))
-bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff2) + {p2} * (v(test) - v(pattern)))))
-bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * (v(diff3) + {p3} * (v(test) - v(pattern)))))
+bdp0 dp0 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(diff0) + {p0} * (v(test) - v(pattern))))))
+bdp1 dp1 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(diff1) + {p1} * (v(test) - v(pattern))))))
+bdp2 dp2 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(diff2) + {p2} * (v(test) - v(pattern))))))
+bdp3 dp3 0 v = max(0, min({vdd}, {vdd/2} + v(kpwm) / 2 * max(-{vdd}, min({vdd}, v(diff3) + {p3} * (v(test) - v(pattern))))))
 
 * common mode of the integrating nodes: Blackman's impedance at the shared node bcm, closed and
 * with the integrating nodes held by 1 F, T = Zdead/Zclosed - 1
