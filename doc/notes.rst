@@ -307,6 +307,15 @@ Starved integrator common-mode feedback held the balance off
    2.26 us at fast_cold. The tails are back at 2.7 uA with the 3:1 sense pair, and the start
    reads 0 us at typical, fast_cold and the crossed fast-hot corner.
 
+Averaged duty overflowed to -inf
+   One of 160 mismatch runs of balance_dc (slow_cold, sample 14) stopped with "-inf out of
+   range" in the behavioural duty of phase 3, while a Newton iterate of the operating point
+   was far from the solution, so three rows read no value (.ci/run of commit e829291). The
+   duty's differential input is now clamped to plus and minus vdd before it is multiplied by
+   kpwm. The integrator outputs lie inside that range, so no solution moves. balance_dc then
+   gave values in all 15 samples at slow_cold, and balance_loop the same margins to 0.01 degree
+   (`signoff sim`, slow_cold).
+
 Averaged balance plant
    The static four-phase plant held both ramp switches on and a ramp of 0.4 V, which is kpwm 5.4
    at 1.08 V. Both switches then hang on one steering node, which is a virtual ground for the
