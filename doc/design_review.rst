@@ -256,9 +256,10 @@ whole-circuit row of signoff/newsa.toml.
      - The averaged plant takes each corner's kpwm from a replica ramp source and the drawn
        capacitance, and each unit's slope across the ramp from replicas held apart
        (benches/averaged_ramp.spice).
-     - balance_margin_together, _apart and _common at every corner: 70.9 to 80.0, 65.9 to 84.8
-       and 91.5 to 93.3 deg (`signoff sim`, doc/notes.rst, Averaged balance plant). The
-       clocked kick in the together mode at slow_cold on the extracted unit has not been run.
+     - balance_margin_together, _apart and _common at every corner: 70.9 to 79.9, 65.9 to 84.7
+       and 78.5 to 82.1 deg (`signoff sim`, doc/notes.rst, Duty spread of the tone0 mismatch
+       runs on the extracted unit). The clocked kick in the together mode at slow_cold on the
+       extracted unit has not been run.
    * - 27. Start-up is read against a level that is still moving, and the ramp sinks start last.
      - serious
      - Settling is read against each common mode's level after 2 us and up to the end of

@@ -364,6 +364,65 @@ Averaged balance plant
    signoff/newsa.toml balance_loop`, one run a corner). The kick and the integrator gain
    comparison above were not repeated after that change.
 
+Duty spread of the tone0 mismatch runs on the extracted unit
+   tone0 read duty_spread 0.0503 against 0.05 in mismatch sample 3 at slow_cold and 1.08 V,
+   and 0.0375, 0.0379, 0.0235 and 0.0122 in samples 1, 2, 4 and 5 (`signoff sim
+   signoff/newsa.toml tone0 --corner slow_cold --at vdd=1.08 --samples 5`, commit 78e19be). A
+   copy of sample 3's deck that also saves each phase's drives and balance nodes reads the
+   same 0.0503 and splits each tap's departure from the mean over the window from 1 us:
+
+   ====================================================  =======  =======  =======  =======
+   Term                                                  Phase 0  Phase 1  Phase 2  Phase 3
+   ====================================================  =======  =======  =======  =======
+   Tap duty from the mean                                +0.0311  -0.0494  +0.0503  -0.0320
+   Half the mean of dp - dn over vdd (held by the        +0.0128  -0.0288  +0.0544  -0.0384
+   balance)
+   Half the sum of the dp and dn duties less one         +0.0137  -0.0181  -0.0119  +0.0162
+   Tap duty less dp duty                                 +0.0042  -0.0010  +0.0044  -0.0076
+   class_d drop (mean of dp against its duty, p less n)  +0.0004  -0.0016  +0.0033  -0.0021
+   ====================================================  =======  =======  =======  =======
+
+   The balance's term is not a steady offset. Read over whole periods of the tone (0.64 us
+   from 0.04 us), phase 2's half difference falls 0.143, 0.090 and 0.057, an exponential with a
+   time constant of 1.4 us towards zero. That is close to the integrating capacitor's 1 pF
+   over the integrating pairs' transconductance (about 0.7 uS at 90 nA, estimated). The deck starts from its DC operating point with en high, where the integrating
+   nodes take no reset, so at 1 us the duties still carry that start. The sum term is steady
+   to 0.001 over the run and mostly present at qp and qn already. It is the pulse-width
+   difference of the slicer's two output paths, which the balance cannot see, since it holds
+   dp - dn. The class_d
+   output resistance gives at most 0.0033.
+
+   The balance's own offset was taken from the averaged bench: a copy of the balance_dc deck at
+   zero input and slow_cold, with a source on each gate of phase 0's balance and a length step
+   on each resistor, gives the sensitivity of dp0 against the mean of the four, and the kit's
+   mismatch coefficients (2.2 and 3.9 mV um for the PMOS and NMOS threshold, 1.5 % um for
+   rppd) make it 8.1 mV sigma (0.0075 of duty). The common-mode sink xm25 (1u/12u) gave 72 %
+   of the variance, the local reference xm2 and xm1 9 and 6 %, each integrating tail 3 % and
+   each integrating device 1.4 %. The sense pairs xm14, xm15, xm17 and xm18 and the
+   dividers gave under 0.3 % each, since the integrating path sets the DC. xm25 and its
+   diode xm24 are now 2u/24u. The largest departure of dp/vdd from the mean over the 40
+   samples of balance_dc at slow_cold fell from 0.0304 to 0.0214, and the median from 0.0125
+   to 0.0086 (`signoff sim ... balance_dc --samples 40` after the change, and the same decks
+   with the old sizes, so the draws are the same). The four bcm gates carry four times the
+   capacitance, and the common-mode margins fell to 80.1, 81.1, 82.1 and 78.5 deg at
+   typical, slow_hot, slow_cold and fast_cold, while the together and apart margins moved by
+   0.1 deg at most (balance_loop, `signoff sim` at each corner). enable_step at slow_cold reads
+   balance_ringing 14.97 %, cm_settling 0.416 us, internal_settling 0.823 us and
+   loop_overshoot 4.85 % (`signoff sim`, plain run). DRC, LVS and `signoff run
+   signoff/phase_unit.toml --only drawn` pass.
+
+   The change does not lower the failing figure. With only the two devices changed in sample
+   3's deck, so that every draw is the same, tone0 reads 0.0513 and -47.75 dBc against 0.0503
+   and -47.83 dBc, with phase 2's start term unchanged. The extraction of the new layout lists
+   its devices in another order, so a run on it draws new samples. Copies of the sample decks
+   with the new extraction read duty_spread 0.0060, 0.0367, 0.0114 and 0.0428 and THD -45.40,
+   -45.17, -48.27 and -46.62 dBc in samples 1 to 4. Sample 5 and the plain runs before and
+   after the change were not run, so the layout's own effect on THD (the balance's internal
+   nets moved by up to 25 fF) is not separated from the new draws. In sample 2 of the new
+   draws the start term again decays with about the same time constant (0.115, 0.073 and
+   0.049 in phase 0), so the row reads mostly the start of the bench, which the balance's
+   offset does not set.
+
 PWM ramp and main loop
 ----------------------
 

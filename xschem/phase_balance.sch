@@ -558,7 +558,7 @@ C {lab_pin.sym} 4470 370 0 0 {name=l157 lab=hold}
 C {lab_pin.sym} 4470 430 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 4430 400 0 1 {name=l159 lab=bcm}
 C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
-T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain. 48 um2, since its current mismatch is the balance's largest offset term (1u/12u gave 6.9 mV of 8.1 mV sigma on dp at slow_cold)} 4490 440 0 0 0.2 0.2 {}
+T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain. 2u/24u, since at 1u/12u its current mismatch set most of the balance's offset} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
 w=4u
