@@ -375,8 +375,7 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    Term                                                  Phase 0  Phase 1  Phase 2  Phase 3
    ====================================================  =======  =======  =======  =======
    Tap duty from the mean                                +0.0311  -0.0494  +0.0503  -0.0320
-   Half the mean of dp - dn over vdd (held by the        +0.0128  -0.0288  +0.0544  -0.0384
-   balance)
+   Half the mean of dp - dn over vdd (balance)           +0.0128  -0.0288  +0.0544  -0.0384
    Half the sum of the dp and dn duties less one         +0.0137  -0.0181  -0.0119  +0.0162
    Tap duty less dp duty                                 +0.0042  -0.0010  +0.0044  -0.0076
    class_d drop (mean of dp against its duty, p less n)  +0.0004  -0.0016  +0.0033  -0.0021
@@ -385,12 +384,12 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    The balance's term is not a steady offset. Read over whole periods of the tone (0.64 us
    from 0.04 us), phase 2's half difference falls 0.143, 0.090 and 0.057, an exponential with a
    time constant of 1.4 us towards zero. That is close to the integrating capacitor's 1 pF
-   over the integrating pairs' transconductance (about 0.7 uS at 90 nA, estimated). The deck starts from its DC operating point with en high, where the integrating
-   nodes take no reset, so at 1 us the duties still carry that start. The sum term is steady
-   to 0.001 over the run and mostly present at qp and qn already. It is the pulse-width
-   difference of the slicer's two output paths, which the balance cannot see, since it holds
-   dp - dn. The class_d
-   output resistance gives at most 0.0033.
+   over the integrating pairs' transconductance (about 0.7 uS at 90 nA, estimated). The deck
+   starts from its DC operating point with en high, where the integrating nodes take no
+   reset, so at 1 us the duties still carry that start. The sum term is steady to 0.001 over
+   the run and mostly present at qp and qn already. It is the pulse-width difference of the
+   slicer's two output paths, which the balance cannot see, since it holds dp - dn. The
+   class_d output resistance gives at most 0.0033.
 
    The balance's own offset was taken from the averaged bench: a copy of the balance_dc deck at
    zero input and slow_cold, with a source on each gate of phase 0's balance and a length step
