@@ -399,7 +399,8 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    of the variance, the local reference xm2 and xm1 9 and 6 %, each integrating tail 3 % and
    each integrating device 1.4 %. The sense pairs xm14, xm15, xm17 and xm18 and the
    dividers gave under 0.3 % each, since the integrating path sets the DC. xm25 and its
-   diode xm24 are now 2u/24u. The largest departure of dp/vdd from the mean over the 40
+   diode xm24 are now 2u/24u, and the same sensitivities give 5.5 mV (0.0051 of duty), with
+   3.5 mV from xm25 and 2.5 mV from xm2. The largest departure of dp/vdd from the mean over the 40
    samples of balance_dc at slow_cold fell from 0.0304 to 0.0214, and the median from 0.0125
    to 0.0086 (`signoff sim ... balance_dc --samples 40` after the change, and the same decks
    with the old sizes, so the draws are the same). The four bcm gates carry four times the
