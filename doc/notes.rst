@@ -416,9 +416,10 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    and -47.83 dBc, with phase 2's start term unchanged. The extraction of the new layout lists
    its devices in another order, so a run on it draws new samples. Copies of the sample decks
    with the new extraction read duty_spread 0.0060, 0.0367, 0.0114 and 0.0428 and THD -45.40,
-   -45.17, -48.27 and -46.62 dBc in samples 1 to 4. Sample 5 and the plain runs before and
-   after the change were not run, so the layout's own effect on THD (the balance's internal
-   nets moved by up to 25 fF) is not separated from the new draws. In sample 2 of the new
+   -45.17, -48.27 and -46.62 dBc in samples 1 to 4. Sample 5 and the plain run after the
+   change were not run, so the layout's own effect on THD (the balance's internal nets moved
+   by up to 25 fF) is not separated from the new draws. The plain run before the change reads
+   0.0016 and -48.53 dBc (a copy of its deck), so the start term comes with mismatch. In sample 2 of the new
    draws the start term again decays with about the same time constant (0.115, 0.073 and
    0.049 in phase 0), so the row reads mostly the start of the bench, which the balance's
    offset does not set.
