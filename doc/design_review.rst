@@ -256,10 +256,10 @@ whole-circuit row of signoff/newsa.toml.
      - The averaged plant takes each corner's kpwm from a replica ramp source and the drawn
        capacitance, and each unit's slope across the ramp from replicas held apart
        (benches/averaged_ramp.spice).
-     - balance_margin_together, _apart and _common at every corner: 70.9 to 79.9, 65.9 to 84.7
-       and 78.5 to 82.1 deg (`signoff sim`, doc/notes.rst, Duty spread of the tone0 mismatch
-       runs on the extracted unit). The clocked kick in the together mode at slow_cold on the
-       extracted unit has not been run.
+     - balance_margin_together, _apart and _common at every corner: 70.9 to 80.0, 65.9 to 84.8
+       and 91.5 to 93.3 deg (`signoff sim`, doc/notes.rst, Averaged balance plant). The clocked kick in the together mode at slow_cold on the
+       extracted unit (`make balance_kick`, before the ramp current was raised) crossed zero
+       once and crept back with a 16.3 % undershoot, with no sign of a margin near 60 degrees.
    * - 27. Start-up is read against a level that is still moving, and the ramp sinks start last.
      - serious
      - Settling is read against each common mode's level after 2 us and up to the end of
@@ -379,8 +379,9 @@ second run, on the final cells before the servo sinks went from 4u/8u to 6u/8u
      - no, as at the locked corners
 
 signoff/crossed_fast_hot.toml holds the crossing at ff, 85 C and 1.08 V with bcs passives in
-CI, with the balance start, the PWM gain and the balance hold range. The start is met there,
-and the other two rows miss and are on the open list. The PWM gain follows the supply,
-because the ramp current comes from nbias while kpwm is 2 vdd over the ramp, so this crossing
-sits at the bottom of its window. The headroom misses at every corner and stays on the open list
+CI, with the balance start, the PWM gain and the balance hold range. The PWM gain follows the
+supply, because the ramp current comes from nbias while kpwm is 2 vdd over the ramp, so this
+crossing sits at the bottom of its window. It read 4.975 in the table's run and 5.38 since the
+ramp was set for the drawn wiring (ramp, `signoff sim signoff/crossed_fast_hot.toml`), and the
+start is met there. The balance hold range still misses and is on the open list. The headroom misses at every corner and stays on the open list
 of the locked rows.

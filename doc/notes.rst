@@ -407,8 +407,8 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    rppd) make it 8.1 mV sigma (0.0075 of duty). The common-mode sink xm25 (1u/12u) gave 72 %
    of the variance, the local reference xm2 and xm1 9 and 6 %, each integrating tail 3 % and
    each integrating device 1.4 %. The sense pairs xm14, xm15, xm17 and xm18 and the
-   dividers gave under 0.3 % each, since the integrating path sets the DC. xm25 and its
-   diode xm24 are now 2u/24u, and the same sensitivities give 5.5 mV (0.0051 of duty), with
+   dividers gave under 0.3 % each, since the integrating path sets the DC. With xm25 and its
+   diode xm24 at 2u/24u the same sensitivities give 5.5 mV (0.0051 of duty), with
    3.5 mV from xm25 and 2.5 mV from xm2. The largest departure of dp/vdd from the mean over the 40
    samples of balance_dc at slow_cold fell from 0.0304 to 0.0214, and the median from 0.0125
    to 0.0086 (`signoff sim ... balance_dc --samples 40` after the change, and the same decks
@@ -432,6 +432,14 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    draws the start term again decays with about the same time constant (0.115, 0.073 and
    0.049 in phase 0), so the row reads mostly the start of the bench, which the balance's
    offset does not set.
+
+   The larger sink was not kept. With it enable_step read balance_ringing 18.02 % at fast_cold
+   against 14.28 % before, and power_up read 19.3, 25.5, 32.4 and 17.5 mV of error at typical,
+   slow_hot, slow_cold and fast_cold, against -5.9 and 4.4 mV at typical and slow_cold with the
+   1u/12u sink (`signoff sim`, plain runs on the extracted unit of each). The four sinks' gates
+   on bcm slow the balance's common-mode start after the supply ramp. Its new draws read a
+   worst duty_spread of 0.0428 over the five samples, which says more about the draws than
+   about the sink. The sink stays 1u/12u and duty_spread stays on the open list.
 
 PWM ramp and main loop
 ----------------------

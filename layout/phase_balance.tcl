@@ -19,8 +19,8 @@ namespace eval phase_balance {
         reset {0.5 0.13 1}
         cm_tail {1.8 10.0 1}
         cm_pair {2.0 4.0 1}
-        cm_diode {2.0 24.0 1}
-        cm_sink {2.0 24.0 1}
+        cm_diode {1.0 12.0 1}
+        cm_sink {1.0 12.0 1}
         out_tail {4.0 2.0 1}
         out_pair {2.0 1.0 1}
         out_res {0.5 12.0}

@@ -534,8 +534,8 @@ C {lab_pin.sym} 4670 -200 0 0 {name=l151 lab=q2}
 C {lab_pin.sym} 4630 -200 0 1 {name=l152 lab=vdd}
 T {against q2, into the shared diode} 4610 -160 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4650 400 0 1 {name=M24
-l=24u
-w=2u
+l=12u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -545,10 +545,10 @@ C {lab_pin.sym} 4630 370 0 1 {name=l153 lab=bcm}
 C {lab_pin.sym} 4630 430 0 1 {name=l154 lab=vss}
 C {lab_pin.sym} 4670 400 0 0 {name=l155 lab=bcm}
 C {lab_pin.sym} 4630 400 0 1 {name=l156 lab=vss}
-T {a quarter of the shared diode, the sink's geometry} 4610 440 0 1 0.2 0.2 {}
+T {a quarter of the shared diode} 4610 440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4450 400 0 0 {name=M25
-l=24u
-w=2u
+l=12u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -558,7 +558,7 @@ C {lab_pin.sym} 4470 370 0 0 {name=l157 lab=hold}
 C {lab_pin.sym} 4470 430 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 4430 400 0 1 {name=l159 lab=bcm}
 C {lab_pin.sym} 4470 400 0 0 {name=l160 lab=vss}
-T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain. 2u/24u, since at 1u/12u its current mismatch set most of the balance's offset} 4490 440 0 0 0.2 0.2 {}
+T {sinks the standing current of both integrating pairs. With no mirror the whole standing current passes here, which doubles the common-mode gain against the integrating gain} 4490 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 -500 0 0 {name=M26
 l=2u
 w=4u

@@ -157,11 +157,11 @@ tracks of their own with vss and vdd between them.
 | class_d | 6.56 x 21.97 | 144 | clean | match |
 | integrator | 65.16 x 64.82 | 4223 | clean | match |
 | integrator_pair | 10.09 x 9.63 | 97 | clean | match |
-| pwm_ramp | 164.09 x 67.04 | 11001 | clean | match |
+| pwm_ramp | 164.09 x 67.88 | 11138 | clean | match |
 | ramp_sinks | 163.99 x 15.79 | 2590 | clean | match |
 | ugb_rc | 31.94 x 31.15 | 995 | clean | match |
 | phase_balance | 118.90 x 109.12 | 12974 | clean | match |
-| phase_unit | 221.00 x 197.96 | 43748 | clean | match |
+| phase_unit | 221.00 x 197.60 | 43669 | clean | match |
 
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
 `make layout-drc` and `make layout-lvs`, on the final commit. signoff/phase_unit.toml checks
