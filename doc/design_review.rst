@@ -193,8 +193,9 @@ from the recorded run of the README unless a run is named.
    * - 19. Checks that never run or gate (duty spread, headroom).
      - moderate
      - Rows of the project's own.
-     - duty_spread (5 samples at slow_cold): 0.039 at most against 0.05 (0.079 to 0.218 with
-       the mirror balance); headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
+     - duty_spread (5 samples at slow_cold): 0.039 at most against 0.05 on the schematic unit
+       (0.079 to 0.218 with the mirror balance), and 0.0503 in sample 3 on the extracted unit,
+       on the open list; headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
        against 0.1, on the open list.
    * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
      - serious
@@ -249,7 +250,9 @@ whole-circuit row of signoff/newsa.toml.
        the benches that run leaf schematics carry the drawn ramp-node wiring (unit_wiring).
      - pwm_gain on the drawn unit (phase_ramp): 5.86 to 6.33; on the schematic with its wiring
        (ramp): 5.88 to 6.67, within 1 % of each other; crossed fast-hot 5.38. Whole-circuit
-       rows on the extracted unit in the recorded run: RESULTS25.
+       rows on the extracted unit in the recorded run: loop_overshoot 3.43 to 6.91 %, overshoot_0db 1.0 % or less, function
+       -0.065 to 0.081 dB, thd_0db -44.5 to -51.6 dBc and bandwidth_12db 6.71 to 10.28 MHz;
+       balance_ringing 8.03 to 14.28 % and 15.98 % at slow_cold, on the open list.
    * - 26. The balance margins are computed on a plant with the wrong gain and output
        conductance.
      - serious
@@ -266,7 +269,8 @@ whole-circuit row of signoff/newsa.toml.
        enable_step, a level that still drifts reads as not settled, and duties must hold their
        band for ten periods before the kick. A kick device charges nsink until it nears its
        level (pwm_ramp xm13 to xm15).
-     - cm_settling and internal_settling on the extracted unit: RESULTS27. power_up_error and
+     - cm_settling and internal_settling on the extracted unit: 0.40 to 0.54 us and 0.76 to 0.99 us at
+       the four corners. power_up_error and
        power_up_drift stay open, because the balance integrating nodes still settle over the
        bench's window (signoff/pending).
    * - 28. The extracted unit costs 2.2 to 4 times the schematic per simulated microsecond.
@@ -281,7 +285,9 @@ whole-circuit row of signoff/newsa.toml.
      - The vcm pin carried the sense pairs' gate charge behind 50 ohm. vcm_servo now has
        10 kohm and 0.5 pF on the reference side of its sense pairs.
      - The 3 us hold at typical now finishes (doc/notes.rst); `make dc_hold` on the extracted
-       unit: RESULTS29.
+       unit: the balance integrating nodes 2.8 to 3.3 mV
+       under their reference and the held output 11.8 mV off the network gain, with
+       -0.007 mV of drift over the last 10 us (commit e829291, README).
 
 Headroom
 --------

@@ -165,8 +165,8 @@ power_up read on a moving output
    power_up averaged its held output from 0.9 to 1.18 us whether or not it had settled, and
    read 51.6 mV at slow_hot while the output moved by -146.7 mV over that window (schematic
    unit, cells of commit d6b831d). The drift between the first and last quarters of the window
-   is now printed, and a held output that moves by more than 1 mV there fails the measurement.
-   No window inside the bench's 1.2 us passes it. A 6 us copy of power_up at slow_hot on the
+   is now printed as held_drift_mv, which the power_up_drift row holds to 1 mV. No window
+   inside the bench's 1.2 us meets it. A 6 us copy of power_up at slow_hot on the
    schematic unit with the ramp kick below (commit 1802347) shows why: the balance integrating
    nodes fall from between +3 and +7 mV at 0.8 us to between -7 and -4 mV with a time constant
    of about 1.3 us, and the held output follows from +0.2 mV at 1.0 us to
@@ -175,6 +175,12 @@ power_up read on a moving output
    the extracted unit the held output moved by -2.0, -7.5, -4.8 and -1.2 mV over the window at
    typical, slow_hot, slow_cold and fast_cold, with mean errors of -8.1, +1.8, +2.2 and
    -14.0 mV (signoff sim of power_up, commit 1802347). This is open.
+   A 20 us hold at typical on the extracted unit (`make dc_hold`, commit e829291) settles at
+   -11.8 mV from the network gain with -0.007 mV of drift over its last 10 us, with the
+   balance integrating nodes 2.8 to 3.3 mV under their reference. The settled error is
+   therefore outside the row's 10 mV at typical as well, and a longer power_up would read it
+   as a miss. This run was not split into its parts; the 6 us run above split a settled error
+   of the same size into the pins, the residue at the sampling instant and the sampling switch.
 
 power_up stopped on the extracted unit
    The deck saved the balance integrating nodes inside each phase unit, which the extracted

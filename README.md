@@ -81,28 +81,33 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | pwm_gain | 5 to 7 | V/V | 5.819 | 6.22 | 6.587 | 5.377 | schematic | yes |
 <!-- end of results -->
 
-Every figure comes from the schematic. The leaf cells are netlisted from xschem with junction
-areas from the kit, and netlist/wire_loads.spice adds estimated wire loads on the long nets
-of the core. The phase unit is drawn and extracted, but its extracted netlist does not run in
-the whole-circuit benches yet (Layout). The rows below the logic rows are the project's own,
-from signoff/newsa.toml. Offset rows give the mean plus three sigma of 40 samples.
+Every whole-circuit row runs on the reduced extraction of the drawn phase unit, with the rest
+of the core netlisted from its xschem leaf cells and junction areas from the kit, and the From
+column says which netlist the run reports. Block benches run the leaf schematics, with the
+drawn ramp-node wiring of the unit as estimated capacitors (netlist/wire_loads.spice). The rows
+below the logic rows are the project's own, from signoff/newsa.toml. Offset rows give the mean
+plus three sigma of 40 samples.
 
-Two rows miss and are on the open list in signoff/pending with their figures: the headroom
-at the ramp extremes, and power_up_error at slow_hot, where the ramp sinks' reference starts
-too slowly after the supply ramp. Cells that met both broke balance_ringing and
-balance_mean_move and were not kept (doc/notes.rst). The logic and model rows are not built
-yet. The same run gave SIGNOFF OPEN for signoff/crossed_fast_hot.toml, where the balance start
-is met and the PWM gain (4.975) and the balance hold range (0.018 V) miss, and for
-signoff/phase_unit.toml, with DRC clean, LVS match, the planted fault caught and kpwm 8.17 to
-9.28 on the extracted units against 5 to 7. Every configuration's failures are on the open
-list, and .ci/run exited 0. The typical tone0 spectrum in doc/tone0_spectrum.png is from an
-earlier run of the same circuit.
+Rows that miss are on the open list in signoff/pending, each with its figure and the attempts
+made: balance_ringing at slow_cold, duty_spread in one of the five mismatch samples at
+slow_cold, where most of the departure is the balance's integrating path still settling from
+the deck's start, the headroom at the ramp extremes, power_up_error at fast_cold and
+power_up_drift at every corner, because the balance integrating nodes are still settling when
+power_up reads the held output. The logic and model rows are not built yet. The same run gave
+SIGNOFF OPEN for signoff/crossed_fast_hot.toml, where the balance start and the PWM gain
+(5.376) are met and the balance hold range (0.0182 V) misses, and SIGNOFF PASS for
+signoff/phase_unit.toml, with DRC clean, LVS match, the planted layout fault caught and kpwm
+5.862 to 6.333 on the extracted unit. Every configuration's failures are on the open list, and
+.ci/run exited 0. The typical tone0 spectrum in doc/tone0_spectrum.png is from an earlier run
+on the schematic unit.
 
-A 100 mV input held for 20 us at 12 dB at typical (`make dc_hold`, run on commit 1dfbef6 with
-the balance before its last change) held the four balance integrating nodes within 0.82 mV of
-their reference over the last 10 us and the output at -406.7 mV, 10.6 mV off the network
-gain, with -0.001 mV of drift between the first and last quarters of that window. It has not
-been repeated on the final circuit.
+A 100 mV input held for 20 us at 12 dB at typical on the extracted phase unit (`make dc_hold`,
+run on commit e829291, whose circuit is the final one) kept the four balance integrating nodes
+2.8 to 3.3 mV under their reference over the last 10 us and the held output at -407.8 mV,
+against -396.0 mV from rf, rin and the 50 ohm source. It drifted by -0.007 mV between the first
+and last quarters of that window. The settled error of -11.8 mV is outside the 10 mV of
+power_up_error, which its 1.2 us bench reads before the output has settled. The run took
+9,005 s of analysis, 451 s per simulated microsecond.
 
 ### Simulation time
 
