@@ -250,7 +250,7 @@ whole-circuit row of signoff/newsa.toml.
        the benches that run leaf schematics carry the drawn ramp-node wiring (unit_wiring).
      - pwm_gain on the drawn unit (phase_ramp): 5.86 to 6.33; on the schematic with its wiring
        (ramp): 5.88 to 6.67, within 1 % of each other; crossed fast-hot 5.38. Whole-circuit
-       rows on the extracted unit in the recorded run: loop_overshoot 3.43 to 6.91 %, overshoot_0db 1.0 % or less, function
+       rows on the extracted unit in the recorded run: loop_overshoot 3.43 to 6.91 %, overshoot_0db 0.82 to 1.24 %, function
        -0.065 to 0.081 dB, thd_0db -44.5 to -51.6 dBc and bandwidth_12db 6.71 to 10.28 MHz;
        balance_ringing 8.03 to 14.28 % and 15.98 % at slow_cold, on the open list.
    * - 26. The balance margins are computed on a plant with the wrong gain and output
@@ -269,7 +269,7 @@ whole-circuit row of signoff/newsa.toml.
        enable_step, a level that still drifts reads as not settled, and duties must hold their
        band for ten periods before the kick. A kick device charges nsink until it nears its
        level (pwm_ramp xm13 to xm15).
-     - cm_settling and internal_settling on the extracted unit: 0.40 to 0.54 us and 0.76 to 0.99 us at
+     - cm_settling and internal_settling on the extracted unit: 0.39 to 0.54 us and 0.74 to 0.99 us at
        the four corners. power_up_error and
        power_up_drift stay open, because the balance integrating nodes still settle over the
        bench's window (signoff/pending).

@@ -35,27 +35,27 @@ the mean of the four integrating nodes, and a reset holds them at their referenc
 ## Results
 
 <!-- results: written by python3 -m newsa.results -->
-Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 4957de0 (signoff run signoff/newsa.toml), 2026-12-21 00:28 to 01:09 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 6644d84 with an empty HOME (signoff run signoff/newsa.toml), 2026-12-21 13:44 to 15:28 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| gain_12db | 11.7 to 12.3 | dB | 12.02 | 11.91 | 11.99 | 12.07 | schematic | yes |
-| thd_0db | at most -40 | dBc | -53.99 | -54.65 | -49.15 | -53.1 | schematic | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -48.93 |  | schematic | yes |
-| bandwidth_12db | at least 5 | MHz | 8.208 | 6.535 | 7.576 | 9.742 | schematic | yes |
-| overshoot_0db | at most 15 | % | 1.397 | 0.8477 | 0.7327 | 1.929 | schematic | yes |
+| gain_12db | 11.7 to 12.3 | dB | 11.99 | 11.77 | 11.87 | 12.16 | schematic | yes |
+| thd_0db | at most -40 | dBc | -51.49 | -51.64 | -48.53 | -44.46 | schematic | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -47.69 |  | schematic | yes |
+| bandwidth_12db | at least 5 | MHz | 8.552 | 6.709 | 8.023 | 10.28 | schematic | yes |
+| overshoot_0db | at most 15 | % | 0.9099 | 0.9952 | 0.8241 | 1.243 | schematic | yes |
 | offset | -15 to 15 | mV |  |  | 3.766 |  | schematic | yes |
-| offset_total | -15 to 15 | mV |  |  | 6.526 |  | schematic | yes |
-| power | at most 4 | mW | 2.552 |  |  |  | schematic | yes |
-| test_code_rise | at least 3 | counts | 7 | 7 | 7 | 7 | schematic | yes |
+| offset_total | -15 to 15 | mV |  |  | 6.472 |  | schematic | yes |
+| power | at most 4 | mW | 2.839 |  |  |  | schematic | yes |
+| test_code_rise | at least 3 | counts | 5 | 5 | 5 | 6 | schematic | yes |
 | test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | schematic | yes |
-| cm_settling | at most 2 | us | 0.5826 | 0.469 | 0.2904 | 0.5134 | schematic | yes |
-| internal_settling | at most 2 | us | 0.8952 | 0.9416 | 0.9268 | 0.8346 | schematic | yes |
-| function | -0.3 to 0.3 | dB | 0.03433 | -0.005727 | 0.01773 | 0.06205 | schematic | yes |
-| function_typical | at most 0.3 | dB | 0.1157 |  |  |  | schematic | yes |
-| cmfb_phase_margin | at least 45 | deg | 86.05 | 87.08 | 91.13 | 83.56 | schematic | yes |
-| servo_phase_margin | at least 45 | deg | 69.99 | 76.61 | 70.27 | 65.52 | schematic | yes |
-| balance_ringing | at most 15 | % | 5.221 | 7.612 | 10.5 | 9.08 | schematic | yes |
+| cm_settling | at most 2 | us | 0.4488 | 0.5432 | 0.4068 | 0.3942 | schematic | yes |
+| internal_settling | at most 2 | us | 0.8232 | 0.9906 | 0.8106 | 0.7448 | schematic | yes |
+| function | -0.3 to 0.3 | dB | 0.003699 | -0.06459 | -0.03654 | 0.08106 | schematic | yes |
+| function_typical | at most 0.3 | dB | 0.1453 |  |  |  | schematic | yes |
+| cmfb_phase_margin | at least 45 | deg | 88.28 | 89.38 | 93.29 | 85.65 | schematic | yes |
+| servo_phase_margin | at least 45 | deg | 69.3 | 76.14 | 69.63 | 64.66 | schematic | yes |
+| balance_ringing | at most 15 | % | 9.611 | 8.026 | 15.98 | 14.28 | schematic | no |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -63,27 +63,31 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | logic_route | at most 0 | violations |  |  |  |  |  | not run |
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
-| headroom | at least 0.1 | V | 0.06594 | 0.04388 | -0.000646 | 0.05196 | schematic | no |
-| duty_spread | at most 0.05 |  |  |  | 0.03896 |  | schematic | yes |
-| balance_hold_range | at least 0.02 | V | 0.1207 | 0.1082 | 0.09267 | 0.1304 | schematic | yes |
-| balance_hold_range_mismatch | at least 0.02 | V | 0.05217 | 0.03507 | 0.04013 | 0.05633 | schematic | yes |
-| balance_output_range | at least 0.2 |  | 0.4867 | 0.4805 | 0.4821 | 0.4922 | schematic | yes |
-| balance_output_range_mismatch | at least 0.2 |  | 0.3163 | 0.3188 | 0.3347 | 0.2922 | schematic | yes |
-| balance_mean_move | at most 2 | mV | 1.461 | 1.564 | 1.196 | 1.933 | schematic | yes |
-| balance_margin_together | at least 60 | deg | 114.2 | 124 | 90.34 | 111.4 | schematic | yes |
-| balance_margin_apart | at least 60 | deg | 123.2 | 130.5 | 91.4 | 120 | schematic | yes |
+| headroom | at least 0.1 | V | 0.05987 | 0.04389 | -0.00063 | 0.04618 | schematic | no |
+| duty_spread | at most 0.05 |  |  |  | 0.05029 |  | schematic | no |
+| balance_hold_range | at least 0.02 | V | 0.1079 | 0.0893 | 0.08217 | 0.1202 | schematic | yes |
+| balance_hold_range_mismatch | at least 0.02 | V | 0.08544 | 0.07049 | 0.06356 | 0.09309 | schematic | yes |
+| balance_output_range | at least 0.2 |  | 0.4864 | 0.4805 | 0.4828 | 0.4907 | schematic | yes |
+| balance_output_range_mismatch | at least 0.2 |  | 0.4412 | 0.4424 | 0.4419 | 0.4222 | schematic | yes |
+| balance_mean_move | at most 2 | mV | 0.1073 | 0.1071 | 0.1106 | 0.2257 | schematic | yes |
+| balance_margin_together | at least 60 | deg | 77.31 | 75.99 | 70.91 | 79.99 | schematic | yes |
+| balance_margin_apart | at least 60 | deg | 79.36 | 76.99 | 65.94 | 84.77 | schematic | yes |
 | balance_margin_common | at least 60 | deg | 92.05 | 92.23 | 93.31 | 91.48 | schematic | yes |
-| balance_start_low | at most 0.5 | us | 0 | 0 | 0.3772 | 0 | schematic | yes |
-| balance_start_high | at most 0.5 | us | 0 | 0 | 0.4082 | 0 | schematic | yes |
-| power_up_error | -10 to 10 | mV | -4.711 | 51.59 | 5.888 | -9.686 | schematic | no |
-| balance_start_history | at most 10 | mV | 0.1212 | 0.1797 | 0.1024 | 0.0837 | schematic | yes |
-| loop_overshoot | at most 10 | % | 3.324 | 1.824 | 2.649 | 4.546 | schematic | yes |
-| pwm_gain | 5 to 7 | V/V | 5.819 | 6.22 | 6.587 | 5.377 | schematic | yes |
+| balance_start_low | at most 0.5 | us | 0 | 0 | 0 | 0 | schematic | yes |
+| balance_start_high | at most 0.5 | us | 0 | 0 | 0.3882 | 0 | schematic | yes |
+| power_up_error | -10 to 10 | mV | -5.912 | 7.692 | 4.445 | -10.97 | schematic | no |
+| power_up_drift | -1 to 1 | mV | -2.821 | -14.66 | -6.538 | -1.396 | schematic | no |
+| balance_start_history | at most 10 | mV | 0.1195 | 0.1773 | 0.09973 | 0.08221 | schematic | yes |
+| loop_overshoot | at most 10 | % | 4.369 | 3.432 | 4.941 | 6.907 | schematic | yes |
+| pwm_gain | 5 to 7 | V/V | 6.142 | 6.276 | 6.673 | 5.884 | schematic | yes |
 <!-- end of results -->
 
 Every whole-circuit row runs on the reduced extraction of the drawn phase unit, with the rest
-of the core netlisted from its xschem leaf cells and junction areas from the kit, and the From
-column says which netlist the run reports. Block benches run the leaf schematics, with the
+of the core netlisted from its xschem leaf cells and junction areas from the kit. The From
+column copies the netlist column of values.csv, where signoff writes "schematic" for these rows
+too, while its notes name the cells simulated without layout (bias, vcm_servo, gain_network and
+post_filter for the whole-circuit benches), so the phase unit in them is the extracted one.
+Giving the column its own label for these rows is open. Block benches run the leaf schematics, with the
 drawn ramp-node wiring of the unit as estimated capacitors (netlist/wire_loads.spice). The rows
 below the logic rows are the project's own, from signoff/newsa.toml. Offset rows give the mean
 plus three sigma of 40 samples.
@@ -111,27 +115,30 @@ power_up_error, which its 1.2 us bench reads before the output has settled. The 
 
 ### Simulation time
 
-The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with two
-other runs on the machine for its first five minutes) took 16,149 CPU seconds (4.5 CPU-hours)
-and 41.2 minutes of wall time, including the build, the three configurations and the planted
-faults. A second run of the same circuit on commit 00037bc, whose later commits change only
-this file, gave the same values.csv in 18,134 CPU seconds (5.0 CPU-hours) and 47.4 minutes on
-an otherwise idle machine, so the host's speed alone moves the totals by about 12 %. Both
-miss the budget of 4 CPU-hours and 40 minutes, and a two-core machine would need two and a
-quarter to two and a half hours. The runs before it took 4.9 CPU-hours and 58.8
-minutes (commit ab049ba) and 7.7 CPU-hours and 68.5 minutes (the circuit with 540
-transistors). Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run
-per simulated microsecond, which is its CPU time per microsecond since each run has one thread:
+The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, on an
+otherwise idle machine) took 43,362 CPU seconds (12.0 CPU-hours) and 104.0 minutes of wall
+time, including the build, the three configurations side by side and the planted faults. The
+whole-circuit runs, now on the extracted phase unit, took about 39,100 of them. This misses the
+budget of 5 CPU-hours and 50 minutes by more than a factor of two, and a two-core machine
+cannot finish the run within the 120 minutes of CI (it would need about six hours). The run on
+the schematic unit (commit 4957de0) took 4.5 CPU-hours and 41.2 minutes. Every whole-circuit
+bench prints wall_s_per_us, the wall time of its ngspice run per simulated microsecond, which is
+its CPU time per microsecond since each run has one thread:
 
 | Bench | Simulated time (us) | Runs | Wall s per us |
 |---|---|---|---|
-| tone0 | 2.3 | 9 | 227 to 277 |
-| tone12 | 1.2 | 4 | 233 to 313 |
-| sweep12 | 1.25 | 4 | 252 to 310 |
-| enable_step | 3.2 | 4 | 213 to 277 |
-| testcode | 1.46 | 4 | 230 to 319 |
-| gains | 3.3 | 1 | 267 |
-| power_up | 1.2 | 4 | 172 to 237 |
+| tone0 | 2.3 | 9 | 630 to 744 |
+| tone12 | 1.2 | 4 | 700 to 1011 |
+| sweep12 | 1.25 | 4 | 609 to 912 |
+| enable_step | 3.2 | 4 | 542 to 815 |
+| testcode | 1.46 | 4 | 628 to 840 |
+| gains | 3.3 | 1 | 670 |
+| power_up | 1.2 | 4 | 524 to 731 |
+
+The same benches read 213 to 319 s per microsecond on the schematic unit in the run of commit
+4957de0, and tone12 at typical read 444 s on the extracted unit against 429 s on the schematic
+side by side under the same load (doc/notes.rst, Resistor segments in the extracted unit), so
+the rise is not yet split between the extraction, the circuit's later changes and the host.
 
 Half of ngspice's time goes to the PSP evaluation of the transistors, so the cost follows
 their number (484 in the amplifier) times the Newton iterations. The whole-circuit runs take
