@@ -37,7 +37,22 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def table(values_csv, limits_files, run_name):
+def drawn_benches(config):
+    """Benches whose deck includes the netlist of a cell that the configuration gives a layout."""
+    settings = tomllib.loads(Path(config).read_text())
+    drawn = [cell["name"] for cell in settings.get("cell", []) if "layout" in cell]
+    benches = set()
+    for bench in settings.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = Path(config).parent.parent / bench["deck"]
+        text = deck.read_text()
+        if any(f"netlist/{name}.spice" in text for name in drawn):
+            benches.add(bench["name"])
+    return benches
+
+
+def table(values_csv, limits_files, run_name, extracted=()):
     rows = limits(limits_files)
     worst = {}
     statuses = {}
@@ -52,7 +67,11 @@ def table(values_csv, limits_files, run_name):
                 continue
             key = (name, corner)
             if key not in worst or margin(rows[name], value) < margin(rows[name], worst[key][0]):
-                worst[key] = (value, record["netlist"])
+                netlist = record["netlist"]
+                # signoff labels a whole-circuit run "schematic" while its drawn unit is extracted
+                if netlist == "schematic" and rows[name]["figure"].split(".")[0] in extracted:
+                    netlist = "extracted unit"
+                worst[key] = (value, netlist)
     lines = [
         f"Worst figure of each row at each corner, from `{run_name}` (values.csv of that run;"
         " mismatch rows give their statistic where the run reports one).",
@@ -93,7 +112,7 @@ def main():
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
     files = arguments.limits or ["signoff/newsa.limits.toml", "signoff/newsa.toml"]
-    text = table(arguments.values_csv, files, arguments.run)
+    text = table(arguments.values_csv, files, arguments.run, drawn_benches("signoff/newsa.toml"))
     readme = Path(arguments.readme)
     content = readme.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)

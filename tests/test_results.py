@@ -50,3 +50,27 @@ def test_row_defined_twice_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(SystemExit):
         results.table(tmp_path / "values.csv", [tmp_path / "limits.toml", tmp_path / "limits.toml"], "trial")
+
+
+def test_rows_of_a_drawn_bench_say_extracted(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS.replace("b.power", "c.power"))
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain,typical,12.0,dB,schematic\npower,typical,2.0,mW,schematic\n")
+    text = results.table(tmp_path / "values.csv", [tmp_path / "limits.toml"], "trial", {"b"})
+    assert "| gain | 11.7 to 12.3 | dB | 12 |  |  |  | extracted unit | yes |" in text
+    assert "| power | at most 4 | mW | 2 |  |  |  | schematic | yes |" in text
+
+
+def test_drawn_benches_from_the_configuration(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "whole.sp").write_text("whole\n.include ../netlist/unit.spice\n")
+    (tmp_path / "benches" / "block.sp").write_text("block\n.include four.spice\n")
+    config = tmp_path / "signoff" / "x.toml"
+    config.write_text('[[cell]]\nname = "unit"\nlayout = "u.gds"\n'
+                      '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+                      '[[bench]]\nname = "block"\ndeck = "benches/block.sp"\n')
+    assert results.drawn_benches(config) == {"whole"}
+    (tmp_path / "benches" / "whole.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        results.drawn_benches(config)

@@ -39,23 +39,23 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
-| gain_12db | 11.7 to 12.3 | dB | 11.99 | 11.77 | 11.87 | 12.16 | schematic | yes |
-| thd_0db | at most -40 | dBc | -51.49 | -51.64 | -48.53 | -44.46 | schematic | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -47.69 |  | schematic | yes |
-| bandwidth_12db | at least 5 | MHz | 8.552 | 6.709 | 8.023 | 10.28 | schematic | yes |
-| overshoot_0db | at most 15 | % | 0.9099 | 0.9952 | 0.8241 | 1.243 | schematic | yes |
+| gain_12db | 11.7 to 12.3 | dB | 11.99 | 11.77 | 11.87 | 12.16 | extracted unit | yes |
+| thd_0db | at most -40 | dBc | -51.49 | -51.64 | -48.53 | -44.46 | extracted unit | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -47.69 |  | extracted unit | yes |
+| bandwidth_12db | at least 5 | MHz | 8.552 | 6.709 | 8.023 | 10.28 | extracted unit | yes |
+| overshoot_0db | at most 15 | % | 0.9099 | 0.9952 | 0.8241 | 1.243 | extracted unit | yes |
 | offset | -15 to 15 | mV |  |  | 3.766 |  | schematic | yes |
 | offset_total | -15 to 15 | mV |  |  | 6.472 |  | schematic | yes |
-| power | at most 4 | mW | 2.839 |  |  |  | schematic | yes |
-| test_code_rise | at least 3 | counts | 5 | 5 | 5 | 6 | schematic | yes |
-| test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | schematic | yes |
-| cm_settling | at most 2 | us | 0.4488 | 0.5432 | 0.4068 | 0.3942 | schematic | yes |
-| internal_settling | at most 2 | us | 0.8232 | 0.9906 | 0.8106 | 0.7448 | schematic | yes |
-| function | -0.3 to 0.3 | dB | 0.003699 | -0.06459 | -0.03654 | 0.08106 | schematic | yes |
-| function_typical | at most 0.3 | dB | 0.1453 |  |  |  | schematic | yes |
+| power | at most 4 | mW | 2.839 |  |  |  | extracted unit | yes |
+| test_code_rise | at least 3 | counts | 5 | 5 | 5 | 6 | extracted unit | yes |
+| test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | extracted unit | yes |
+| cm_settling | at most 2 | us | 0.4488 | 0.5432 | 0.4068 | 0.3942 | extracted unit | yes |
+| internal_settling | at most 2 | us | 0.8232 | 0.9906 | 0.8106 | 0.7448 | extracted unit | yes |
+| function | -0.3 to 0.3 | dB | 0.003699 | -0.06459 | -0.03654 | 0.08106 | extracted unit | yes |
+| function_typical | at most 0.3 | dB | 0.1453 |  |  |  | extracted unit | yes |
 | cmfb_phase_margin | at least 45 | deg | 88.28 | 89.38 | 93.29 | 85.65 | schematic | yes |
 | servo_phase_margin | at least 45 | deg | 69.3 | 76.14 | 69.63 | 64.66 | schematic | yes |
-| balance_ringing | at most 15 | % | 9.611 | 8.026 | 15.98 | 14.28 | schematic | no |
+| balance_ringing | at most 15 | % | 9.611 | 8.026 | 15.98 | 14.28 | extracted unit | no |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -64,7 +64,7 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
 | headroom | at least 0.1 | V | 0.05987 | 0.04389 | -0.00063 | 0.04618 | schematic | no |
-| duty_spread | at most 0.05 |  |  |  | 0.05029 |  | schematic | no |
+| duty_spread | at most 0.05 |  |  |  | 0.05029 |  | extracted unit | no |
 | balance_hold_range | at least 0.02 | V | 0.1079 | 0.0893 | 0.08217 | 0.1202 | schematic | yes |
 | balance_hold_range_mismatch | at least 0.02 | V | 0.08544 | 0.07049 | 0.06356 | 0.09309 | schematic | yes |
 | balance_output_range | at least 0.2 |  | 0.4864 | 0.4805 | 0.4828 | 0.4907 | schematic | yes |
@@ -75,19 +75,18 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | balance_margin_common | at least 60 | deg | 92.05 | 92.23 | 93.31 | 91.48 | schematic | yes |
 | balance_start_low | at most 0.5 | us | 0 | 0 | 0 | 0 | schematic | yes |
 | balance_start_high | at most 0.5 | us | 0 | 0 | 0.3882 | 0 | schematic | yes |
-| power_up_error | -10 to 10 | mV | -5.912 | 7.692 | 4.445 | -10.97 | schematic | no |
-| power_up_drift | -1 to 1 | mV | -2.821 | -14.66 | -6.538 | -1.396 | schematic | no |
+| power_up_error | -10 to 10 | mV | -5.912 | 7.692 | 4.445 | -10.97 | extracted unit | no |
+| power_up_drift | -1 to 1 | mV | -2.821 | -14.66 | -6.538 | -1.396 | extracted unit | no |
 | balance_start_history | at most 10 | mV | 0.1195 | 0.1773 | 0.09973 | 0.08221 | schematic | yes |
-| loop_overshoot | at most 10 | % | 4.369 | 3.432 | 4.941 | 6.907 | schematic | yes |
+| loop_overshoot | at most 10 | % | 4.369 | 3.432 | 4.941 | 6.907 | extracted unit | yes |
 | pwm_gain | 5 to 7 | V/V | 6.142 | 6.276 | 6.673 | 5.884 | schematic | yes |
 <!-- end of results -->
 
 Every whole-circuit row runs on the reduced extraction of the drawn phase unit, with the rest
 of the core netlisted from its xschem leaf cells and junction areas from the kit. The From
-column copies the netlist column of values.csv, where signoff writes "schematic" for these rows
-too, while its notes name the cells simulated without layout (bias, vcm_servo, gain_network and
-post_filter for the whole-circuit benches), so the phase unit in them is the extracted one.
-Giving the column its own label for these rows is open. Block benches run the leaf schematics, with the
+column says "extracted unit" for the rows of benches whose deck holds the phase unit that
+signoff/newsa.toml gives a layout, where signoff's values.csv writes "schematic" while its notes
+name only bias, vcm_servo, gain_network and post_filter as simulated without layout. Block benches run the leaf schematics, with the
 drawn ramp-node wiring of the unit as estimated capacitors (netlist/wire_loads.spice). The rows
 below the logic rows are the project's own, from signoff/newsa.toml. Offset rows give the mean
 plus three sigma of 40 samples.
