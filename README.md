@@ -35,11 +35,11 @@ the mean of the four integrating nodes, and a reset holds them at their referenc
 ## Results
 
 Every figure below is for both inputs at a common mode of 0.35 V, the vcm level, with 10 uA
-into ibias; the whole-circuit benches feed each input through 50 ohm. The figures hold only
-there. The vcm servo only sinks current, so the inputs must not sit below the vcm level, where
-they pull the virtual ground down. At 12 dB the gain falls as the input common mode rises, and
-at slow_hot it misses its 11.7 dB limit with the inputs at 0.6 V. Every bias is mirrored from
-ibias, so with 20 uA into ibias the power misses its 4 mW limit at typical.
+into ibias; the whole-circuit benches feed each input through 50 ohm. The vcm servo only
+sinks current, so the inputs must not sit below the vcm level, where they pull the virtual
+ground down. At 12 dB the gain falls as the input common mode rises, and at slow_hot it misses
+its 11.7 dB limit with the inputs at 0.6 V. Every bias is mirrored from ibias, so with 20 uA
+into ibias the power misses its 4 mW limit at typical.
 
 <!-- results: written by python3 -m newsa.results -->
 Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 6644d84 with an empty HOME (signoff run signoff/newsa.toml), 2026-12-21 13:44 to 15:28 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
