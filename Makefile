@@ -11,7 +11,7 @@ LAYOUT_BLOCKS := slicer class_d integrator_pair ramp_sinks integrator pwm_ramp u
 LAYOUT_CELLS := $(LAYOUT_BLOCKS) phase_unit
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
-.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain balance_kick plots clean layout layout-drc layout-lvs layout-plot
+.PHONY: all netlists cosim tone0 test signoff crossed dc_hold integrator_gain balance_kick plots clean layout layout-drc layout-space layout-lvs layout-plot
 
 all: netlists cosim tone0
 
@@ -38,6 +38,7 @@ tone0: netlists cosim
 
 test: netlists cosim
 	python3 -m pytest -q tests
+	$(MAKE) layout-space
 	$(MAKE) signoff
 
 # the configurations run side by side, each printing its report once it ends, since the short
@@ -105,14 +106,18 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/*.tcl) layout/fix_gds.py
 	@grep '^$*:' build/layout/$*.log
 	$(PYTHON_EXE) layout/fix_gds.py build/layout/$*/$*.magic.gds $@
 
-# density rules need the chip's fill, so blocks are checked without them
-layout-drc: $(LAYOUT_GDS)
+# density rules need the chip's fill, so blocks are checked without them; the deck's
+# wide-line spacing rules report nothing, so layout/wide_space.py checks those
+layout-drc: $(LAYOUT_GDS) layout-space
 	@status=0; for cell in $(LAYOUT_CELLS); do \
 	  rm -rf build/layout/drc/$$cell; \
 	  $(PYTHON_EXE) $(KLAYOUT_DRC) --path=build/layout/$$cell.gds --topcell=$$cell --mp=1 --no_density \
 	    --run_dir=build/layout/drc/$$cell > build/layout/drc-$$cell.log 2>&1 \
 	    && echo "$$cell: DRC clean" || { echo "$$cell: DRC failed, see build/layout/drc-$$cell.log"; status=1; }; \
 	done; exit $$status
+
+layout-space: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/wide_space.py $(LAYOUT_GDS)
 
 layout-lvs: $(LAYOUT_GDS) netlists
 	@status=0; for cell in $(LAYOUT_CELLS); do \

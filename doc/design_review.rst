@@ -276,7 +276,7 @@ whole-circuit row of signoff/newsa.toml.
    * - 28. The extracted unit costs 2.2 to 4 times the schematic per simulated microsecond.
      - critical
      - layout/reduce_pex.py joins each drawn resistor's segments into one rppd (four sections
-       on intp and intn), 121 rppd devices and 1,544 capacitors to 37 and 802 a unit.
+       on intp and intn), 121 rppd devices and 1,555 capacitors to 37 and 813 a unit.
      - tone12 at typical: 1.04 times the schematic's cost, gain within 0.003 dB, THD within
        0.48 dB and kpwm within 0.4 % of the unjoined extraction (doc/notes.rst, Resistor
        segments in the extracted unit); the README's table of CPU seconds per microsecond.

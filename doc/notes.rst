@@ -697,6 +697,20 @@ Resistor segments and a short last segment
    a spacing rule of the salicide block. Segment counts now divide the length exactly on the
    5 nm grid.
 
+Capacitor plates closer than M5.f
+   Capacitors of one row stood 0.5 um apart, the space of the devices. The metal5 bottom
+   plates of the balance's and pwm_ramp's larger mim capacitors are wider than 10 um and run
+   side by side over more than 10 um, where M5.f asks for 0.6 um: four places in the phase
+   unit, one of them in pwm_ramp. The kit's KLayout deck passed them, since it runs the rule
+   as a two-layer separation between the layer and its own wide part, which reports nothing
+   there (KLayout's separation check on the unit's metal5 gave none of the four), and it runs
+   M1.e, M1.f and Mn.e the same way. Capacitors now stand 0.6 um apart (layout/lib.tcl,
+   capgap), and layout/wide_space.py checks M1.e, M1.f, Mn.e and Mn.f on every block in
+   make test and make layout-drc. The unit grew from 221.00 to 221.29 um wide; kpwm at
+   typical went from 6.1847 to 6.1777 (signoff sim of phase_ramp in signoff/phase_unit.toml,
+   before and after), and intp and intn from 98.1 and 81.8 fF to 98.1 and 81.7 fF
+   (layout/net_caps.py on the reduced extraction).
+
 Ramp-node wiring
    At minimum track spacing intp and intn carried 231 and 195 fF of wiring, 86 fF of it between
    them. Wider spacing on those tracks and a 1 um pitch for the join tracks bring them to about
@@ -759,8 +773,8 @@ Resistor segments in the extracted unit
    segments and capacitors. A joint at x of the resistor's length gives 1 - x of its
    capacitance to the start and x to the end, which is how its charging current divides
    between the ends at low frequency, and a coupling between two points of one resistor
-   bridges the ends with (x - y)² of its value. The unit then holds 37 rppd devices and 802
-   capacitors, and its LVS still matches.
+   bridges the ends with (x - y)² of its value. The unit then held 37 rppd devices and 802
+   capacitors, and its LVS still matched.
 
    The 192 um common-mode sense resistors of the integrator and pwm_ramp hang on intp and
    intn with about 25 fF along each, and the ramp sees that capacitance spread along the line.

@@ -261,6 +261,8 @@ proc lay::block {cell ports rows {wide {}}} {
     set tapgap 150
     set devgap 100
     set resgap 60
+    # metal5 plates wider than 10 um keep 0.6 um beside them over a run of more than 10 um (M5.f)
+    set capgap 120
     set groupgap 300
 
     # cells and x placement
@@ -298,7 +300,7 @@ proc lay::block {cell ports rows {wide {}}} {
                 set x [expr {$x + $tapgap}]
             }
             set dx1 $x
-            set gap [expr {$kind in {r rr} ? $resgap : $devgap}]
+            set gap [expr {$kind in {r rr} ? $resgap : $kind eq "c" ? $capgap : $devgap}]
             foreach part $parts {
                 lassign $part child core terms
                 lassign $core c1 c2 c3 c4

@@ -178,11 +178,19 @@ tracks of their own with vss and vdd between them.
 | pwm_ramp | 164.09 x 67.88 | 11138 | clean | match |
 | ramp_sinks | 163.99 x 15.79 | 2590 | clean | match |
 | ugb_rc | 31.94 x 31.15 | 995 | clean | match |
-| phase_balance | 118.90 x 109.12 | 12974 | clean | match |
-| phase_unit | 221.00 x 197.60 | 43669 | clean | match |
+| phase_balance | 119.20 x 109.12 | 13007 | clean | match |
+| phase_unit | 221.29 x 197.60 | 43728 | clean | match |
 
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
-`make layout-drc` and `make layout-lvs`, on the final commit. signoff/phase_unit.toml checks
+`make layout-drc` and `make layout-lvs`, on the final commit. The kit's KLayout deck runs the
+spacing rules beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) as a two-layer separation
+between a layer and its own wide part, and for M5.f that reported nothing: it passed four
+metal5 capacitor plates wider than 10 um at 0.5 um against 0.6 um. layout/wide_space.py checks those
+rules from the kit's rule table on every block, in `make layout-drc` and in `make test`, and
+the DRC column counts both. Capacitors stand 0.6 um apart (doc/notes.rst, Capacitor plates
+closer than M5.f); tests/test_wide_space.py draws phase_balance from a copy with a planted
+fault (tests/faults/capacitor_gap.patch, capacitors 0.5 um apart) and the check must find
+its three M5.f places. signoff/phase_unit.toml checks
 the phase unit again in signoff (DRC in the kit's KLayout deck, LVS, C extraction and the PWM
 gain of two extracted units on the phase_ramp bench), with a planted layout fault
 (tests/faults/phase_unit_swapped_finger.patch, one finger of the input pair on the other gate)
@@ -205,7 +213,7 @@ a node with only capacitors on it, is folded into its resistor's two ends, and p
 are joined. This made the phase_ramp bench more than ten times faster (48 to 66 s a corner
 against 590 to 950 s). The series segments of each drawn resistor are then joined into one
 device of the summed length, and the resistors on intp and intn into four sections each,
-which takes a unit from 121 rppd devices to 37 and from 1,544 capacitors to 802. tone12 at
+which takes a unit from 121 rppd devices to 37 and from 1,555 capacitors to 813. tone12 at
 typical then costs 1.04 times as much as on the schematic unit, against 1.72 unjoined, with
 the gain within 0.003 dB and kpwm within 0.4 % of the unjoined extraction (doc/notes.rst,
 Resistor segments in the extracted unit).
@@ -232,7 +240,7 @@ pwm_ramp, ugb_rc and the two class_d drivers upside down in the upper row.
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells, builds the d_cosim library of the test counter and runs the tone0 bench at the typical corner |
-| `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the measurement and layout-check tests, the wide-line spacing check of the blocks (`make layout-space`), then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make plots` | redraws the PNG plots in doc/ from the last full run |
 | `signoff sim signoff/newsa.toml headroom --corner slow_cold --at duty=0.95` | prints the saturation margin of every current source and tail at the ramp's far extreme for that duty |
 | `make crossed` | runs the block benches at crossed corners (records/crossed.toml) and prints their table; not part of CI |
@@ -240,7 +248,8 @@ pwm_ramp, ugb_rc and the two class_d drivers upside down in the upper row.
 | `make integrator_gain` | prints the in-circuit integrator gain of a clocked phase unit and of the averaged unit of balance_dc and balance_loop at the four corners (records/long.toml), a record outside CI |
 | `make balance_kick` | kicks the four balances in the together pattern on the whole amplifier at slow_cold (records/long.toml), read by hand against balance_margin_together, a record outside CI |
 | `make layout` | draws the blocks of the Layout section and the phase unit in Magic into build/layout/, with the phase unit's reduced extraction |
-| `make layout-drc` | runs the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
+| `make layout-drc` | runs the wide-line spacing check and the kit's KLayout DRC deck on each GDS, on one thread and without the density rules, which need the chip's fill |
+| `make layout-space` | checks M1.e, M1.f, Mn.e and Mn.f, the spacing rules beside wide metal lines, on each GDS with layout/wide_space.py |
 | `make layout-plot` | redraws doc/phase_unit_layout.png from the phase unit's GDS |
 | `make layout-lvs` | extracts each block with Magic and compares it with its netlist in netgen |
 
@@ -254,12 +263,12 @@ every failure is on the open list in signoff/pending.
 | Folder | Content |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| layout/ | Magic Tcl that draws the blocks, the EXTBlock fix-up of its GDS, the LVS schematic writer, the reduction of the extracted netlist and a net capacitance summary |
+| layout/ | Magic Tcl that draws the blocks, the EXTBlock fix-up of its GDS, the wide-line spacing check, the LVS schematic writer, the reduction of the extracted netlist and a net capacitance summary |
 | netlist/ | phase_unit, newsa_core and newsa, hand-written SPICE above the leaf cells |
 | rtl/ | the test counter in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each bench of signoff/newsa.toml |
 | newsa/ | measurement module, bench post-processing and plots |
 | signoff/ | the configurations (the amplifier, the drawn phase unit, one crossed corner), the locked limits and the open list |
 | records/ | configurations of the runs recorded outside CI: crossed corners, the 20 us DC hold, the integrator gain against the averaged plant and the together-mode balance kick |
-| tests/ | tests of the measurement code, and in tests/faults/ the planted faults |
+| tests/ | tests of the measurement and layout-check code, and in tests/faults/ the planted faults |
 | doc/ | design review table, design notes, plots |
