@@ -194,8 +194,10 @@ from the recorded run of the README unless a run is named.
      - moderate
      - Rows of the project's own.
      - duty_spread (5 samples at slow_cold): 0.039 at most against 0.05 on the schematic unit
-       (0.079 to 0.218 with the mirror balance), and 0.0503 in sample 3 on the extracted unit,
-       on the open list; headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
+       (0.079 to 0.218 with the mirror balance), 0.0503 in sample 3 on the extracted unit of
+       commit 6644d84, and 0.0467 at most on the extracted unit of commit 514fd21, whose
+       extraction lists its devices in another order and so draws new samples (.ci/run of
+       that commit); headroom (duties 0.05 and 0.95, every corner): -0.001 to 0.066 V
        against 0.1, on the open list.
    * - 20. A star taken from an attenuator that also ties to ground loses its zero sum.
      - serious
@@ -248,11 +250,12 @@ whole-circuit row of signoff/newsa.toml.
        the least drawable mim (1.6 um squares, 4 fF) and the ramp source and sink reference are
        11 % wider (19.1 uA). netlist/wire_loads.spice keeps only the routes between units, and
        the benches that run leaf schematics carry the drawn ramp-node wiring (unit_wiring).
-     - pwm_gain on the drawn unit (phase_ramp): 5.86 to 6.33; on the schematic with its wiring
+     - pwm_gain on the drawn unit (phase_ramp): 5.86 to 6.34; on the schematic with its wiring
        (ramp): 5.88 to 6.67, within 1 % of each other; crossed fast-hot 5.38. Whole-circuit
-       rows on the extracted unit in the recorded run: loop_overshoot 3.43 to 6.91 %, overshoot_0db 0.82 to 1.24 %, function
-       -0.065 to 0.081 dB, thd_0db -44.5 to -51.6 dBc and bandwidth_12db 6.71 to 10.28 MHz;
-       balance_ringing 8.03 to 14.28 % and 15.98 % at slow_cold, on the open list.
+       rows on the extracted unit in the .ci/run of commit 514fd21: loop_overshoot 3.47 to
+       7.06 %, overshoot_0db 0.83 to 1.22 %, function -0.064 to 0.081 dB, thd_0db -44.4 to
+       -51.6 dBc and bandwidth_12db 6.71 to 10.32 MHz; balance_ringing 5.40 and 8.67 % at
+       slow_hot and typical, and 15.00 and 15.63 % at slow_cold and fast_cold, on the open list.
    * - 26. The balance margins are computed on a plant with the wrong gain and output
        conductance.
      - serious

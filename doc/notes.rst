@@ -698,18 +698,23 @@ Resistor segments and a short last segment
    5 nm grid.
 
 Capacitor plates closer than M5.f
-   Capacitors of one row stood 0.5 um apart, the space of the devices. The metal5 bottom
-   plates of the balance's and pwm_ramp's larger mim capacitors are wider than 10 um and run
-   side by side over more than 10 um, where M5.f asks for 0.6 um: four places in the phase
-   unit, one of them in pwm_ramp. The kit's KLayout deck passed them, since it runs the rule
-   as a two-layer separation between the layer and its own wide part, which reports nothing
-   there (KLayout's separation check on the unit's metal5 gave none of the four), and it runs
-   M1.e, M1.f and Mn.e the same way. Capacitors now stand 0.6 um apart (layout/lib.tcl,
-   capgap), and layout/wide_space.py checks M1.e, M1.f, Mn.e and Mn.f on every block in
-   make test and make layout-drc. The unit grew from 221.00 to 221.29 um wide; kpwm at
-   typical went from 6.1847 to 6.1777 (signoff sim of phase_ramp in signoff/phase_unit.toml,
-   before and after), and intp and intn from 98.1 and 81.8 fF to 98.1 and 81.7 fF
-   (layout/net_caps.py on the reduced extraction).
+   Capacitors of a row stood 0.5 um apart, the space of the devices, while the metal5 bottom
+   plates of the larger mim capacitors in phase_balance and pwm_ramp are wider than 10 um and
+   run side by side over more than 10 um, where M5.f asks for 0.6 um (four places in the
+   unit). The kit's KLayout deck runs M1.e, M1.f, Mn.e and Mn.f as a two-layer separation
+   between a layer and its own wide part, which reported none of the four. Capacitors now
+   stand 0.6 um apart (layout/lib.tcl, capgap), and layout/wide_space.py checks those rules
+   on every block in make test and make layout-drc.
+
+   The unit is 221.29 um wide against 221.00, kpwm at typical 6.1777 against 6.1847
+   (signoff sim of phase_ramp, signoff/phase_unit.toml) and intp and intn carry 98.1 and
+   81.7 fF against 98.1 and 81.8 fF (layout/net_caps.py). In the .ci/run of commit 514fd21
+   the rows without mismatch are within 2.3 % of the .ci/run of commit 6644d84 (loop_overshoot
+   7.06 against 6.91 % at fast_cold), except balance_ringing: 15.00 and 15.63 % at slow_cold
+   and fast_cold against 15.98 and 14.28 %, 8.67 and 5.40 % at typical and slow_hot against
+   9.61 and 8.03 %. The extraction lists its devices in another order, so the mismatch runs
+   draw new samples: duty_spread reads 0.0467 at most (sample 4) against 0.0503 (sample 3)
+   and is met on these draws, and thd_0db_mismatch -45.69 against -47.69 dBc.
 
 Ramp-node wiring
    At minimum track spacing intp and intn carried 231 and 195 fF of wiring, 86 fF of it between

@@ -2,12 +2,11 @@
 for Metal2 to Metal5, checked on a GDS.
 
 The kit's KLayout deck runs these rules as a two-layer separation between a
-metal layer and the wide part of the same layer, and KLayout's two-layer check
-reports nothing there: the deck passed two 11.2 um wide metal5 capacitor plates
-0.5 um apart over 11.6 um, where M5.f asks for 0.6 um. This check takes the
-space check of the layer itself and keeps the pairs of which one side lies on a
-part wider than the rule's width for more than the rule's run. Values come
-from the kit's rule table.
+metal layer and the wide part of the same layer, which reports nothing for two
+metal5 plates wider than 10 um drawn 0.5 um apart over more than 10 um. This
+check takes the space check of the layer itself and keeps the pairs of which
+one side lies on a part wider than the rule's width for more than the rule's
+run. Values come from the kit's rule table.
 
     python layout/wide_space.py build/layout/phase_unit.gds [more.gds ...]
 

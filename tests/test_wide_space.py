@@ -41,7 +41,7 @@ def gds(tmp_path, rects, layer=METAL5):
 
 
 def test_two_wide_plates_half_a_micron_apart_break_m5f_once(tmp_path, values):
-    # two 11.2 um plates 11.6 um tall, 0.5 um apart: the case of the drawn phase unit
+    # two plates of the size of the balance's larger mim capacitors, 11.2 by 11.6 um, 0.5 um apart
     path = gds(tmp_path, [(0, 0, 11.2, 11.6), (11.7, 0, 22.9, 11.6)])
     cell, broken = wide_space.check(path, values)
     assert cell == "unit"

@@ -184,8 +184,8 @@ tracks of their own with vss and vdd between them.
 Sizes are the bounding boxes that `make layout` prints, and the checks are those of
 `make layout-drc` and `make layout-lvs`, on the final commit. The kit's KLayout deck runs the
 spacing rules beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) as a two-layer separation
-between a layer and its own wide part, and for M5.f that reported nothing: it passed four
-metal5 capacitor plates wider than 10 um at 0.5 um against 0.6 um. layout/wide_space.py checks those
+between a layer and its own wide part, which reports nothing for metal5 plates wider than
+10 um drawn 0.5 um apart, against the 0.6 um of M5.f. layout/wide_space.py checks those
 rules from the kit's rule table on every block, in `make layout-drc` and in `make test`, and
 the DRC column counts both. Capacitors stand 0.6 um apart (doc/notes.rst, Capacitor plates
 closer than M5.f); tests/test_wide_space.py draws phase_balance from a copy with a planted
