@@ -99,20 +99,25 @@ below the logic rows are the project's own, from signoff/newsa.toml. Offset rows
 plus three sigma of 40 samples.
 
 Rows that miss are on the open list in signoff/pending, each with its figure and the attempts
-made: balance_ringing at slow_cold, duty_spread in one of the five mismatch samples at
-slow_cold, where most of the departure is the balance's integrating path still settling from
-the deck's start, the headroom at the ramp extremes, power_up_error at fast_cold and
-power_up_drift at every corner, because the balance integrating nodes are still settling when
-power_up reads the held output. The logic and model rows are not built yet. The same run gave
+made: balance_ringing at slow_cold and fast_cold, the headroom at the ramp extremes,
+power_up_error at fast_cold and power_up_drift at every corner, because the balance
+integrating nodes are still settling when power_up reads the held output. The logic and model
+rows are not built yet. duty_spread is met at 0.0467 in the worst of its five mismatch samples
+at slow_cold. The extraction of the present layout lists its devices in another order than
+that of commit 6644d84, where the capacitors stood 0.1 um closer, so the samples are new
+draws, and the same row read 0.0503 in sample 3 there; most of the departure is the balance's
+integrating path still settling from the deck's start (doc/notes.rst). The same run gave
 SIGNOFF OPEN for signoff/crossed_fast_hot.toml, where the balance start and the PWM gain
 (5.376) are met and the balance hold range (0.0182 V) misses, and SIGNOFF PASS for
-signoff/phase_unit.toml, with DRC clean, LVS match, the planted layout fault caught and kpwm
-5.862 to 6.333 on the extracted unit. Every configuration's failures are on the open list, and
-.ci/run exited 0. The typical tone0 spectrum in doc/tone0_spectrum.png is from an earlier run
+signoff/phase_unit.toml, with DRC clean in the kit's deck, LVS match, the planted layout fault
+caught and kpwm 5.863 to 6.337 on the extracted unit; `make layout-space` in the same run found
+the wide-line spacing rules clean on every block. Every configuration's failures are on the
+open list, and .ci/run exited 0. The typical tone0 spectrum in doc/tone0_spectrum.png is from an earlier run
 on the schematic unit.
 
 A 100 mV input held for 20 us at 12 dB at typical on the extracted phase unit (`make dc_hold`,
-run on commit e829291, whose circuit is the final one) kept the four balance integrating nodes
+run on commit e829291, whose circuit differs from the final one only in capacitors drawn 0.1 um
+closer together) kept the four balance integrating nodes
 2.8 to 3.3 mV under their reference over the last 10 us and the held output at -407.8 mV,
 against -396.0 mV from rf, rin and the 50 ohm source. It drifted by -0.007 mV between the first
 and last quarters of that window. The settled error of -11.8 mV is outside the 10 mV of
