@@ -291,6 +291,15 @@ whole-circuit row of signoff/newsa.toml.
        unit: the balance integrating nodes 2.8 to 3.3 mV
        under their reference and the held output 11.8 mV off the network gain, with
        -0.007 mV of drift over the last 10 us (commit e829291, README).
+   * - 30. Metal5 capacitor plates wider than 10 um stand 0.5 um apart over more than 10 um
+       against the 0.6 um of M5.f (four places), and the kit's KLayout deck reports nothing.
+     - serious
+     - Capacitors of a row stand 0.6 um apart (layout/lib.tcl, capgap). The deck runs M1.e,
+       M1.f, Mn.e and Mn.f as a separation from the layer's own wide part, so
+       layout/wide_space.py checks them from the kit's rule table.
+     - make layout-space (in make test and make layout-drc): clean on all nine cells;
+       tests/test_wide_space.py, with the planted tests/faults/capacitor_gap.patch found at
+       its three places in phase_balance (doc/notes.rst, Capacitor plates closer than M5.f).
 
 Headroom
 --------

@@ -42,27 +42,27 @@ its 11.7 dB limit with the inputs at 0.6 V. Every bias is mirrored from ibias, s
 into ibias the power misses its 4 mW limit at typical.
 
 <!-- results: written by python3 -m newsa.results -->
-Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 6644d84 with an empty HOME (signoff run signoff/newsa.toml), 2026-12-21 13:44 to 15:28 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
+Worst figure of each row at each corner, from `.ci/run on a clean clone of commit 4e9e41f with an empty HOME (signoff run signoff/newsa.toml), 2026-12-24 05:04 to 05:48 UTC` (values.csv of that run; mismatch rows give their statistic where the run reports one).
 
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | From | Met |
 |---|---|---|---|---|---|---|---|---|
 | gain_12db | 11.7 to 12.3 | dB | 11.99 | 11.77 | 11.87 | 12.16 | extracted unit | yes |
-| thd_0db | at most -40 | dBc | -51.49 | -51.64 | -48.53 | -44.46 | extracted unit | yes |
-| thd_0db_mismatch | at most -40 | dBc |  |  | -47.69 |  | extracted unit | yes |
-| bandwidth_12db | at least 5 | MHz | 8.552 | 6.709 | 8.023 | 10.28 | extracted unit | yes |
-| overshoot_0db | at most 15 | % | 0.9099 | 0.9952 | 0.8241 | 1.243 | extracted unit | yes |
+| thd_0db | at most -40 | dBc | -51.57 | -51.63 | -48.54 | -44.42 | extracted unit | yes |
+| thd_0db_mismatch | at most -40 | dBc |  |  | -45.69 |  | extracted unit | yes |
+| bandwidth_12db | at least 5 | MHz | 8.547 | 6.709 | 8.03 | 10.32 | extracted unit | yes |
+| overshoot_0db | at most 15 | % | 0.9171 | 1.013 | 0.8298 | 1.216 | extracted unit | yes |
 | offset | -15 to 15 | mV |  |  | 3.766 |  | schematic | yes |
 | offset_total | -15 to 15 | mV |  |  | 6.472 |  | schematic | yes |
 | power | at most 4 | mW | 2.839 |  |  |  | extracted unit | yes |
 | test_code_rise | at least 3 | counts | 5 | 5 | 5 | 6 | extracted unit | yes |
 | test_code_fall | at least 3 | counts | 5 | 6 | 6 | 4 | extracted unit | yes |
-| cm_settling | at most 2 | us | 0.4488 | 0.5432 | 0.4068 | 0.3942 | extracted unit | yes |
-| internal_settling | at most 2 | us | 0.8232 | 0.9906 | 0.8106 | 0.7448 | extracted unit | yes |
-| function | -0.3 to 0.3 | dB | 0.003699 | -0.06459 | -0.03654 | 0.08106 | extracted unit | yes |
-| function_typical | at most 0.3 | dB | 0.1453 |  |  |  | extracted unit | yes |
+| cm_settling | at most 2 | us | 0.4488 | 0.543 | 0.4068 | 0.3944 | extracted unit | yes |
+| internal_settling | at most 2 | us | 0.8232 | 0.9906 | 0.8108 | 0.7448 | extracted unit | yes |
+| function | -0.3 to 0.3 | dB | 0.003631 | -0.06449 | -0.03661 | 0.08113 | extracted unit | yes |
+| function_typical | at most 0.3 | dB | 0.1452 |  |  |  | extracted unit | yes |
 | cmfb_phase_margin | at least 45 | deg | 88.28 | 89.38 | 93.29 | 85.65 | schematic | yes |
 | servo_phase_margin | at least 45 | deg | 69.3 | 76.14 | 69.63 | 64.66 | schematic | yes |
-| balance_ringing | at most 15 | % | 9.611 | 8.026 | 15.98 | 14.28 | extracted unit | no |
+| balance_ringing | at most 15 | % | 8.671 | 5.402 | 15 | 15.63 | extracted unit | no |
 | model_agreement | at most 0.3 | dB |  |  |  |  |  | not run |
 | model_sndr | at least 50 | dB |  |  |  |  |  | not run (stretch) |
 | logic_bench | at most 0 | failures |  |  |  |  |  | not run |
@@ -71,7 +71,7 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | logic_setup_slack | at least 0 | ns |  |  |  |  |  | not run |
 | logic_hold_slack | at least 0 | ns |  |  |  |  |  | not run |
 | headroom | at least 0.1 | V | 0.05987 | 0.04389 | -0.00063 | 0.04618 | schematic | no |
-| duty_spread | at most 0.05 |  |  |  | 0.05029 |  | extracted unit | no |
+| duty_spread | at most 0.05 |  |  |  | 0.04665 |  | extracted unit | yes |
 | balance_hold_range | at least 0.02 | V | 0.1079 | 0.0893 | 0.08217 | 0.1202 | schematic | yes |
 | balance_hold_range_mismatch | at least 0.02 | V | 0.08544 | 0.07049 | 0.06356 | 0.09309 | schematic | yes |
 | balance_output_range | at least 0.2 |  | 0.4864 | 0.4805 | 0.4828 | 0.4907 | schematic | yes |
@@ -82,10 +82,10 @@ Worst figure of each row at each corner, from `.ci/run on a clean clone of commi
 | balance_margin_common | at least 60 | deg | 92.05 | 92.23 | 93.31 | 91.48 | schematic | yes |
 | balance_start_low | at most 0.5 | us | 0 | 0 | 0 | 0 | schematic | yes |
 | balance_start_high | at most 0.5 | us | 0 | 0 | 0.3882 | 0 | schematic | yes |
-| power_up_error | -10 to 10 | mV | -5.912 | 7.692 | 4.445 | -10.97 | extracted unit | no |
-| power_up_drift | -1 to 1 | mV | -2.821 | -14.66 | -6.538 | -1.396 | extracted unit | no |
+| power_up_error | -10 to 10 | mV | -5.909 | 7.698 | 4.447 | -10.99 | extracted unit | no |
+| power_up_drift | -1 to 1 | mV | -2.818 | -14.65 | -6.543 | -1.403 | extracted unit | no |
 | balance_start_history | at most 10 | mV | 0.1195 | 0.1773 | 0.09973 | 0.08221 | schematic | yes |
-| loop_overshoot | at most 10 | % | 4.369 | 3.432 | 4.941 | 6.907 | extracted unit | yes |
+| loop_overshoot | at most 10 | % | 4.444 | 3.47 | 4.931 | 7.06 | extracted unit | yes |
 | pwm_gain | 5 to 7 | V/V | 6.142 | 6.276 | 6.673 | 5.884 | schematic | yes |
 <!-- end of results -->
 
@@ -126,34 +126,38 @@ power_up_error, which its 1.2 us bench reads before the output has settled. The 
 
 ### Simulation time
 
-The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, on an
-otherwise idle machine) took 43,362 CPU seconds (12.0 CPU-hours) and 104.0 minutes of wall
-time, including the build, the three configurations side by side and the planted faults. The
-whole-circuit runs, now on the extracted phase unit, took about 39,100 of them. This misses the
-budget of 5 CPU-hours and 50 minutes by more than a factor of two, and a two-core machine
-cannot finish the run within the 120 minutes of CI (it would need about six hours). The run on
-the schematic unit (commit 4957de0) took 4.5 CPU-hours and 41.2 minutes. Every whole-circuit
-bench prints wall_s_per_us, the wall time of its ngspice run per simulated microsecond, which is
-its CPU time per microsecond since each run has one thread:
+The recorded run (`.ci/run` above, eight single-thread runs at a time on eight cores, with no
+other run of the project on the machine) took 18,827 CPU seconds (5.2 CPU-hours) and 43.6
+minutes of wall time, including the build, the three configurations side by side and the
+planted faults. The whole-circuit runs on the extracted phase unit took about 16,200 of them
+(wall_s_per_us times the simulated time of each run). This is within the 50 minutes on eight
+cores and 5 % over the 5 CPU-hours, and a two-core machine, where 3 CPU-hours is the most that
+lands within the 120 minutes of CI, cannot finish it (it would need about two and a half hours).
+Two more runs of the same circuit took 5.6 CPU-hours and 46.7 minutes (commit 514fd21) and, with
+the capacitors 0.1 um closer, 5.1 CPU-hours and 42.0 minutes (commit df40c46). The run of
+commit 6644d84, whose circuit is that of df40c46, took 12.0 CPU-hours and 104.0 minutes at 524
+to 1011 s per simulated microsecond, which points at the host's load during that run rather
+than the circuit. The run on the schematic unit (commit 4957de0) took 4.5 CPU-hours and 41.2 minutes.
+Every whole-circuit bench prints wall_s_per_us, the wall time of its ngspice run per simulated
+microsecond, which is its CPU time per microsecond since each run has one thread:
 
 | Bench | Simulated time (us) | Runs | Wall s per us |
 |---|---|---|---|
-| tone0 | 2.3 | 9 | 630 to 744 |
-| tone12 | 1.2 | 4 | 700 to 1011 |
-| sweep12 | 1.25 | 4 | 609 to 912 |
-| enable_step | 3.2 | 4 | 542 to 815 |
-| testcode | 1.46 | 4 | 628 to 840 |
-| gains | 3.3 | 1 | 670 |
-| power_up | 1.2 | 4 | 524 to 731 |
+| tone0 | 2.3 | 9 | 262 to 308 |
+| tone12 | 1.2 | 4 | 254 to 415 |
+| sweep12 | 1.25 | 4 | 246 to 374 |
+| enable_step | 3.2 | 4 | 228 to 348 |
+| testcode | 1.46 | 4 | 257 to 380 |
+| gains | 3.3 | 1 | 293 |
+| power_up | 1.2 | 4 | 221 to 304 |
 
 The same benches read 213 to 319 s per microsecond on the schematic unit in the run of commit
 4957de0, and tone12 at typical read 444 s on the extracted unit against 429 s on the schematic
-side by side under the same load (doc/notes.rst, Resistor segments in the extracted unit), so
-the rise is not yet split between the extraction, the circuit's later changes and the host.
+side by side under the same load (doc/notes.rst, Resistor segments in the extracted unit).
 
 Half of ngspice's time goes to the PSP evaluation of the transistors, so the cost follows
-their number (484 in the amplifier) times the Newton iterations. The whole-circuit runs take
-about 14,400 of the 16,149 CPU seconds, tone0 alone 5,265 over nine runs. The simulator settings
+their number (484 in the amplifier) times the Newton iterations. In the recorded run tone0
+alone took about 5,800 CPU seconds over its nine runs. The simulator settings
 (trap with trtol 4) and the bench lengths were each checked against a recorded run, and the
 options and clock sources tried since gave no gain within tolerance (doc/notes.rst, Simulator
 settings and bench lengths). The phase unit's own extraction cut its three phase_ramp runs
