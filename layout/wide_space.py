@@ -61,7 +61,7 @@ def check_region(metal, space, width, run, dbu):
 
 
 def check(gds, values):
-    """{rule: [(x, y) um, ...]} of the rules broken in the top cell of gds"""
+    """the top cell's name and {rule: [(x, y) um, ...]} of the rules it breaks"""
     if not Path(gds).is_file():
         raise FileNotFoundError(gds)
     layout = db.Layout()
