@@ -445,7 +445,9 @@ Duty spread of the tone0 mismatch runs on the extracted unit
    1u/12u sink (`signoff sim`, plain runs on the extracted unit of each). The four sinks' gates
    on bcm slow the balance's common-mode start after the supply ramp. Its new draws read a
    worst duty_spread of 0.0428 over the five samples, which says more about the draws than
-   about the sink. The sink stays 1u/12u and duty_spread stays on the open list.
+   about the sink. The sink stays 1u/12u. With it duty_spread read 0.0503 on the draws of
+   that extraction and reads 0.0467 on those of the present one, where it is met (Capacitor
+   plates closer than M5.f).
 
 PWM ramp and main loop
 ----------------------
